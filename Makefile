@@ -1,0 +1,31 @@
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup kernel check test run proof clean
+
+all: kernel
+
+setup:
+	scripts/setup
+
+# a build folder configured for another copy of the tree (a moved checkout,
+# or a copy that signoff makes for a planted fault) is configured afresh
+kernel:
+	@if [ -f build/kernel/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/kernel' build/kernel/CMakeCache.txt; then rm -rf build/kernel; fi
+	cmake -S kernel -B build/kernel -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/kernel -j $(JOBS)
+
+check: kernel
+	tclsh tests/all.tcl
+
+test: setup kernel
+	scripts/test
+
+run: setup kernel
+	tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom
+
+proof: kernel
+	tclsh proof/run_set.tcl -set heldout
+	tclsh proof/run_set.tcl -set tuning
+
+clean:
+	rm -rf build

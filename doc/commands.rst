@@ -1,0 +1,60 @@
+Commands
+========
+
+The commands are in the namespace ``::ubiety`` of the package ``ubiety``. The package loads the kernel from build/kernel/ubiety_kernel.so, which ``make kernel`` builds.
+
+::
+
+    lappend auto_path tcl
+    package require ubiety
+    ::ubiety::define_stack stacks/uniform15.stack
+    set handle [::ubiety::extract_substrate -geometry tests/cases/proof/heldout/uniform15/cell_three.geom]
+    puts [::ubiety::report_substrate $handle]
+
+define_stack
+------------
+
+``define_stack FILE`` reads a stack file, keeps the stack under its name and makes it the current stack. It returns the name.
+
+extract_substrate
+-----------------
+
+``extract_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) ?-name NAME? ?-out DIR?`` panels the contacts with the parameters of tcl/ubiety/parameters.tcl, forms the contact admittance matrix with the virtual reference node, and returns a handle. It writes P, F and the admittance matrix to DIR (default build/GEOMETRY) as substrate_STACK.P (little-endian doubles, row-major), substrate_STACK.F and substrate_STACK.Y.
+
+.. list-table:: Figures of an extraction
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - two-terminal
+     - resistance with one volt between two contacts, or a contact and the reference, every other node floating
+   * - direct
+     - -1/Y_ij, the direct resistance of the paper's Table 1
+   * - R_is
+     - 1/Y_ii, the short-circuit resistance of a contact with every other node at zero
+   * - elements
+     - panels over all contacts
+   * - explicit images
+     - images summed term by term, at most NIMAGES (a constant of the kernel)
+   * - asymmetry
+     - largest abs(P_ij - P_ji) over the largest entry of P, before P is made symmetric
+
+A pair that the network does not connect has a two-terminal resistance of inf.
+
+report_substrate
+----------------
+
+``report_substrate ?-format table|list? HANDLE`` returns the pair table. The list format is read by the proof and by scripts, one item a line::
+
+    geometry cell_three
+    stack uniform15
+    contacts c1 c2 c3
+    elements 312
+    seconds 0.041
+    pair c1 c2 12345.6789
+    pair c1 reference 23456.789
+
+bin/extract.tcl
+---------------
+
+``tclsh bin/extract.tcl -stack FILE -geometry FILE ?-format table|list? ?-out DIR?`` runs define_stack, extract_substrate and report_substrate and prints the report. It exits with 1 and a message on stderr on any error.

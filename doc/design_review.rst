@@ -1,0 +1,109 @@
+Design review
+=============
+
+The table keeps the findings of the design review of the architecture, made before any design work, and the cases of the second review of the plan. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A row whose part is not built yet names the part that will cover it, and that part stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - Halving every step of a 13,500-node proof mesh gives about 108,000 nodes and hours of CI at a solve time that grows as the square of the nodes.
+     - Only steps finer than the median are halved (about twice the nodes), the change is scaled by Richardson's rule, and one more solve doubles the extent. The full halving runs in the tuning run only.
+     - Rows proof_uniform15_mesh and proof_epi7_p0p05_mesh (figure mesh_refinement_pct of the benches proof_uniform15 and proof_epi7_p0p05); proof/results/tuning_report.txt. The tuning report shows estimates over 1 % on three tuning geometries that the CI rows do not measure; they stand in signoff/pending (ubiety:proof:mesh-error-cell-asymmetric).
+   * - 2
+     - high
+     - Four 1 um contacts 28 um apart need about 29,000 nodes, and the proof sample, faults and coupling together overrun 60 minutes on 2 cores.
+     - Base mesh cap of 25,000 nodes, mirror symmetry, the proof's own mesh cache copied into each fault copy, and a CI sample sized by the budget. Bounds never shrink, only the sample.
+     - The mesh writer refuses a geometry whose base mesh exceeds 25,000 nodes at its coarsest grading and division (tests/proof.test, proof-budget-1 to proof-budget-3); CI time measured on 2 cores, doc/ci.rst.
+   * - 3
+     - medium
+     - At K = -0.9934 the image weights are still 0.27 at n = 300, so a series cut by count misstates the resistance to the reference, and 770 images an entry overrun the extraction budget.
+     - Images are summed while their depth is under ten times the largest lateral distance, and the rest of the series is added in closed form with a rho squared correction.
+     - tests/kernel.test, the two-layer sum against a numerical Hankel integral at K = -0.9934.
+   * - 4
+     - medium
+     - Bottom panels scaled by the 7 um epi on a 300 um backside chip give about 12,400 bottom elements and several GB of dense matrices.
+     - Bottom panels sized from the chip thickness (largest T/4), bottom extent 3T or the die.
+     - not built yet: bottom elements (ubiety:release1:bottom_elements), proof of epi7_p0p05 with backside.
+   * - 5
+     - high
+     - Forming the exact inverse for 1,000 inverters needs 5 to 20 GB and N cubed time, and reduce_substrate had no P to band.
+     - Step 3 writes elements, P, H and F; the exact inverse is formed only for the full network up to 6,000 elements; the scaling bench uses the banded path.
+     - not built yet: approximate Schur inversion and make bench (ubiety:release2:schur, ubiety:release2:bench_scaling).
+   * - 6
+     - medium
+     - On 0.8 um contacts the mm-thickness fault moves pair resistances by under 3 % and the sign fault by under 5 %, so a cell-scale CI sample lets both pass.
+     - Each fault names a paper-scale held-out geometry that is always in the CI sample.
+     - Faults reflection_sign and thickness_mm of signoff/substrate.toml on heldout/epi7_p0p05_open/strips_d30; margins in doc/results/proof.rst.
+   * - 7
+     - medium
+     - With the band counted in panels, R_1s of the paper's five-contact structure falls to 0.39 to 0.44 of exact, against the near-constant R_1s of Table 1.
+     - The band counts contacts, as the Schur window of the paper does.
+     - not built yet: band study on the five-contact structure (ubiety:release2:schur_study).
+   * - 8
+     - medium
+     - The largest panel was given in top-layer thicknesses, which uniform15 does not have.
+     - The largest panel is a fraction of the least of the contact side, the distance to the nearest contact and the top-layer thickness where it is finite.
+     - Row proof_uniform15; kernel tests of the panel division.
+   * - 9
+     - high
+     - Below 40 mV or 40 ps the tolerance is the 2 mV or 2 ps floor, so a reduced network with no couplings still passes on a weak glitch.
+     - A control deck with VNB and VPB tied to the rails gives each victim's coupling signal, victims under twice the floor are reported as such, and a planted reduction fault must fail a resolved row.
+     - not built yet: run_coupling and the reduction fault (ubiety:release3:run_coupling, ubiety:release3:fault_schur_overlap).
+   * - 10
+     - high
+     - With an insulating bottom the mesh has no reference node, and resistance to the reference on a laterally infinite 10 um chip grows without limit.
+     - The reference follows the bottom mode: infinity (open), the backside (backside), none (insulating, contact pairs only, leakage to the virtual reference reported as a model error).
+     - not built yet: insulating and backside bottoms (ubiety:release1:bottom_insulating, ubiety:release1:bottom_backside). The open bottom's reference is covered by the proof rows of this release.
+   * - 11
+     - high
+     - A 2 um contact in a die corner on epi22_bulk3p5 comes out 11 % low with images in two walls only.
+     - The corner image is added whenever two walls are used, and a corner geometry is held out.
+     - not built yet: sidewall images and epi22_bulk3p5 (ubiety:release1:sidewall_images, ubiety:release1:stack_epi22_bulk3p5).
+   * - 12
+     - medium
+     - A fault that drops the reference row and column leaves no reference resistance or reads past the matrix, so the proof fails on a missing figure or a crash, which is no catch.
+     - The fault sets the reference conductances to zero and keeps the shape. Pair resistances are computed on the connected part of the network, so an unreachable reference gives inf and never a crash. The bench judges pairs finite on both sides by worst_pair_error_pct and counts the others in unreachable_pairs, a row of its own with bound 0.
+     - Fault reference_dropped of signoff/substrate.toml on heldout/uniform15/squares10_d30; rows proof_uniform15_unreachable and proof_epi7_p0p05_unreachable.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A backside written as an internal node floats in every deck, so a grounded die attach cannot be simulated and full and reduced networks float alike.
+     - The backside becomes a port of the subcircuit whenever the stack has one, and run_coupling states and records whether it is grounded or floating. Only the potential at infinity stays internal.
+     - not built yet: ubiety:release1:bottom_backside and ubiety:release3:run_coupling.
+   * - 2
+     - A wrong unit or transform in extract_contacts, or two ports swapped by the writer, moves every resistance of the block while every row still passes, because the proof reads hand-written geometries.
+     - One test meshes a hand-written geometry of a few placed contacts (a flipped row among them) and compares its named-port pair resistances with the written subcircuit of the same contacts from extract_contacts, solved in ngspice.
+     - not built yet: ubiety:release2:extract_contacts.
+   * - 3
+     - A fixed CI sample lets a held-out geometry outside it miss 5 % while the locked row passes.
+     - Every held-out mesh result is committed with its deck hash, node count and generator. CI regenerates every held-out deck and fails on a hash mismatch, re-solves the sample and fails if it differs from the committed result, and judges the extractor on every held-out geometry.
+     - Benches proof_uniform15 and proof_epi7_p0p05 (proof/bench.tcl); results in proof/results.
+   * - 4
+     - A non-inverting and an inverting aggressor driven by the same input edge push VNB in opposite directions, so the glitch can read half the worst case and only one sign of delay shift is run.
+     - The aggressors are defined by output edge. Both outputs rise together and then fall together, both senses are run, and the worst is reported with its sense.
+     - not built yet: ubiety:release3:run_coupling.
+   * - 5
+     - Bottom panels of a finite chip belong to no contact window, so the banded inverse has no terms between them and the contacts and the reduced network sees a semi-infinite chip.
+     - The bottom panels are eliminated from P and H first, which leaves a contacts-only potential matrix for each bottom mode, and the band is applied to that. A test compares reduced with full pair resistances on an insulating stack.
+     - not built yet: ubiety:release2:schur.

@@ -1,0 +1,62 @@
+File formats
+============
+
+Stack and geometry files are Tcl scripts. Each is evaluated one command at a time in a safe interpreter that knows only the words below, so any other word, a missing or negative value, or an unbalanced brace is an error that names the file and line (``stacks/x.stack:3: invalid command name "substrate"``). Lengths are in micrometres and resistivities in ohm centimetres, as in the paper.
+
+Stack file
+----------
+
+::
+
+    stack epi7_p0p05_open
+    layer epi  -thickness 7 -resistivity 15
+    layer bulk -resistivity 0.05
+    bottom open
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Arguments
+     - Rule
+   * - stack
+     - name
+     - once
+   * - layer
+     - name, ``-thickness UM``, ``-resistivity OHMCM``
+     - from the top down, every layer before the bottom line; values positive
+   * - bottom
+     - open, insulating or backside
+     - once, after the layers
+   * - well
+     - ``-sheet OHMS -depth UM``
+     - optional, the n-well of the VPB network
+
+With an open bottom the last layer is semi-infinite and must have no thickness. With an insulating or backside bottom every layer needs one. This release extracts open bottoms only, and extract_substrate refuses the others.
+
+.. list-table:: Stacks of this release
+   :header-rows: 1
+
+   * - File
+     - Layers from the top
+     - Bottom
+   * - stacks/uniform15.stack
+     - 15 ohm cm
+     - open
+   * - stacks/epi7_p0p05_open.stack
+     - 7 um of 15 ohm cm on 0.05 ohm cm
+     - open
+
+Geometry file
+-------------
+
+::
+
+    geometry strips_d30
+    contact c1 -box {-25 -50 -15 50}
+    contact c2 -box {15 -50 25 50}
+    die -box {-200 -200 200 200}
+
+A contact is a rectangle {x1 y1 x2 y2} with x1 < x2 and y1 < y2, and its name is used once. Contacts may touch but must not overlap with positive area. The die line is optional and must enclose every contact. The origin may be anywhere.
+
+The contact list that extract_substrate takes with ``-contacts`` has one element ``{name x1 y1 x2 y2}`` a rectangle. A name may repeat there, and its rectangles then form one contact, as the diffusion shapes of one device will when extract_contacts is built.

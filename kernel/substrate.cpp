@@ -1,0 +1,528 @@
+#include "substrate.h"
+#include "integrals.h"
+#include "panels.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstring>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace ubiety {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// ohm cm to ohm um
+const double resistivity_scale = 1e4;
+
+// the panel matrix and its factor are held twice in memory
+const std::size_t most_elements = 6000;
+
+const double infinity = std::numeric_limits<double>::infinity();
+
+std::string describe(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+bool finite_all(std::initializer_list<double> values)
+{
+    for (double value : values)
+        if (!std::isfinite(value))
+            return false;
+    return true;
+}
+
+double gap(const Rectangle& a, const Rectangle& b)
+{
+    double dx = std::max(0.0, std::max(a.x1 - b.x2, b.x1 - a.x2));
+    double dy = std::max(0.0, std::max(a.y1 - b.y2, b.y1 - a.y2));
+    return std::hypot(dx, dy);
+}
+
+bool overlap(const Rectangle& a, const Rectangle& b)
+{
+    return std::min(a.x2, b.x2) > std::max(a.x1, b.x1) && std::min(a.y2, b.y2) > std::max(a.y1, b.y1);
+}
+
+}
+
+Substrate::Substrate() = default;
+
+void Substrate::set_stack(const std::vector<double>& thicknesses,
+                          const std::vector<double>& resistivities, const std::string& bottom)
+{
+    if (bottom == "insulating" || bottom == "backside")
+        throw std::runtime_error("bottom mode " + bottom + " is not built");
+    if (bottom != "open")
+        throw std::runtime_error("unknown bottom mode \"" + bottom +
+                                 "\", expected open, insulating or backside");
+    if (resistivities.empty())
+        throw std::runtime_error("the stack needs at least one layer");
+    if (thicknesses.size() + 1 != resistivities.size())
+        throw std::runtime_error("an open bottom needs one thickness fewer than resistivities, got " +
+                                 std::to_string(thicknesses.size()) + " thicknesses for " +
+                                 std::to_string(resistivities.size()) + " layers");
+    for (double resistivity : resistivities)
+        if (!std::isfinite(resistivity) || !(resistivity > 0.0))
+            throw std::runtime_error("every resistivity must be positive, got " + describe(resistivity));
+    for (double thickness : thicknesses)
+        if (!std::isfinite(thickness) || !(thickness > 0.0))
+            throw std::runtime_error("every thickness must be positive, got " + describe(thickness));
+
+    thicknesses_ = thicknesses;
+    resistivities_ = resistivities;
+    stack_set_ = true;
+    extracted_ = false;
+}
+
+void Substrate::set_discretisation(int panels_across, double grading, double largest_fraction)
+{
+    if (panels_across < 1 || panels_across > 100)
+        throw std::runtime_error("panels_across must lie in 1 to 100, got " +
+                                 std::to_string(panels_across));
+    if (!std::isfinite(grading) || grading < 1.0 || grading > 10.0)
+        throw std::runtime_error("grading must lie in 1 to 10, got " + describe(grading));
+    if (!std::isfinite(largest_fraction) || !(largest_fraction > 0.0) || largest_fraction > 1.0)
+        throw std::runtime_error("largest_fraction must lie in (0, 1], got " + describe(largest_fraction));
+
+    panels_across_ = panels_across;
+    grading_ = grading;
+    largest_fraction_ = largest_fraction;
+    extracted_ = false;
+}
+
+void Substrate::add_contact(const std::string& name, double x1, double y1, double x2, double y2)
+{
+    if (name.empty())
+        throw std::runtime_error("a contact needs a name");
+    if (!finite_all({x1, y1, x2, y2}))
+        throw std::runtime_error("contact " + name + ": every coordinate must be a finite number");
+    if (!(x2 > x1) || !(y2 > y1))
+        throw std::runtime_error("contact " + name + ": the rectangle needs x1 < x2 and y1 < y2");
+
+    int contact = int(std::find(names_.begin(), names_.end(), name) - names_.begin());
+    Rectangle rectangle{x1, y1, x2, y2, contact};
+
+    // touching rectangles of one contact are fine, of two contacts a short
+    for (const Rectangle& other : rectangles_) {
+        if (overlap(rectangle, other))
+            throw std::runtime_error("contact " + name + " overlaps contact " + names_[other.contact]);
+        if (other.contact != contact && gap(rectangle, other) == 0.0)
+            throw std::runtime_error("contact " + name + " touches contact " + names_[other.contact]);
+    }
+
+    if (contact == int(names_.size()))
+        names_.push_back(name);
+    rectangles_.push_back(rectangle);
+    extracted_ = false;
+}
+
+void Substrate::require_stack() const
+{
+    if (!stack_set_)
+        throw std::runtime_error("no stack, call set_stack first");
+}
+
+void Substrate::require_extracted() const
+{
+    if (!extracted_)
+        throw std::runtime_error("not extracted, call extract first");
+}
+
+void Substrate::check_node(int node, const char* what) const
+{
+    int nodes = int(names_.size()) + 1;
+    if (node < 0 || node >= nodes)
+        throw std::runtime_error(std::string(what) + ": node " + std::to_string(node) +
+                                 " is out of range 0 to " + std::to_string(nodes - 1));
+}
+
+double Substrate::contacts_lateral() const
+{
+    if (rectangles_.empty())
+        throw std::runtime_error("no contact, and no lateral distance given");
+    double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
+    for (const Rectangle& rectangle : rectangles_) {
+        x1 = std::min(x1, rectangle.x1);
+        y1 = std::min(y1, rectangle.y1);
+        x2 = std::max(x2, rectangle.x2);
+        y2 = std::max(y2, rectangle.y2);
+    }
+    return std::hypot(x2 - x1, y2 - y1);
+}
+
+ImageSet Substrate::image_set(double lateral) const
+{
+    require_stack();
+    if (!std::isfinite(lateral) || lateral < 0.0)
+        throw std::runtime_error("the lateral distance must not be negative, got " + describe(lateral));
+    if (lateral == 0.0)
+        lateral = contacts_lateral();
+    return build_images(thicknesses_, resistivities_, lateral);
+}
+
+double Substrate::largest_panel(const Rectangle& rectangle) const
+{
+    double limit = std::min(rectangle.x2 - rectangle.x1, rectangle.y2 - rectangle.y1);
+    for (const Rectangle& other : rectangles_)
+        if (other.contact != rectangle.contact)
+            limit = std::min(limit, gap(rectangle, other));
+    if (resistivities_.size() > 1)
+        limit = std::min(limit, thicknesses_[0]);
+    return largest_fraction_ * limit;
+}
+
+void Substrate::build_elements()
+{
+    elements_.clear();
+    for (const Rectangle& rectangle : rectangles_) {
+        double width = rectangle.x2 - rectangle.x1;
+        double height = rectangle.y2 - rectangle.y1;
+        double shortest = std::min(width, height);
+        double largest = largest_panel(rectangle);
+        std::vector<double> across_x = divide_side(width, shortest, panels_across_, grading_, largest);
+        std::vector<double> across_y = divide_side(height, shortest, panels_across_, grading_, largest);
+        if (elements_.size() + across_x.size() * across_y.size() > most_elements)
+            throw std::runtime_error("more than " + std::to_string(most_elements) +
+                                     " elements, coarsen the discretisation");
+
+        // edges from running sums, the far edge pinned to the rectangle
+        std::vector<double> edges_x{rectangle.x1};
+        for (std::size_t i = 0; i + 1 < across_x.size(); ++i)
+            edges_x.push_back(edges_x.back() + across_x[i]);
+        edges_x.push_back(rectangle.x2);
+        std::vector<double> edges_y{rectangle.y1};
+        for (std::size_t i = 0; i + 1 < across_y.size(); ++i)
+            edges_y.push_back(edges_y.back() + across_y[i]);
+        edges_y.push_back(rectangle.y2);
+
+        for (std::size_t iy = 0; iy + 1 < edges_y.size(); ++iy)
+            for (std::size_t ix = 0; ix + 1 < edges_x.size(); ++ix)
+                elements_.push_back({edges_x[ix], edges_y[iy], edges_x[ix + 1], edges_y[iy + 1],
+                                     rectangle.contact});
+    }
+}
+
+void Substrate::fill_panel_matrix(const ImageSet& images)
+{
+    std::size_t count = elements_.size();
+    double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
+    std::size_t image_total = images.weights.size();
+    Eigen::Map<const Eigen::ArrayXd> weights(images.weights.data(), image_total);
+    Eigen::Map<const Eigen::ArrayXd> depths(images.depths.data(), image_total);
+    Eigen::ArrayXd depth_squared = depths.square();
+
+    std::vector<double> centre_x(count), centre_y(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        centre_x[i] = 0.5 * (elements_[i].x1 + elements_[i].x2);
+        centre_y[i] = 0.5 * (elements_[i].y1 + elements_[i].y2);
+    }
+
+    std::vector<double> near_squared(count), spread(count), area(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        double width = elements_[i].x2 - elements_[i].x1;
+        double height = elements_[i].y2 - elements_[i].y1;
+        double near = 10.0 * std::max(width, height);
+        near_squared[i] = near * near;
+        spread[i] = (width * width + height * height) / 12.0;
+        area[i] = width * height;
+    }
+
+    // a pair far from both panels takes the point form both ways, so its
+    // image sum is found once and written to both halves
+    panel_matrix_.resize(count, count);
+    for (std::size_t j = 0; j < count; ++j) {
+        const Element& source = elements_[j];
+
+        for (std::size_t i = 0; i < count; ++i) {
+            double dx = centre_x[i] - centre_x[j];
+            double dy = centre_y[i] - centre_y[j];
+            double rho_squared = dx * dx + dy * dy;
+            bool far_both = rho_squared > near_squared[i] && rho_squared > near_squared[j];
+            if (far_both && i > j)
+                continue;
+
+            double total = 0.0;
+            std::size_t n = 0;
+            for (; n < image_total && rho_squared + depth_squared[n] <= near_squared[j]; ++n)
+                total += weights[n] *
+                         rect_integral_unchecked(source.x1, source.y1, source.x2, source.y2,
+                                                 centre_x[i], centre_y[i], depths[n]) / area[j];
+            if (n < image_total) {
+                std::size_t rest = image_total - n;
+                total += (weights.segment(n, rest) /
+                          (depth_squared.segment(n, rest) + rho_squared).sqrt()).sum();
+            }
+
+            panel_matrix_(i, j) = scale * (total + images.tail.a0 - images.tail.a2 * (rho_squared + spread[j]));
+            if (far_both)
+                panel_matrix_(j, i) = scale * (total + images.tail.a0 - images.tail.a2 * (rho_squared + spread[i]));
+        }
+    }
+}
+
+void Substrate::extract()
+{
+    extracted_ = false;
+    require_stack();
+    if (rectangles_.empty())
+        throw std::runtime_error("no contact to extract");
+
+    ImageSet images = image_set(0.0);
+    build_elements();
+    fill_panel_matrix(images);
+    image_count_ = int(images.weights.size());
+
+    // collocation leaves P slightly unsymmetric, so its mean with P^T is used
+    Eigen::MatrixXd& panel = panel_matrix_;
+    std::size_t count = elements_.size();
+    double largest = panel.cwiseAbs().maxCoeff();
+    double skew = 0.0;
+    for (std::size_t j = 0; j < count; ++j) {
+        for (std::size_t i = j + 1; i < count; ++i) {
+            skew = std::max(skew, std::fabs(panel(i, j) - panel(j, i)));
+            double mean = 0.5 * (panel(i, j) + panel(j, i));
+            panel(i, j) = mean;
+            panel(j, i) = mean;
+        }
+    }
+    asymmetry_ = skew / largest;
+
+    Eigen::LLT<Eigen::MatrixXd> factor(panel);
+    if (factor.info() != Eigen::Success)
+        throw std::runtime_error("the panel matrix is not positive definite, its Cholesky "
+                                 "factorisation failed");
+
+    // group elements into contacts
+    std::size_t contacts = names_.size();
+    Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, contacts);
+    for (std::size_t i = 0; i < count; ++i)
+        incidence(i, elements_[i].contact) = 1.0;
+    Eigen::MatrixXd spread = factor.solve(incidence);
+    Eigen::MatrixXd grouped = incidence.transpose() * spread;
+    grouped = 0.5 * (grouped + grouped.transpose()).eval();
+    if (!grouped.allFinite())
+        throw std::runtime_error("the contact admittance is not finite");
+
+    // reference node last, every row and column summing to zero
+    admittance_ = Eigen::MatrixXd::Zero(contacts + 1, contacts + 1);
+    admittance_.topLeftCorner(contacts, contacts) = grouped;
+    for (std::size_t i = 0; i < contacts; ++i) {
+        double row = grouped.row(i).sum();
+        admittance_(i, contacts) = -row;
+        admittance_(contacts, i) = -row;
+    }
+    admittance_(contacts, contacts) = grouped.sum();
+
+    extracted_ = true;
+}
+
+int Substrate::contact_count() const
+{
+    return int(names_.size());
+}
+
+std::string Substrate::contact_name(int index) const
+{
+    if (index < 0 || index >= int(names_.size()))
+        throw std::runtime_error("contact_name: index " + std::to_string(index) + " is out of range");
+    return names_[index];
+}
+
+int Substrate::element_count() const
+{
+    require_extracted();
+    return int(elements_.size());
+}
+
+int Substrate::image_count() const
+{
+    require_extracted();
+    return image_count_;
+}
+
+double Substrate::asymmetry() const
+{
+    require_extracted();
+    return asymmetry_;
+}
+
+std::vector<double> Substrate::admittance() const
+{
+    require_extracted();
+    std::size_t nodes = admittance_.rows();
+    std::vector<double> values;
+    values.reserve(nodes * nodes);
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t j = 0; j < nodes; ++j)
+            values.push_back(admittance_(i, j));
+    return values;
+}
+
+double Substrate::two_terminal(int from, int to) const
+{
+    require_extracted();
+    check_node(from, "two_terminal");
+    check_node(to, "two_terminal");
+    if (from == to)
+        throw std::runtime_error("two_terminal: the two nodes must differ");
+
+    // nodes that reach the source through nonzero conductances
+    int nodes = int(admittance_.rows());
+    std::vector<char> reached(nodes, 0);
+    std::vector<int> queue{from};
+    reached[from] = 1;
+    for (std::size_t head = 0; head < queue.size(); ++head) {
+        int node = queue[head];
+        for (int other = 0; other < nodes; ++other) {
+            if (!reached[other] && other != node && admittance_(node, other) != 0.0) {
+                reached[other] = 1;
+                queue.push_back(other);
+            }
+        }
+    }
+    if (!reached[to])
+        return infinity;
+
+    // ground the sink and drive a unit current into the source
+    std::vector<int> kept;
+    for (int node = 0; node < nodes; ++node)
+        if (reached[node] && node != to)
+            kept.push_back(node);
+    int size = int(kept.size());
+    Eigen::MatrixXd reduced(size, size);
+    Eigen::VectorXd current = Eigen::VectorXd::Zero(size);
+    int source = 0;
+    for (int a = 0; a < size; ++a) {
+        if (kept[a] == from)
+            source = a;
+        for (int b = 0; b < size; ++b)
+            reduced(a, b) = admittance_(kept[a], kept[b]);
+    }
+    current(source) = 1.0;
+
+    Eigen::LDLT<Eigen::MatrixXd> factor(reduced);
+    if (factor.info() != Eigen::Success)
+        throw std::runtime_error("two_terminal: the reduced admittance matrix could not be factorised");
+    Eigen::VectorXd potential = factor.solve(current);
+    double resistance = potential(source);
+    if (!std::isfinite(resistance))
+        throw std::runtime_error("two_terminal: the reduced admittance matrix is singular");
+    return resistance;
+}
+
+double Substrate::direct(int from, int to) const
+{
+    require_extracted();
+    check_node(from, "direct");
+    check_node(to, "direct");
+    if (from == to)
+        throw std::runtime_error("direct: the two nodes must differ");
+    double conductance = -admittance_(from, to);
+    return conductance == 0.0 ? infinity : 1.0 / conductance;
+}
+
+double Substrate::short_circuit(int node) const
+{
+    require_extracted();
+    check_node(node, "short_circuit");
+    double conductance = admittance_(node, node);
+    return conductance == 0.0 ? infinity : 1.0 / conductance;
+}
+
+const std::vector<Element>& Substrate::element_list() const
+{
+    require_extracted();
+    return elements_;
+}
+
+std::vector<double> Substrate::images(double lateral) const
+{
+    ImageSet set = image_set(lateral);
+    std::vector<double> values;
+    for (std::size_t n = 0; n < set.weights.size(); ++n) {
+        values.push_back(set.weights[n]);
+        values.push_back(set.depths[n]);
+    }
+    return values;
+}
+
+std::vector<double> Substrate::tail(double lateral) const
+{
+    ImageSet set = image_set(lateral);
+    const Tail& tail = set.tail;
+    return {tail.c, tail.r, tail.step, double(tail.last_index), tail.a0, tail.a2};
+}
+
+double Substrate::green(double rho, double lateral, bool with_tail) const
+{
+    ImageSet set = image_set(lateral);
+    if (!std::isfinite(rho) || !(rho > 0.0))
+        throw std::runtime_error("green: rho must be positive, got " + describe(rho));
+    if (rho > set.lateral * (1.0 + 1e-12))
+        throw std::runtime_error("green: rho " + describe(rho) + " exceeds the lateral distance " +
+                                 describe(set.lateral) + " of the image set");
+    double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
+    return scale * image_sum(set, rho, with_tail);
+}
+
+void Substrate::write_matrices(const std::string& prefix) const
+{
+    require_extracted();
+
+    // raw panel matrix, little-endian whatever the host
+    std::size_t count = elements_.size();
+    std::FILE* file = std::fopen((prefix + ".P").c_str(), "wb");
+    if (!file)
+        throw std::runtime_error("write_matrices: cannot open " + prefix + ".P");
+    std::uint16_t probe = 1;
+    bool little = *reinterpret_cast<unsigned char*>(&probe) == 1;
+    std::vector<unsigned char> row(count * sizeof(double));
+    bool good = true;
+    for (std::size_t i = 0; i < count && good; ++i) {
+        for (std::size_t j = 0; j < count; ++j) {
+            double value = panel_matrix_(i, j);
+            unsigned char bytes[sizeof(double)];
+            std::memcpy(bytes, &value, sizeof(double));
+            if (!little)
+                std::reverse(bytes, bytes + sizeof(double));
+            std::memcpy(&row[j * sizeof(double)], bytes, sizeof(double));
+        }
+        good = std::fwrite(row.data(), 1, row.size(), file) == row.size();
+    }
+    good = std::fclose(file) == 0 && good;
+    if (!good)
+        throw std::runtime_error("write_matrices: failed writing " + prefix + ".P");
+
+    file = std::fopen((prefix + ".F").c_str(), "w");
+    if (!file)
+        throw std::runtime_error("write_matrices: cannot open " + prefix + ".F");
+    good = true;
+    for (const Element& element : elements_)
+        good = std::fprintf(file, "%d\n", element.contact) > 0 && good;
+    good = std::fclose(file) == 0 && good;
+    if (!good)
+        throw std::runtime_error("write_matrices: failed writing " + prefix + ".F");
+
+    file = std::fopen((prefix + ".Y").c_str(), "w");
+    if (!file)
+        throw std::runtime_error("write_matrices: cannot open " + prefix + ".Y");
+    good = true;
+    std::size_t nodes = admittance_.rows();
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t j = 0; j < nodes; ++j)
+            good = std::fprintf(file, j + 1 < nodes ? "%.17g " : "%.17g\n", admittance_(i, j)) > 0 && good;
+    good = std::fclose(file) == 0 && good;
+    if (!good)
+        throw std::runtime_error("write_matrices: failed writing " + prefix + ".Y");
+}
+
+}

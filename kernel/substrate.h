@@ -1,0 +1,82 @@
+#pragma once
+
+#include "images.h"
+
+#include <Eigen/Dense>
+
+#include <string>
+#include <vector>
+
+namespace ubiety {
+
+struct Rectangle {
+    double x1, y1, x2, y2;
+    int contact;
+};
+
+struct Element {
+    double x1, y1, x2, y2;
+    int contact;
+};
+
+class Substrate {
+public:
+    Substrate();
+
+    void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
+                   const std::string& bottom);
+    void set_discretisation(int panels_across, double grading, double largest_fraction);
+    void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
+    void extract();
+
+    int contact_count() const;
+    std::string contact_name(int index) const;
+    int element_count() const;
+    int image_count() const;
+    double asymmetry() const;
+
+    // (n + 1)^2 entries, row-major, reference node last
+    std::vector<double> admittance() const;
+    double two_terminal(int from, int to) const;
+    double direct(int from, int to) const;
+    double short_circuit(int node) const;
+
+    const std::vector<Element>& element_list() const;
+
+    // a lateral distance of 0 means that of the contacts added so far
+    std::vector<double> images(double lateral = 0.0) const;
+    std::vector<double> tail(double lateral = 0.0) const;
+    double green(double rho, double lateral = 0.0, bool with_tail = true) const;
+
+    void write_matrices(const std::string& prefix) const;
+
+private:
+    void require_stack() const;
+    void require_extracted() const;
+    void check_node(int node, const char* what) const;
+    double contacts_lateral() const;
+    ImageSet image_set(double lateral) const;
+    double largest_panel(const Rectangle& rectangle) const;
+    void build_elements();
+    void fill_panel_matrix(const ImageSet& images);
+
+    std::vector<double> thicknesses_;
+    std::vector<double> resistivities_;
+    bool stack_set_ = false;
+
+    int panels_across_ = 8;
+    double grading_ = 1.5;
+    double largest_fraction_ = 0.25;
+
+    std::vector<std::string> names_;
+    std::vector<Rectangle> rectangles_;
+
+    bool extracted_ = false;
+    std::vector<Element> elements_;
+    int image_count_ = 0;
+    double asymmetry_ = 0.0;
+    Eigen::MatrixXd panel_matrix_;
+    Eigen::MatrixXd admittance_;
+};
+
+}

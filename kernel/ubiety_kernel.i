@@ -1,0 +1,97 @@
+%module ubiety_kernel
+
+%{
+#include "substrate.h"
+#include "integrals.h"
+#include "panels.h"
+#include "images.h"
+%}
+
+%include <std_string.i>
+
+%exception {
+    try {
+        $action
+    } catch (const std::exception& error) {
+        Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
+        SWIG_fail;
+    }
+}
+
+// Tcl lists of numbers in, Tcl lists of doubles out
+%typemap(in) const std::vector<double>& (std::vector<double> values) {
+    int length;
+    Tcl_Obj** items;
+    if (Tcl_ListObjGetElements(interp, $input, &length, &items) != TCL_OK)
+        SWIG_fail;
+    for (int i = 0; i < length; ++i) {
+        double value;
+        if (Tcl_GetDoubleFromObj(interp, items[i], &value) != TCL_OK)
+            SWIG_fail;
+        values.push_back(value);
+    }
+    $1 = &values;
+}
+
+%typemap(out) std::vector<double> {
+    Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+    for (double value : $1)
+        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(value));
+    Tcl_SetObjResult(interp, list);
+}
+
+%typemap(out) Tcl_Obj* {
+    Tcl_SetObjResult(interp, $1);
+}
+
+namespace ubiety {
+
+class Substrate {
+public:
+    Substrate();
+    void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
+                   const std::string& bottom);
+    void set_discretisation(int panels_across, double grading, double largest_fraction);
+    void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
+    void extract();
+    int contact_count() const;
+    std::string contact_name(int index) const;
+    int element_count() const;
+    int image_count() const;
+    double asymmetry() const;
+    std::vector<double> admittance() const;
+    double two_terminal(int from, int to) const;
+    double direct(int from, int to) const;
+    double short_circuit(int node) const;
+    std::vector<double> images(double lateral = 0.0) const;
+    std::vector<double> tail(double lateral = 0.0) const;
+    double green(double rho, double lateral = 0.0, bool with_tail = true) const;
+    void write_matrices(const std::string& prefix) const;
+};
+
+double rect_integral(double x1, double y1, double x2, double y2, double x, double y, double depth);
+std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
+                                double largest);
+
+}
+
+// contact indices come back as integers
+%extend ubiety::Substrate {
+    Tcl_Obj* elements() const {
+        Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+        for (const ubiety::Element& element : $self->element_list()) {
+            Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(element.x1));
+            Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(element.y1));
+            Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(element.x2));
+            Tcl_ListObjAppendElement(nullptr, list, Tcl_NewDoubleObj(element.y2));
+            Tcl_ListObjAppendElement(nullptr, list, Tcl_NewIntObj(element.contact));
+        }
+        return list;
+    }
+}
+
+%inline %{
+int nimages() {
+    return int(ubiety::NIMAGES);
+}
+%}

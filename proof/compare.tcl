@@ -1,0 +1,192 @@
+namespace eval ::proof {
+    variable flag_pct 5.0
+}
+
+# extractor output in list format
+proc ::proof::parse_extractor {text} {
+    set result [dict create geometry "" stack "" contacts {} elements "" seconds "" pairs {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set word [lindex $words 0]
+        switch -- $word {
+            geometry - stack - elements - seconds {
+                if {[llength $words] != 2} {
+                    error "extractor output line $number: unparsed line: $line"
+                }
+                if {$word in {elements seconds} && ![string is double -strict [lindex $words 1]]} {
+                    error "extractor output line $number: not a number: $line"
+                }
+                dict set result $word [lindex $words 1]
+            }
+            contacts {
+                if {[llength $words] < 2} {
+                    error "extractor output line $number: unparsed line: $line"
+                }
+                dict set result contacts [lrange $words 1 end]
+            }
+            pair {
+                if {[llength $words] != 4} {
+                    error "extractor output line $number: unparsed line: $line"
+                }
+                lassign $words - from to ohms
+                if {$ohms ne "inf" && (![string is double -strict $ohms] || [string match -nocase *n* $ohms] || $ohms <= 0)} {
+                    error "extractor output line $number: bad resistance: $line"
+                }
+                if {$ohms eq "inf"} {
+                    set ohms Inf
+                }
+                dict set result pairs "$from $to" $ohms
+            }
+            default {
+                error "extractor output line $number: unparsed line: $line"
+            }
+        }
+    }
+    foreach word {geometry stack seconds} {
+        if {[dict get $result $word] eq ""} {
+            error "extractor output: no $word line"
+        }
+    }
+    if {![llength [dict get $result contacts]]} {
+        error "extractor output: no contacts line"
+    }
+    return $result
+}
+
+proc ::proof::run_extractor {stackfile geometryfile} {
+    set script [file join $::proof::root bin extract.tcl]
+    if {![file isfile $script]} {
+        error "extractor $script: no such file"
+    }
+    set command [list [info nameofexecutable] $script -stack $stackfile -geometry $geometryfile -format list]
+    if {[catch {exec {*}$command 2>@1} text]} {
+        error "extractor failed on $geometryfile: $text"
+    }
+    if {[catch {parse_extractor $text} result]} {
+        error "$result (geometry $geometryfile)"
+    }
+    return $result
+}
+
+# look up a pair in either order
+proc ::proof::pair_value {pairs a b} {
+    if {[dict exists $pairs "$a $b"]} {
+        return [dict get $pairs "$a $b"]
+    }
+    if {$b ne "reference" && [dict exists $pairs "$b $a"]} {
+        return [dict get $pairs "$b $a"]
+    }
+    return ""
+}
+
+# rows {pair extractor mesh error status}; status ok or unreachable
+proc ::proof::compare_pairs {mesh extracted} {
+    set rows {}
+    dict for {pair value} $mesh {
+        lassign $pair a b
+        set other [pair_value $extracted $a $b]
+        set finite [expr {$other ne "" && $other ne "Inf" && $value ne "Inf"}]
+        if {$finite} {
+            set error [expr {($other - $value) / $value * 100.0}]
+            lappend rows [list $pair $other $value $error ok]
+        } elseif {$other eq "Inf" && $value eq "Inf"} {
+            lappend rows [list $pair $other $value "" ok]
+        } else {
+            lappend rows [list $pair [expr {$other eq "" ? "missing" : $other}] $value "" unreachable]
+        }
+    }
+    return $rows
+}
+
+proc ::proof::flagged {error} {
+    variable flag_pct
+    expr {$error ne "" && abs($error) > $flag_pct}
+}
+
+# worst row by magnitude of error; rows carry a leading label
+proc ::proof::worst {rows} {
+    set best ""
+    foreach row $rows {
+        set error [lindex $row end-1]
+        if {$error eq ""} continue
+        if {$best eq "" || abs($error) > abs([lindex $best end-1])} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+proc ::proof::format_ohms {value} {
+    if {$value eq "Inf" || $value eq "missing"} {
+        return $value
+    }
+    return [format %.6g $value]
+}
+
+proc ::proof::table {rows} {
+    set lines [list [format "%-20s %14s %14s %9s" pair "extractor ohm" "mesh ohm" "error %"]]
+    foreach row $rows {
+        lassign $row pair extractor mesh error status
+        set shown [expr {$error eq "" ? $status : [format %+.3f $error]}]
+        set mark [expr {[flagged $error] ? " over 5%" : ""}]
+        lappend lines [format "%-20s %14s %14s %9s%s" [join $pair -] [format_ohms $extractor] \
+            [format_ohms $mesh] $shown $mark]
+    }
+    return [join $lines \n]
+}
+
+# mesh error estimates in percent
+# The refined mesh halves the steps under the median, the edge steps among them. For a
+# first-order method (p = 1) R(h) = R + C h, so R_base - R = 2 (R_base - R_refined) and
+# the error of the base mesh is the change times 2^p / (2^p - 1) = 2.
+proc ::proof::refinement_estimate {base refined extended} {
+    set a 0.0
+    set b 0.0
+    dict for {pair value} $base {
+        set a [expr {max($a, 2.0 * abs([dict get $refined $pair] - $value) / $value * 100.0)}]
+        set b [expr {max($b, abs([dict get $extended $pair] - $value) / $value * 100.0)}]
+    }
+    return [dict create estimate_a $a estimate_b $b mesh_refinement_pct [expr {max($a, $b)}]]
+}
+
+# counts of errors in 0.5% bins, keyed by the bin's lower edge
+proc ::proof::histogram {errors {width 0.5}} {
+    set bins {}
+    foreach error $errors {
+        set low [expr {floor($error / $width) * $width}]
+        set key [format %.1f $low]
+        dict incr bins $key
+    }
+    set result {}
+    foreach key [lsort -real [dict keys $bins]] {
+        lappend result $key [dict get $bins $key]
+    }
+    return $result
+}
+
+# the extractor must have read the same geometry
+proc ::proof::check_extracted {extracted geometry} {
+    if {[dict get $extracted geometry] ne [dict get $geometry name]} {
+        error "extractor reports geometry [dict get $extracted geometry], expected [dict get $geometry name]"
+    }
+    set expected [lsort [dict keys [dict get $geometry contacts]]]
+    if {[lsort [dict get $extracted contacts]] ne $expected} {
+        error "extractor reports contacts [dict get $extracted contacts], expected $expected"
+    }
+}
+
+# fresh mesh values must repeat the committed ones
+proc ::proof::check_same {what fresh committed {limit 1e-6}} {
+    dict for {pair value} $committed {
+        if {![dict exists $fresh $pair]} {
+            error "$what: fresh mesh has no pair [join $pair -]"
+        }
+        set change [expr {abs([dict get $fresh $pair] - $value) / $value}]
+        if {$change > $limit} {
+            error "$what pair [join $pair -]: fresh mesh [dict get $fresh $pair] differs from committed $value by [format %.3g $change] relative"
+        }
+    }
+}

@@ -1,0 +1,138 @@
+namespace eval ::ubiety {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable results
+    array set results {}
+    variable result_count 0
+    namespace export extract_substrate
+}
+
+proc ::ubiety::load_kernel {} {
+    variable root
+    if {[namespace exists ::ubiety_kernel]} {
+        return
+    }
+    set library [file join $root build kernel ubiety_kernel.so]
+    if {![file exists $library]} {
+        error "kernel not built: $library is missing (run make kernel)"
+    }
+    load $library Ubiety_kernel
+}
+
+# contacts are {name x1 y1 x2 y2} in um; a name may repeat for a contact
+# made of several rectangles
+proc ::ubiety::extract_substrate {args} {
+    variable root
+    variable results
+    variable result_count
+    variable current_stack
+
+    set options [parse_options extract_substrate $args {-stack -geometry -contacts -name -out}]
+    if {[dict exists $options -geometry] == [dict exists $options -contacts]} {
+        error "extract_substrate: give exactly one of -geometry FILE and -contacts LIST"
+    }
+    if {[dict exists $options -stack]} {
+        set stack_name [dict get $options -stack]
+    } elseif {$current_stack ne ""} {
+        set stack_name $current_stack
+    } else {
+        error "extract_substrate: no stack, load one with define_stack"
+    }
+    set stack [stack $stack_name]
+
+    if {[dict exists $options -geometry]} {
+        set geometry [read_geometry [dict get $options -geometry]]
+        set name [dict get $geometry name]
+        set contacts [dict get $geometry contacts]
+    } else {
+        set contacts [dict get $options -contacts]
+        set name block
+        foreach contact $contacts {
+            if {[llength $contact] != 5} {
+                error "extract_substrate: contact \"$contact\" is not {name x1 y1 x2 y2}"
+            }
+            box "contact [lindex $contact 0]" [lrange $contact 1 end]
+        }
+        check_contacts $contacts ""
+    }
+    if {[dict exists $options -name]} {
+        set name [dict get $options -name]
+    }
+    if {[llength $contacts] == 0} {
+        error "extract_substrate: no contact"
+    }
+
+    # stack into the kernel
+    set bottom [dict get $stack bottom]
+    if {$bottom ne "open"} {
+        error "extract_substrate: stack $stack_name has a $bottom bottom, which is not built yet"
+    }
+    set thicknesses {}
+    set resistivities {}
+    foreach layer [dict get $stack layers] {
+        if {[dict get $layer thickness] ne ""} {
+            lappend thicknesses [dict get $layer thickness]
+        }
+        lappend resistivities [dict get $layer resistivity]
+    }
+
+    load_kernel
+    set substrate [::ubiety_kernel::Substrate]
+    try {
+        $substrate set_stack $thicknesses $resistivities $bottom
+        $substrate set_discretisation $parameters::panels_across $parameters::grading $parameters::largest_fraction
+        foreach contact $contacts {
+            $substrate add_contact {*}$contact
+        }
+        set start [clock microseconds]
+        $substrate extract
+        set seconds [expr {([clock microseconds] - $start) * 1e-6}]
+
+        set count [$substrate contact_count]
+        set names {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend names [$substrate contact_name $i]
+        }
+        set pairs {}
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
+                set to [expr {$j == $count ? "reference" : [lindex $names $j]}]
+                lappend pairs [list [lindex $names $i] $to \
+                    [$substrate two_terminal $i $j] \
+                    [$substrate direct $i $j]]
+            }
+        }
+        set short_circuit {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend short_circuit [$substrate short_circuit $i]
+        }
+
+        set out [file join $root build $name]
+        if {[dict exists $options -out]} {
+            set out [dict get $options -out]
+        }
+        file mkdir $out
+        $substrate write_matrices [file join $out substrate_$stack_name]
+
+        set result [dict create \
+            geometry $name stack $stack_name contacts $names \
+            elements [$substrate element_count] images [$substrate image_count] \
+            nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
+            seconds $seconds pairs $pairs short_circuit $short_circuit \
+            admittance [$substrate admittance] out $out \
+            parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction]]
+    } finally {
+        rename $substrate ""
+    }
+
+    set handle substrate[incr result_count]
+    set results($handle) $result
+    return $handle
+}
+
+proc ::ubiety::result {handle} {
+    variable results
+    if {![info exists results($handle)]} {
+        error "no extraction named $handle"
+    }
+    return $results($handle)
+}

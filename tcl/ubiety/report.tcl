@@ -1,0 +1,61 @@
+namespace eval ::ubiety {
+    namespace export report_substrate
+}
+
+proc ::ubiety::format_ohms {value} {
+    if {$value in {Inf inf}} {
+        return inf
+    }
+    return [format %.9g $value]
+}
+
+# -format list gives one word per line for scripts, table is for people
+proc ::ubiety::report_substrate {args} {
+    if {[llength $args] < 1} {
+        error "report_substrate: expected ?-format table|list? HANDLE"
+    }
+    set handle [lindex $args end]
+    set options [parse_options report_substrate [lrange $args 0 end-1] {-format}]
+    set format table
+    if {[dict exists $options -format]} {
+        set format [dict get $options -format]
+    }
+    set result [result $handle]
+
+    set lines {}
+    switch -- $format {
+        list {
+            lappend lines "geometry [dict get $result geometry]"
+            lappend lines "stack [dict get $result stack]"
+            lappend lines "contacts [join [dict get $result contacts]]"
+            lappend lines "elements [dict get $result elements]"
+            lappend lines "seconds [format %.3f [dict get $result seconds]]"
+            foreach pair [dict get $result pairs] {
+                lassign $pair from to resistance
+                lappend lines "pair $from $to [format_ohms $resistance]"
+            }
+        }
+        table {
+            lappend lines "geometry [dict get $result geometry] on stack [dict get $result stack]"
+            lappend lines [format "%d elements, %d explicit images (NIMAGES %d), asymmetry %.2e, %.3f s" \
+                [dict get $result elements] [dict get $result images] [dict get $result nimages] \
+                [dict get $result asymmetry] [dict get $result seconds]]
+            lappend lines [format "parameters: panels across %s, grading %s, largest fraction %s" {*}[dict get $result parameters]]
+            lappend lines ""
+            lappend lines [format "%-12s %-12s %16s %16s" from to "two-terminal" "direct"]
+            foreach pair [dict get $result pairs] {
+                lassign $pair from to resistance direct
+                lappend lines [format "%-12s %-12s %16s %16s" $from $to [format_ohms $resistance] [format_ohms $direct]]
+            }
+            lappend lines ""
+            lappend lines [format "%-12s %16s" contact "R_is"]
+            foreach name [dict get $result contacts] value [dict get $result short_circuit] {
+                lappend lines [format "%-12s %16s" $name [format_ohms $value]]
+            }
+        }
+        default {
+            error "report_substrate: unknown format \"$format\", expected table or list"
+        }
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,99 @@
+source [file join [file dirname [info script]] setup.tcl]
+package require ubiety
+
+::ubiety::define_stack [file join $::root stacks uniform15.stack]
+::ubiety::define_stack [file join $::root stacks epi7_p0p05_open.stack]
+
+proc pair_value {handle from to} {
+    foreach pair [dict get [::ubiety::result $handle] pairs] {
+        if {[lindex $pair 0] eq $from && [lindex $pair 1] eq $to} {
+            return [lindex $pair 2]
+        }
+    }
+    error "no pair $from $to"
+}
+
+# closed form of a square plate on a half space: rho / (2 pi 0.3667874 a)
+test extract-1.1 {10 um square on uniform15 against the square plate} -body {
+    set handle [::ubiety::extract_substrate -stack uniform15 -geometry [case_file proof tuning uniform15 square10.geom] -out [file join $::root build tests square10]]
+    set closed [expr {15e4 / (2 * acos(-1) * 0.3667874 * 10)}]
+    set error [expr {abs([pair_value $handle c1 reference] / $closed - 1)}]
+    expr {$error < 0.01 ? "ok" : "off by [expr {$error * 100}] %"}
+} -result ok
+
+# two contacts and the reference: the two-terminal value from the three
+# conductances by hand, series of the two reference branches across g12
+test extract-2.1 {two-terminal pair from the admittance by hand} -body {
+    set handle [::ubiety::extract_substrate -stack epi7_p0p05_open -geometry [case_file proof heldout epi7_p0p05_open squares7_d35.geom] -out [file join $::root build tests squares7]]
+    set y [dict get [::ubiety::result $handle] admittance]
+    set g12 [expr {-[lindex $y 1]}]
+    set g1r [expr {-[lindex $y 2]}]
+    set g2r [expr {-[lindex $y 5]}]
+    set hand [expr {1.0 / ($g12 + 1.0 / (1.0 / $g1r + 1.0 / $g2r))}]
+    set reported [pair_value $handle c1 c2]
+    expr {abs($reported / $hand - 1) < 1e-9 ? "ok" : "$reported against $hand"}
+} -result ok
+
+test extract-2.2 {resistance to the reference is one over the conductance when the other contact floats} -body {
+    set y [dict get [::ubiety::result $handle] admittance]
+    set g12 [expr {-[lindex $y 1]}]
+    set g1r [expr {-[lindex $y 2]}]
+    set g2r [expr {-[lindex $y 5]}]
+    set hand [expr {1.0 / ($g1r + 1.0 / (1.0 / $g12 + 1.0 / $g2r))}]
+    set reported [pair_value $handle c1 reference]
+    expr {abs($reported / $hand - 1) < 1e-9 ? "ok" : "$reported against $hand"}
+} -result ok
+
+test extract-2.3 {direct resistance and R_is from the admittance} -body {
+    set result [::ubiety::result $handle]
+    set y [dict get $result admittance]
+    set direct [lindex [lindex [dict get $result pairs] 0] 3]
+    set short [lindex [dict get $result short_circuit] 0]
+    list [expr {abs($direct * -[lindex $y 1] - 1) < 1e-12}] [expr {abs($short * [lindex $y 0] - 1) < 1e-12}]
+} -result {1 1}
+
+test extract-3.1 {contact list input gives the same values as the geometry file} -body {
+    set geometry [::ubiety::read_geometry [case_file proof heldout uniform15 cell_pair_unequal.geom]]
+    set first [::ubiety::extract_substrate -stack uniform15 -geometry [case_file proof heldout uniform15 cell_pair_unequal.geom] -out [file join $::root build tests pair_a]]
+    set second [::ubiety::extract_substrate -stack uniform15 -contacts [dict get $geometry contacts] -out [file join $::root build tests pair_b]]
+    expr {[pair_value $first c1 c2] == [pair_value $second c1 c2]}
+} -result 1
+
+test extract-3.2 {overlapping contact list refused} -body {
+    ::ubiety::extract_substrate -stack uniform15 -contacts {{a 0 0 2 2} {b 1 1 3 3}}
+} -returnCodes error -result {contacts a and b overlap}
+
+test extract-3.3 {garbled contact list refused} -body {
+    ::ubiety::extract_substrate -stack uniform15 -contacts {{a 0 0 2}}
+} -returnCodes error -result {extract_substrate: contact "a 0 0 2" is not {name x1 y1 x2 y2}}
+
+test extract-3.4 {a finite bottom is refused until it is built} -body {
+    set file [scratch_file chip.stack "stack chip10\nlayer a -thickness 10 -resistivity 20\nbottom insulating\n"]
+    ::ubiety::define_stack $file
+    ::ubiety::extract_substrate -stack chip10 -contacts {{a 0 0 2 2}}
+} -returnCodes error -result {extract_substrate: stack chip10 has a insulating bottom, which is not built yet}
+
+test extract-3.5 {unknown stack refused} -body {
+    ::ubiety::extract_substrate -stack nokit -contacts {{a 0 0 2 2}}
+} -returnCodes error -result {no stack named nokit, load it with define_stack}
+
+test report-1.1 {list report has one line per pair and the reference} -body {
+    set handle [::ubiety::extract_substrate -stack uniform15 -geometry [case_file proof heldout uniform15 cell_three.geom] -out [file join $::root build tests three]]
+    set lines [split [::ubiety::report_substrate -format list $handle] \n]
+    list [lindex $lines 0] [lindex $lines 2] [llength [lsearch -all $lines "pair *"]] [lrange [lindex [lsearch -inline -all $lines "pair *"] end] 0 2]
+} -result {{geometry cell_three} {contacts c1 c2 c3} 6 {pair c3 reference}}
+
+test report-1.2 {unknown report format refused} -body {
+    ::ubiety::report_substrate -format csv $handle
+} -returnCodes error -result {report_substrate: unknown format "csv", expected table or list}
+
+test report-1.3 {inf is printed as inf} -body {
+    ::ubiety::format_ohms Inf
+} -result inf
+
+test cli-1.1 {command line prints the table and fails on a missing file} -body {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin extract.tcl] -stack [file join $::root stacks uniform15.stack] -geometry /nonexistent/g.geom} message]
+    list $status [string match "*cannot read file*" $message]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,608 @@
+source [file join [file dirname [info script]] setup.tcl]
+if {![namespace exists ::ubiety_kernel]} {
+    load [file join $::root build kernel ubiety_kernel.so] Ubiety_kernel
+}
+package require math::special
+
+set pi [expr {acos(-1)}]
+set epi_reflection [expr {(1.0 / 15 - 1.0 / 0.05) / (1.0 / 15 + 1.0 / 0.05)}]
+
+proc substrate {thicknesses resistivities {discretisation {8 1.5 0.25}}} {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack $thicknesses $resistivities open
+    $substrate set_discretisation {*}$discretisation
+    return $substrate
+}
+
+proc relative {value reference} {
+    expr {abs($value / $reference - 1.0)}
+}
+
+proc within {value reference tolerance} {
+    set error [relative $value $reference]
+    if {$error <= $tolerance} {
+        return ok
+    }
+    return "$value against $reference, off by [format %.3g [expr {$error * 100}]] %"
+}
+
+proc node_count {substrate} {
+    expr {[$substrate contact_count] + 1}
+}
+
+proc admittance_entry {y nodes i j} {
+    lindex $y [expr {$i * $nodes + $j}]
+}
+
+# one-dimensional division
+
+proc side_faults {sizes length cap} {
+    set faults {}
+    set total 0.0
+    foreach size $sizes {
+        set total [expr {$total + $size}]
+        if {$size > $cap * (1 + 1e-9)} {
+            lappend faults "panel $size over the cap $cap"
+        }
+    }
+    if {[relative $total $length] > 1e-12} {
+        lappend faults "sum $total for a side of $length"
+    }
+    set count [llength $sizes]
+    for {set i 0} {$i < $count} {incr i} {
+        set mirror [lindex $sizes end-$i]
+        if {[relative [lindex $sizes $i] $mirror] > 1e-12} {
+            lappend faults "not symmetric at $i"
+        }
+    }
+    for {set i 1} {$i < ($count + 1) / 2} {incr i} {
+        if {[lindex $sizes $i] < [lindex $sizes [expr {$i - 1}]] * (1 - 1e-12)} {
+            lappend faults "shrinks towards the middle at $i"
+        }
+    }
+    return $faults
+}
+
+test kernel-1.1 {shortest side gets exactly the graded panels} -body {
+    set sizes [::ubiety_kernel::divide_side 10 10 8 1.5 2.5]
+    list [llength $sizes] [side_faults $sizes 10 2.5] [format %.6f [lindex $sizes 0]]
+} -result {8 {} 0.615385}
+
+test kernel-1.2 {odd panel count on the shortest side} -body {
+    set sizes [::ubiety_kernel::divide_side 10 10 7 1.5 5]
+    list [llength $sizes] [side_faults $sizes 10 5]
+} -result {7 {}}
+
+test kernel-1.3 {long side ramps up to the cap and fills the middle} -body {
+    set sizes [::ubiety_kernel::divide_side 100 10 8 1.5 1.75]
+    list [llength $sizes] [side_faults $sizes 100 1.75] [format %.6f [lindex $sizes 30]]
+} -result {60 {} 1.743590}
+
+test kernel-1.4 {awkward lengths keep every property} -body {
+    set faults {}
+    foreach {length shortest panels grading cap} {
+        37.3 3 5 1.3 0.6   3.01 3 8 1.5 0.9   101 10 8 1 2.5   12.345 0.7 3 2.2 0.35
+        1000 1 16 1.1 0.2  5 5 2 10 5        6.2 1.1 9 1.7 0.275
+    } {
+        set sizes [::ubiety_kernel::divide_side $length $shortest $panels $grading $cap]
+        foreach fault [side_faults $sizes $length $cap] {
+            lappend faults "$length $shortest $panels $grading $cap: $fault"
+        }
+    }
+    set faults
+} -result {}
+
+test kernel-1.5 {grading 1 gives equal panels} -body {
+    lsort -unique [::ubiety_kernel::divide_side 10 10 8 1 5]
+} -result 1.25
+
+test kernel-1.6 {one panel across} -body {
+    ::ubiety_kernel::divide_side 10 10 1 1.5 10
+} -result 10.0
+
+test kernel-1.7 {one panel across with a cap below it splits evenly} -body {
+    set sizes [::ubiety_kernel::divide_side 10 10 1 1.5 4]
+    list [llength $sizes] [side_faults $sizes 10 4]
+} -result {3 {}}
+
+test kernel-1.8 {cap just below the edge panel gives equal panels} -body {
+    # the edge panel is 10 / 16.25 = 0.6154
+    set sizes [::ubiety_kernel::divide_side 10 10 8 1.5 0.6]
+    list [llength $sizes] [llength [lsort -unique $sizes]] [side_faults $sizes 10 0.6]
+} -result {17 1 {}}
+
+# one ramp panel fits, but the middle would come out smaller than it
+test kernel-1.9 {cap just above the edge panel} -body {
+    set sizes [::ubiety_kernel::divide_side 10 10 8 1.5 0.62]
+    list [llength $sizes] [side_faults $sizes 10 0.62]
+} -result {17 {}}
+
+test kernel-1.10 {bad division arguments} -body {
+    set messages {}
+    foreach arguments {
+        {10 10 8 0.99 2}  {10 10 0 1.5 2}  {10 0 8 1.5 2}  {9 10 8 1.5 2}  {10 10 8 1.5 0}
+    } {
+        lappend messages [catch {::ubiety_kernel::divide_side {*}$arguments}]
+    }
+    set messages
+} -result {1 1 1 1 1}
+
+# closed-form panel integral against numerical ones
+
+# midpoint rule on a grid, for a point away from the rectangle or below it
+proc grid_integral {x1 y1 x2 y2 x y depth steps} {
+    set hx [expr {double($x2 - $x1) / $steps}]
+    set hy [expr {double($y2 - $y1) / $steps}]
+    set total 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set dx [expr {$x1 + ($i + 0.5) * $hx - $x}]
+        for {set j 0} {$j < $steps} {incr j} {
+            set dy [expr {$y1 + ($j + 0.5) * $hy - $y}]
+            set total [expr {$total + 1.0 / sqrt($dx * $dx + $dy * $dy + $depth * $depth)}]
+        }
+    }
+    expr {$total * $hx * $hy}
+}
+
+# polar coordinates about a point inside the rectangle, midpoint rule in both
+proc polar_integral {x1 y1 x2 y2 x y depth steps} {
+    set total 0.0
+    set dt [expr {2 * $::pi / $steps}]
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {($i + 0.5) * $dt}]
+        set c [expr {cos($t)}]
+        set s [expr {sin($t)}]
+        set reach 1e300
+        if {$c > 0} {set reach [expr {min($reach, ($x2 - $x) / $c)}]}
+        if {$c < 0} {set reach [expr {min($reach, ($x1 - $x) / $c)}]}
+        if {$s > 0} {set reach [expr {min($reach, ($y2 - $y) / $s)}]}
+        if {$s < 0} {set reach [expr {min($reach, ($y1 - $y) / $s)}]}
+        set dr [expr {$reach / 200.0}]
+        for {set k 0} {$k < 200} {incr k} {
+            set r [expr {($k + 0.5) * $dr}]
+            set total [expr {$total + $r / sqrt($r * $r + $depth * $depth) * $dr}]
+        }
+    }
+    expr {$total * $dt}
+}
+
+test kernel-2.1 {rect_integral at depth 0, point outside} -body {
+    within [::ubiety_kernel::rect_integral 0 0 2 1 3 0.5 0] [grid_integral 0 0 2 1 3 0.5 0 300] 1e-5
+} -result ok
+
+test kernel-2.2 {rect_integral at depth 0, point inside} -body {
+    within [::ubiety_kernel::rect_integral 0 0 2 1 0.7 0.4 0] [polar_integral 0 0 2 1 0.7 0.4 0 4000] 1e-5
+} -result ok
+
+test kernel-2.3 {rect_integral below the rectangle} -body {
+    within [::ubiety_kernel::rect_integral 0 0 2 1 0.7 0.4 0.3] [grid_integral 0 0 2 1 0.7 0.4 0.3 400] 1e-5
+} -result ok
+
+test kernel-2.4 {rect_integral away and deep} -body {
+    within [::ubiety_kernel::rect_integral -1 -2 1 3 4 -1 2.5] [grid_integral -1 -2 1 3 4 -1 2.5 200] 1e-5
+} -result ok
+
+# on an edge the rectangle is half of its mirror-doubled self
+test kernel-2.5 {rect_integral from a corner and from an edge} -body {
+    list [within [::ubiety_kernel::rect_integral 0 0 1 1 0 0 0] [expr {2 * log(1 + sqrt(2))}] 1e-14] \
+        [within [::ubiety_kernel::rect_integral 0 0 2 1 1 0 0] [expr {[polar_integral 0 -1 2 1 1 0 0 4000] / 2}] 1e-5]
+} -result {ok ok}
+
+test kernel-2.6 {rect_integral refuses an empty rectangle and a negative depth} -body {
+    list [catch {::ubiety_kernel::rect_integral 0 0 0 1 0 0 0}] \
+        [catch {::ubiety_kernel::rect_integral 0 0 1 1 0 0 -1}]
+} -result {1 1}
+
+# spreading resistance against closed forms
+
+# square plate on a half space: rho / (2 pi 0.3667874 a)
+test kernel-3.1 {10 um square on 15 ohm cm against the square plate} -body {
+    set substrate [substrate {} 15 {16 1.5 0.25}]
+    $substrate add_contact c1 -5 -5 5 5
+    $substrate extract
+    within [$substrate two_terminal 0 1] [expr {15e4 / (2 * $pi * 0.3667874 * 10)}] 0.01
+} -cleanup {
+    rename $substrate ""
+} -result ok
+
+# at the default discretisation the collocation is 2.1 % high
+test kernel-3.2 {square plate at the default discretisation} -constraints knownMiss -body {
+    set substrate [substrate {} 15]
+    $substrate add_contact c1 -5 -5 5 5
+    $substrate extract
+    within [$substrate two_terminal 0 1] [expr {15e4 / (2 * $pi * 0.3667874 * 10)}] 0.01
+} -cleanup {
+    rename $substrate ""
+} -result ok
+
+# 24 strips, each as wide as the disc at its middle
+test kernel-3.3 {staircase disc under one name against rho / (4 r)} -body {
+    set substrate [substrate {} 15 {2 1 1}]
+    set radius 10.0
+    set strips 24
+    for {set k 0} {$k < $strips} {incr k} {
+        set y1 [expr {-$radius + $k * 2 * $radius / $strips}]
+        set y2 [expr {-$radius + ($k + 1) * 2 * $radius / $strips}]
+        set middle [expr {($y1 + $y2) / 2}]
+        set half [expr {sqrt($radius * $radius - $middle * $middle)}]
+        $substrate add_contact disc [expr {-$half}] $y1 $half $y2
+    }
+    $substrate extract
+    list [$substrate contact_count] [within [$substrate two_terminal 0 1] [expr {15e4 / (4 * $radius)}] 0.015]
+} -cleanup {
+    rename $substrate ""
+} -result {1 ok}
+
+# image series against the spectral form
+
+# G(rho) 2 pi / rho_1 = 1 / rho + integral of J0(k rho) (F(k) - 1), Simpson in k;
+# F - 1 falls as exp(-14 k), so k = 2 leaves under 1e-9 of the result, and
+# k rho stays below 40 where the tcllib J0 holds 1e-8
+proc spectral_green {rho reflection thickness} {
+    set top 2.0
+    set steps 2000
+    set step [expr {$top / $steps}]
+    set total 0.0
+    for {set i 0} {$i <= $steps} {incr i} {
+        set k [expr {$i * $step}]
+        set y [expr {exp(-2 * $k * $thickness)}]
+        set f [expr {(1 + $reflection * $y) / (1 - $reflection * $y) - 1}]
+        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
+        set total [expr {$total + $weight * [::math::special::J0 [expr {$k * $rho}]] * $f}]
+    }
+    expr {15e4 / (2 * $::pi) * ($total * $step / 3 + 1.0 / $rho)}
+}
+
+set spectral {}
+foreach rho {0.5 2 7 20} {
+    dict set spectral $rho [spectral_green $rho $epi_reflection 7.0]
+}
+
+test kernel-4.1 {two-layer images follow 2 K^n at 2 n h} -body {
+    set substrate [substrate 7 {15 0.05}]
+    set images [$substrate images 20]
+    set faults {}
+    foreach n {0 1 2 3 14} {
+        lassign [lrange $images [expr {2 * $n}] [expr {2 * $n + 1}]] weight depth
+        set expected [expr {$n == 0 ? 1.0 : 2 * $epi_reflection ** $n}]
+        if {[relative $weight $expected] > 1e-12 || abs($depth - 14 * $n) > 1e-9} {
+            lappend faults "term $n: $weight at $depth"
+        }
+    }
+    list [expr {[llength $images] / 2}] $faults
+} -cleanup {
+    rename $substrate ""
+} -result {15 {}}
+
+test kernel-4.2 {two-layer tail is the geometric sequence} -body {
+    set substrate [substrate 7 {15 0.05}]
+    lassign [$substrate tail 20] c r step last
+    list [within $c 2 1e-12] [within $r $epi_reflection 1e-12] [within $step 14 1e-12] $last
+} -cleanup {
+    rename $substrate ""
+} -result {ok ok ok 14.0}
+
+test kernel-4.3 {green against the spectral integral, K = -0.9934} -body {
+    set substrate [substrate 7 {15 0.05}]
+    set results {}
+    dict for {rho reference} $spectral {
+        lappend results $rho [within [$substrate green $rho 20] $reference 1e-3]
+    }
+    set results
+} -cleanup {
+    rename $substrate ""
+} -result {0.5 ok 2 ok 7 ok 20 ok}
+
+# at 20 um the tail carries most of the sum
+test kernel-4.4 {green without the tail misses} -body {
+    set substrate [substrate 7 {15 0.05}]
+    set reference [dict get $spectral 20]
+    set error [relative [$substrate green 20 20 0] $reference]
+    expr {$error > 1e-2 ? "misses" : "within [expr {$error * 100}] %"}
+} -cleanup {
+    rename $substrate ""
+} -result misses
+
+test kernel-4.5 {one layer has a single image and no tail} -body {
+    set substrate [substrate {} 15]
+    list [$substrate images 10] [$substrate tail 10] \
+        [within [$substrate green 3 10] [expr {15e4 / (2 * $pi * 3)}] 1e-14]
+} -cleanup {
+    rename $substrate ""
+} -result {{1.0 0.0} {0.0 0.0 0.0 0.0 0.0 0.0} ok}
+
+test kernel-4.6 {three layers on a lattice against the spectral form} -body {
+    # 4 um of 1 ohm cm, 2 um of 2 ohm cm, then 4 ohm cm, by the layer recursion
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {4 2} {1 2 4} open
+    set upper [expr {(1.0 - 0.5) / (1.0 + 0.5)}]
+    set lower [expr {(0.5 - 0.25) / (0.5 + 0.25)}]
+    set results {}
+    foreach rho {1 10} {
+        set total 0.0
+        set steps 2000
+        set step [expr {3.0 / $steps}]
+        for {set i 0} {$i <= $steps} {incr i} {
+            set k [expr {$i * $step}]
+            set y1 [expr {exp(-8 * $k)}]
+            set y2 [expr {exp(-4 * $k)}]
+            set gamma [expr {($upper + $lower * $y2) / (1 + $upper * $lower * $y2)}]
+            set f [expr {(1 + $gamma * $y1) / (1 - $gamma * $y1) - 1}]
+            set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
+            set total [expr {$total + $weight * [::math::special::J0 [expr {$k * $rho}]] * $f}]
+        }
+        set reference [expr {1e4 / (2 * $pi) * ($total * $step / 3 + 1.0 / $rho)}]
+        lappend results $rho [within [$substrate green $rho 10] $reference 1e-3]
+    }
+    set results
+} -cleanup {
+    rename $substrate ""
+} -result {1 ok 10 ok}
+
+test kernel-4.7 {green needs a positive rho within the lateral distance} -body {
+    set substrate [substrate 7 {15 0.05}]
+    list [catch {$substrate green 0 20}] [catch {$substrate green 20.001 20}] \
+        [catch {$substrate green 5}] [catch {$substrate green 5 -1}]
+} -cleanup {
+    rename $substrate ""
+} -result {1 1 1 1}
+
+test kernel-4.8 {image count limit} -body {
+    # 2 h = 0.25 um below 10 x 100 um makes exactly the limit
+    set substrate [substrate 0.125 {15 0.05}]
+    list [::ubiety_kernel::nimages] [expr {[llength [$substrate images 99.99]] / 2}] \
+        [catch {$substrate images 100.01} message] $message
+} -cleanup {
+    rename $substrate ""
+} -result {4000 4000 1 {the image series needs more than 4000 explicit terms}}
+
+# admittance and resistances
+
+test kernel-5.1 {rows and columns of the admittance sum to zero} -setup {
+    set substrate [substrate 7 {15 0.05}]
+    $substrate add_contact small -12 -2 -8 2
+    $substrate add_contact large 6 -5 16 5
+    $substrate add_contact strip -3 8 3 9.5
+    $substrate extract
+} -body {
+    set y [$substrate admittance]
+    set nodes [node_count $substrate]
+    set worst 0.0
+    for {set i 0} {$i < $nodes} {incr i} {
+        set row 0.0
+        set column 0.0
+        for {set j 0} {$j < $nodes} {incr j} {
+            set row [expr {$row + [admittance_entry $y $nodes $i $j]}]
+            set column [expr {$column + [admittance_entry $y $nodes $j $i]}]
+        }
+        set diagonal [admittance_entry $y $nodes $i $i]
+        set worst [expr {max($worst, abs($row) / $diagonal, abs($column) / $diagonal)}]
+    }
+    list [llength $y] [expr {$worst < 1e-12 ? "ok" : $worst}]
+} -result {16 ok}
+
+test kernel-5.2 {two_terminal to the reference is finite and positive} -body {
+    set results {}
+    for {set i 0} {$i < 3} {incr i} {
+        set value [$substrate two_terminal $i 3]
+        lappend results [expr {$value > 0 && $value < 1e12}]
+    }
+    set results
+} -result {1 1 1}
+
+test kernel-5.3 {two_terminal is symmetric} -body {
+    set results {}
+    foreach {i j} {0 1 0 2 1 2 0 3 2 3} {
+        lappend results [within [$substrate two_terminal $i $j] [$substrate two_terminal $j $i] 1e-10]
+    }
+    lappend results [expr {[$substrate two_terminal 0 1] != [$substrate two_terminal 0 2]}]
+} -result {ok ok ok ok ok 1}
+
+# ground node j of the four, then R = cofactor / determinant of the 3 x 3 rest
+proc hand_two_terminal {y i j} {
+    set keep {}
+    foreach node {0 1 2 3} {
+        if {$node != $j} {
+            lappend keep $node
+        }
+    }
+    set m {}
+    foreach a $keep {
+        set row {}
+        foreach b $keep {
+            lappend row [admittance_entry $y 4 $a $b]
+        }
+        lappend m $row
+    }
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h k
+    set determinant [expr {$a * ($e * $k - $f * $h) - $b * ($d * $k - $f * $g) + $c * ($d * $h - $e * $g)}]
+    set place [lsearch $keep $i]
+    set others [lsearch -all -inline -not [list 0 1 2] $place]
+    lassign $others p q
+    set minor [expr {[lindex $m $p $p] * [lindex $m $q $q] - [lindex $m $p $q] * [lindex $m $q $p]}]
+    expr {$minor / $determinant}
+}
+
+test kernel-5.4 {two_terminal matches the Laplacian by hand} -body {
+    set y [$substrate admittance]
+    set results {}
+    foreach {i j} {0 1 1 2 0 2 2 3 1 0} {
+        lappend results [within [$substrate two_terminal $i $j] [hand_two_terminal $y $i $j] 1e-9]
+    }
+    set results
+} -result {ok ok ok ok ok}
+
+test kernel-5.5 {direct and short circuit resistances} -body {
+    set y [$substrate admittance]
+    list [within [$substrate direct 0 1] [expr {-1.0 / [admittance_entry $y 4 0 1]}] 1e-14] \
+        [within [$substrate direct 2 3] [expr {-1.0 / [admittance_entry $y 4 2 3]}] 1e-14] \
+        [within [$substrate short_circuit 1] [expr {1.0 / [admittance_entry $y 4 1 1]}] 1e-14]
+} -result {ok ok ok}
+
+test kernel-5.6 {node indices are checked} -body {
+    list [catch {$substrate two_terminal 0 4}] [catch {$substrate two_terminal -1 0}] \
+        [catch {$substrate two_terminal 1 1}] [catch {$substrate direct 0 0}] \
+        [catch {$substrate short_circuit 4}] [catch {$substrate contact_name 3}]
+} -result {1 1 1 1 1 1}
+
+test kernel-5.7 {elements cover each contact once} -body {
+    set area {0 0.0 1 0.0 2 0.0}
+    set count 0
+    foreach {x1 y1 x2 y2 contact} [$substrate elements] {
+        dict set area $contact [expr {[dict get $area $contact] + ($x2 - $x1) * ($y2 - $y1)}]
+        incr count
+    }
+    list [expr {$count == [$substrate element_count]}] [within [dict get $area 0] 16 1e-12] \
+        [within [dict get $area 1] 100 1e-12] [within [dict get $area 2] 9 1e-12]
+} -result {1 ok ok ok}
+
+test kernel-5.8 {write_matrices writes P, F and Y} -body {
+    set folder [file join $::root build tests kernel-[pid]]
+    file mkdir $folder
+    set prefix [file join $folder three]
+    $substrate write_matrices $prefix
+    set count [$substrate element_count]
+    set channel [open $prefix.P rb]
+    set bytes [read $channel]
+    close $channel
+    binary scan $bytes q* panel
+    set channel [open $prefix.F]
+    set contacts [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $prefix.Y]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    list [expr {[llength $panel] == $count * $count}] \
+        [expr {[lindex $panel 1] == [lindex $panel $count]}] \
+        [expr {[llength $contacts] == $count}] [lsort -unique $contacts] \
+        [llength $rows] [within [lindex $rows 0 1] [lindex [$substrate admittance] 1] 1e-15]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 {0 1 2} 4 ok}
+
+test kernel-5.9 {panel matrix asymmetry is reported} -body {
+    set asymmetry [$substrate asymmetry]
+    expr {$asymmetry > 0 && $asymmetry < 0.1}
+} -cleanup {
+    rename $substrate ""
+} -result 1
+
+test kernel-5.10 {contacts keep the order of first appearance} -body {
+    set substrate [substrate {} 15 {2 1 1}]
+    $substrate add_contact b 0 0 1 1
+    $substrate add_contact a 3 0 4 1
+    $substrate add_contact b 1 0 2 1
+    $substrate extract
+    list [$substrate contact_count] [$substrate contact_name 0] [$substrate contact_name 1] \
+        [lsort -unique [lmap {x1 y1 x2 y2 contact} [$substrate elements] {set contact}]]
+} -cleanup {
+    rename $substrate ""
+} -result {2 b a {0 1}}
+
+# refused input
+
+proc refusal {script} {
+    set substrate [::ubiety_kernel::Substrate]
+    try {
+        if {![catch {uplevel 1 [string map [list %s $substrate] $script]} message]} {
+            return "accepted"
+        }
+        return $message
+    } finally {
+        rename $substrate ""
+    }
+}
+
+test kernel-6.1 {negative thickness} -body {
+    refusal {%s set_stack {-7} {15 0.05} open}
+} -result {every thickness must be positive, got -7}
+
+test kernel-6.2 {list lengths that do not match} -body {
+    list [refusal {%s set_stack {7 3} {15 0.05} open}] [refusal {%s set_stack {} {15 0.05} open}]
+} -match glob -result {{an open bottom needs one thickness fewer*} {an open bottom needs*}}
+
+test kernel-6.3 {zero-size and inverted contacts} -body {
+    list [refusal {%s add_contact c 0 0 0 1}] [refusal {%s add_contact c 0 0 1 -1}]
+} -match glob -result {{contact c: the rectangle needs x1 < x2 and y1 < y2} {contact c: *}}
+
+test kernel-6.4 {extract with no contact} -body {
+    refusal {%s set_stack {} {15} open; %s extract}
+} -result {no contact to extract}
+
+test kernel-6.5 {unknown and unbuilt bottom modes} -body {
+    list [refusal {%s set_stack {} {15} floating}] [refusal {%s set_stack {} {15} insulating}] \
+        [refusal {%s set_stack {} {15} backside}]
+} -result {{unknown bottom mode "floating", expected open, insulating or backside} {bottom mode insulating is not built} {bottom mode backside is not built}}
+
+test kernel-6.6 {garbled numbers} -body {
+    list [refusal {%s set_stack {} {fifteen} open}] [refusal {%s set_stack {} {0} open}] \
+        [refusal {%s add_contact c 0 0 Inf 1}] [refusal {%s add_contact c 0 0 NaN 1}] \
+        [refusal {%s set_stack {} {} open}]
+} -match glob -result {{expected floating-point number*} {every resistivity must be positive*} {contact c: every coordinate*} {*argument 5 of type 'double'} {the stack needs at least one layer}}
+
+test kernel-6.7 {discretisation limits and the case just past each} -body {
+    lmap message [list [refusal {%s set_discretisation 100 10 1}] [refusal {%s set_discretisation 101 1.5 0.25}] \
+        [refusal {%s set_discretisation 0 1.5 0.25}] [refusal {%s set_discretisation 8 0.999 0.25}] \
+        [refusal {%s set_discretisation 8 10.001 0.25}] [refusal {%s set_discretisation 8 1.5 1.001}] \
+        [refusal {%s set_discretisation 8 1.5 0}]] {lindex $message 0}
+} -result {accepted panels_across panels_across grading grading largest_fraction largest_fraction}
+
+test kernel-6.8 {overlapping and touching contacts} -body {
+    list [refusal {%s add_contact a 0 0 2 2; %s add_contact b 1 1 3 3}] \
+        [refusal {%s add_contact a 0 0 2 2; %s add_contact b 2 0 3 2}] \
+        [refusal {%s add_contact a 0 0 2 2; %s add_contact a 2 0 3 2}] \
+        [refusal {%s add_contact a 0 0 2 2; %s add_contact b 2.001 0 3 2}]
+} -result {{contact b overlaps contact a} {contact b touches contact a} accepted accepted}
+
+test kernel-6.9 {queries before extract and without a stack} -body {
+    list [refusal {%s admittance}] [refusal {%s add_contact a 0 0 1 1; %s extract}] \
+        [refusal {%s images 10}]
+} -result {{not extracted, call extract first} {no stack, call set_stack first} {no stack, call set_stack first}}
+
+test kernel-6.10 {element count limit} -body {
+    refusal {%s set_stack {} {15} open; %s set_discretisation 78 1 1; %s add_contact a 0 0 1 1; %s extract}
+} -result {more than 6000 elements, coarsen the discretisation}
+
+test kernel-6.11 {a new contact clears the extraction} -body {
+    refusal {%s set_stack {} {15} open; %s add_contact a 0 0 1 1; %s extract; %s add_contact b 2 0 3 1; %s two_terminal 0 1}
+} -result {not extracted, call extract first}
+
+# extraction time, two 10 x 100 um strips 30 um apart on the epi stack
+
+test kernel-7.1 {strips on the epi stack extract in under 2 s} -body {
+    set substrate [substrate 7 {15 0.05}]
+    $substrate add_contact c1 -25 -50 -15 50
+    $substrate add_contact c2 15 -50 25 50
+    set start [clock microseconds]
+    $substrate extract
+    set seconds [expr {([clock microseconds] - $start) * 1e-6}]
+    puts "    strips on epi7_p0p05: [$substrate element_count] elements, [$substrate image_count] images, [format %.3f $seconds] s"
+    expr {$seconds < 2.0 ? "ok" : "$seconds s"}
+} -cleanup {
+    rename $substrate ""
+} -result ok
+
+# module loading
+
+test kernel-8.1 {loading from inside a namespace still fills ::ubiety_kernel} -setup {
+    set child [interp create]
+} -body {
+    $child eval [list set library [file join $::root build kernel ubiety_kernel.so]]
+    $child eval {
+        namespace eval ::elsewhere {
+            proc bring {library} {
+                load $library Ubiety_kernel
+            }
+        }
+        ::elsewhere::bring $library
+        list [llength [info commands ::ubiety_kernel::Substrate]] \
+            [namespace exists ::elsewhere::ubiety_kernel] [package present ubiety_kernel]
+    }
+} -cleanup {
+    interp delete $child
+} -result {1 0 0.1}
+
+cleanupTests

@@ -1,0 +1,38 @@
+# ubiety-substrate
+
+ubiety-substrate extracts a resistor network of the silicon substrate under a block of sky130_fd_sc_hd cells, so that the coupling from a switching cell to a quiet one can be simulated in ngspice. The extractor is the boundary element method of the paper Extraction of Circuit Models for Substrate Cross-talk (Smedes, van der Meijs and van Genderen). It is a Tcl package (`package require ubiety`) with its numeric kernel in a small C++ extension built with Eigen and wrapped by SWIG. An independent finite-difference mesh, solved in ngspice 45, checks the extractor on every proof geometry.
+
+This release extracts contacts on the top surface of a stack with an open bottom, on the stacks uniform15 and epi7_p0p05_open. The parts not built yet are listed in signoff/pending.
+
+## Commands
+
+Both commands install what they need on a fresh Debian machine (apt-get, as root or through sudo) and build the kernel first.
+
+    make run     # extracts the default geometry on uniform15 and prints its pair table
+    make test    # unit tests, signoff run signoff/substrate.toml and the pending list
+
+`make run` extracts tests/cases/proof/heldout/uniform15/cell_three.geom on stacks/uniform15.stack. Any stack and geometry can be extracted with
+
+    tclsh bin/extract.tcl -stack stacks/epi7_p0p05_open.stack -geometry tests/cases/proof/heldout/epi7_p0p05_open/strips_d30.geom
+
+and compared with its mesh with
+
+    tclsh proof/prove.tcl -stack stacks/epi7_p0p05_open.stack -geometry tests/cases/proof/heldout/epi7_p0p05_open/strips_d30.geom
+
+`make proof` solves the meshes of every tuning and held-out geometry and rewrites proof/results.
+
+## Tools
+
+The project needs these tools on PATH, which `make test` checks before it runs:
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | the proof meshes |
+| signoff | the project's sign-off (`signoff run signoff/substrate.toml`) |
+| tclsh 8.6 with tcllib, g++, cmake, make, swig, Eigen 3.4, tcl-dev | the package and its kernel (installed by scripts/setup) |
+
+Only a run of signoff whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, and no release is cut while the list holds a row.
+
+## Documents
+
+The reference manual is in doc/ (reStructuredText), starting at doc/index.rst.
