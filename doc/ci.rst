@@ -17,4 +17,18 @@ signoff runs the two command benches (proof/bench.tcl uniform15 and epi7_p0p05, 
 Time
 ----
 
-@TIME@
+A clean clone of commit 3988dcf, run on 2026-12-22 as ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run`` (two cores, every package already installed, so scripts/setup installed nothing), took 123 s and ended with SIGNOFF PASS and exit status 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Seconds
+   * - scripts/setup, kernel build and tcltest suite (148 passed, 0 failed, one listed miss): the rest of the 123 s
+     - 10
+   * - signoff spec: both benches side by side with an empty mesh cache (10 ngspice decks)
+     - 80
+   * - signoff faults: three copies, each building the kernel and running one bench with the mesh cache of the run
+     - 33
+
+The architecture budgets 60 minutes for the whole of CI and estimated 24 minutes for the proof sample; this release uses about two minutes of it. The full sets (``make proof``, all tuning and held-out geometries, and ``tclsh proof/tune.tcl``) are not part of CI.

@@ -44,15 +44,19 @@ A pair that the network does not connect has a two-terminal resistance of inf.
 report_substrate
 ----------------
 
-``report_substrate ?-format table|list? HANDLE`` returns the pair table. The list format is read by the proof and by scripts, one item a line::
+``report_substrate ?-format table|list? HANDLE`` returns the pair table. The list format is read by the proof and by scripts, one item a line. This is the output of ``tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom -format list``, run on 2026-12-22 (seconds is the extraction time of that run)::
 
     geometry cell_three
     stack uniform15
     contacts c1 c2 c3
-    elements 312
-    seconds 0.041
-    pair c1 c2 12345.6789
-    pair c1 reference 23456.789
+    elements 864
+    seconds 0.112
+    pair c1 c2 110903.156
+    pair c1 c3 113318.561
+    pair c1 reference 65859.3125
+    pair c2 c3 107824.437
+    pair c2 reference 65108.7541
+    pair c3 reference 55170.9813
 
 bin/extract.tcl
 ---------------

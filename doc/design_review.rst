@@ -68,7 +68,7 @@ Findings of the first review
    * - 11
      - high
      - A 2 um contact in a die corner on epi22_bulk3p5 comes out 11 % low with images in two walls only.
-     - The corner image is added whenever two walls are used, and a corner geometry is held out.
+     - The corner image is added whenever two walls are used, and a corner geometry joins the held-out set.
      - not built yet: sidewall images and epi22_bulk3p5 (ubiety:release1:sidewall_images, ubiety:release1:stack_epi22_bulk3p5).
    * - 12
      - medium

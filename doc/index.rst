@@ -13,3 +13,4 @@ ubiety-substrate extracts the resistive network of the substrate under a block o
    ci
    design_review
    results/proof
+   results/tuning

@@ -43,7 +43,7 @@ Families
      - square7
      - strips_d30 (paper scale, catches the planted faults of this family), cell_pair_unequal
 
-Held-out geometries are solved by proof/run_set.tcl and never read by a tuning run (scripts/tune.tcl and proof/tune.tcl read the tuning folders only).
+Held-out geometries are solved by proof/run_set.tcl and bench.tcl; scripts/tune.tcl and proof/tune.tcl read the tuning folders only. One exception in how the mesh recipe came about is recorded here: while the recipe was being changed to keep every base mesh within 25,000 nodes, the held-out geometry cell_pair_unequal of uniform15 was solved at four trial pairs of grading and division (1.3 and 20, 1.4 and 20, 1.5 and 20, 1.5 and 12; runs of 2026-12-22 by a throw-away script), which showed that its mesh moves by up to 3 % with the recipe. The order of the recipe was then chosen on the tuning geometries alone, as the next section says, and the held-out results were solved afresh with it.
 
 Mesh
 ----

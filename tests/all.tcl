@@ -34,8 +34,30 @@ foreach file [lsort [glob -directory $folder *.test]] {
     }
 }
 
+# each listed miss runs alone; it must still fail, since a miss that passes must
+# come off the list (tests/setup.tcl and signoff/pending)
 foreach line $misses {
-    puts "listed miss: $line"
+    lassign [split $line :] name test
+    set test [string trim $test]
+    set env(UBIETY_MISSES) 1
+    set env(UBIETY_MISS_NAMES) $test
+    catch {exec [info nameofexecutable] [file join $folder $name] 2>@1} output
+    unset env(UBIETY_MISSES) env(UBIETY_MISS_NAMES)
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]
+            || $pass + $fail != 1} {
+        lappend broken "$name: listed miss $test did not run alone"
+        incr failed
+    } elseif {$fail == 1} {
+        puts "listed miss: $name: $test, run and still failing"
+        regexp -- {---- Result was:\n([^\n]*)} $output -> result
+        if {[info exists result]} {
+            puts "    result: $result"
+            unset result
+        }
+    } else {
+        lappend broken "$name: listed miss $test now passes; take it off the list"
+        incr failed
+    }
 }
 foreach line $broken {
     puts "error: $line"

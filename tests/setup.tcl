@@ -8,8 +8,15 @@ if {![namespace exists ::ubiety_kernel]} {
     load [file join $::root build kernel ubiety_kernel.so] Ubiety_kernel
 }
 
-# a failing case that stays in as a listed miss is marked with knownMiss
-testConstraint knownMiss 0
+# a failing case that stays in as a listed miss is marked with knownMiss; the
+# normal run skips it, and tests/all.tcl runs it again with UBIETY_MISSES=1
+# (only the listed misses) to report whether it still fails
+if {[info exists ::env(UBIETY_MISSES)] && $::env(UBIETY_MISSES) eq "1"} {
+    testConstraint knownMiss 1
+    configure -match [split $::env(UBIETY_MISS_NAMES) ,]
+} else {
+    testConstraint knownMiss 0
+}
 
 proc case_file {args} {
     file join $::root tests cases {*}$args
