@@ -18,6 +18,9 @@ Commands
 ``tclsh proof/tune.tcl``
    the mesh's tuning run: every tuning geometry with the base, median-refined, extent-doubled and (up to 60,000 nodes) fully halved mesh, and the plain square against its closed form. It writes proof/results/tuning_report.txt.
 
+``tclsh proof/times.tcl``
+   the extraction time of every proof geometry beside the committed solve time of its mesh, and their ratio.
+
 ``tclsh proof/histogram.tcl``
    the error histogram of the held-out sets in 0.5 % bins, from the committed mesh results and fresh extractions.
 
