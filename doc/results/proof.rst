@@ -122,27 +122,27 @@ The cell-scale geometries have no mirror plane across their contacts and are mes
 Extraction and mesh times
 -------------------------
 
-``tclsh proof/times.tcl``: every proof geometry, the extraction time of a fresh run beside the committed solve time of its mesh deck, and their ratio. Every extraction takes under 2 s (the longest, 0.589 s, is epi7_p0p05 strips_d30 with 1,344 elements in the run below, made on 2026-12-22 while a CI run used two other cores); the mesh solves take 0.5 to 29 s.
+``tclsh proof/times.tcl``, run on commit 49284ea on 2026-12-22 (the other sections of this page come from commit 3988dcf, whose extractor, meshes and results are the same): every proof geometry, the extraction time of a fresh run beside the committed solve time of its mesh deck, and their ratio. Every extraction takes under 2 s (the longest, 0.577 s, is epi7_p0p05 strips_d30 with 1,344 elements); the mesh solves take 0.5 to 29 s.
 
 ::
 
     family       set      geometry            elements  extract s     nodes     mesh s      ratio
-    uniform15    tuning   pair1_gap2               512      0.040     32724      13.49    0.00297
+    uniform15    tuning   pair1_gap2               512      0.038     32724      13.49    0.00282
     uniform15    tuning   pair_unequal_gap3        576      0.048     23693      14.17    0.00339
-    uniform15    tuning   square10                 256      0.015      5976       0.52    0.02885
-    uniform15    tuning   strips_d20              1088      0.232     36170      11.69    0.01985
-    uniform15    heldout  cell_pair_unequal        608      0.052     20078       7.36    0.00707
-    uniform15    heldout  cell_three               864      0.091     22671      11.87    0.00767
-    uniform15    heldout  squares10_d30            512      0.039     38892      15.46    0.00252
-    uniform15    heldout  strips_d30              1088      0.200     37272      10.25    0.01951
-    epi7_p0p05   tuning   pair1_gap2               512      0.039     39636      17.51    0.00223
-    epi7_p0p05   tuning   pair_unequal_gap3        576      0.048     19966      12.04    0.00399
-    epi7_p0p05   tuning   square7                  256      0.020      7976       1.06    0.01887
-    epi7_p0p05   tuning   squares10_d40            512      0.062     31856       8.25    0.00752
-    epi7_p0p05   heldout  cell_pair_unequal        608      0.050     21672      12.51    0.00400
-    epi7_p0p05   heldout  cell_three               864      0.091     18667       9.09    0.01001
-    epi7_p0p05   heldout  squares7_d35             512      0.058     33792      10.22    0.00568
-    epi7_p0p05   heldout  strips_d30              1344      0.589     47132      29.40    0.02003
+    uniform15    tuning   square10                 256      0.014      5976       0.52    0.02692
+    uniform15    tuning   strips_d20              1088      0.233     36170      11.69    0.01993
+    uniform15    heldout  cell_pair_unequal        608      0.035     20078       7.36    0.00476
+    uniform15    heldout  cell_three               864      0.096     22671      11.87    0.00809
+    uniform15    heldout  squares10_d30            512      0.038     38892      15.46    0.00246
+    uniform15    heldout  strips_d30              1088      0.182     37272      10.25    0.01776
+    epi7_p0p05   tuning   pair1_gap2               512      0.028     39636      17.51    0.00160
+    epi7_p0p05   tuning   pair_unequal_gap3        576      0.039     19966      12.04    0.00324
+    epi7_p0p05   tuning   square7                  256      0.013      7976       1.06    0.01226
+    epi7_p0p05   tuning   squares10_d40            512      0.055     31856       8.25    0.00667
+    epi7_p0p05   heldout  cell_pair_unequal        608      0.041     21672      12.51    0.00328
+    epi7_p0p05   heldout  cell_three               864      0.080     18667       9.09    0.00880
+    epi7_p0p05   heldout  squares7_d35             512      0.060     33792      10.22    0.00587
+    epi7_p0p05   heldout  strips_d30              1344      0.577     47132      29.40    0.01963
 
 Planted faults
 --------------
