@@ -7,7 +7,7 @@ Continuous integration
 2. builds the kernel with CMake (Release, no -march=native);
 3. runs scripts/test: the tcltest suite (tests/all.tcl, each test file in its own tclsh, ending with "N passed, N failed"), then ``signoff run signoff/substrate.toml``, then prints signoff/pending and checks that no row of it names an accuracy gate (scripts/pending_check.tcl).
 
-CI fails when a test fails, when signoff fails or when the pending list names an accuracy gate. A test listed as a miss (a knownMiss constraint in the test file, and a row ubiety:tests:NAME in signoff/pending) is run, printed as a listed miss and does not fail CI. Any other skipped test, a test file that crashes, or a file that prints no counts fails it.
+CI fails when a test fails, when signoff fails or when the pending list names an accuracy gate. A test listed as a miss (a knownMiss constraint in the test file, and a row ubiety:tests:NAME in signoff/pending) is skipped in its file's run and then run alone; it is printed with its result and does not fail CI while it still fails, and fails CI once it passes, so that it comes off the list. Any other skipped test, a test file that crashes, a file that prints no counts, or a folder with no test file fails it (tests/runner.test).
 
 Sign-off
 --------

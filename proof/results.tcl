@@ -50,7 +50,12 @@ proc ::proof::read_result {path} {
                 if {[llength $words] != 2} {
                     error "mesh result $path:$number: unparsed line: $line"
                 }
-                dict set result [lindex $words 0] [lindex $words 1]
+                lassign $words word value
+                if {($word eq "nodes" && !([string is integer -strict $value] && $value > 0))
+                        || ($word eq "solve_seconds" && !([string is double -strict $value] && $value > 0))} {
+                    error "mesh result $path:$number: $word is not a positive number: $line"
+                }
+                dict set result $word $value
             }
             ngspice {
                 dict set result version [string trim [string range $line 7 end]]

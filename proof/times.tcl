@@ -21,9 +21,6 @@ if {[catch {
                 ::proof::check_extracted $extracted $geometry
                 set seconds [dict get $extracted seconds]
                 set solve [dict get $committed solve_seconds]
-                if {![string is double -strict $solve] || $solve <= 0} {
-                    error "mesh result of $family/$set/$name: solve time '$solve' is not positive"
-                }
                 lappend lines [format "%-12s %-8s %-18s %9d %10.3f %9d %10.2f %10.5f" $family $set $name \
                     [dict get $extracted elements] $seconds [dict get $committed nodes] $solve \
                     [expr {$seconds / $solve}]]

@@ -1,19 +1,45 @@
-# runs every tests/*.test file in its own tclsh and ends with "N passed, N failed"
+# runs every tests/*.test file (or every *.test file of FOLDER) in its own
+# tclsh and ends with "N passed, N failed"
+# usage: tclsh tests/all.tcl ?FOLDER?
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh tests/all.tcl ?FOLDER?"
+    exit 2
+}
 set folder [file dirname [file normalize [info script]]]
+if {[llength $argv]} {
+    set folder [file normalize [lindex $argv 0]]
+}
+
+# the counts of a file's tcltest summary line, or an empty list
+proc summary {output} {
+    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output \
+            -> total pass skip fail]} {
+        return {}
+    }
+    return [list $total $pass $skip $fail]
+}
 set passed 0
 set failed 0
 set misses {}
 set broken {}
 
-foreach file [lsort [glob -directory $folder *.test]] {
+set files [lsort [glob -nocomplain -directory $folder *.test]]
+if {![llength $files]} {
+    puts "error: no *.test file in $folder"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+foreach file $files {
     set name [file tail $file]
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     puts $output
-    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+    set counts [summary $output]
+    if {![llength $counts]} {
         lappend broken "$name: no tcltest summary (the file crashed or did not run)"
         incr failed
         continue
     }
+    lassign $counts total pass skip fail
     incr passed $pass
     incr failed $fail
     set block ""
@@ -43,16 +69,14 @@ foreach line $misses {
     set env(UBIETY_MISS_NAMES) $test
     catch {exec [info nameofexecutable] [file join $folder $name] 2>@1} output
     unset env(UBIETY_MISSES) env(UBIETY_MISS_NAMES)
-    if {![regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]
-            || $pass + $fail != 1} {
+    lassign [summary $output] total pass skip fail
+    if {$total eq "" || $pass + $fail != 1} {
         lappend broken "$name: listed miss $test did not run alone"
         incr failed
     } elseif {$fail == 1} {
         puts "listed miss: $name: $test, run and still failing"
-        regexp -- {---- Result was:\n([^\n]*)} $output -> result
-        if {[info exists result]} {
+        if {[regexp -- {---- Result was:\n([^\n]*)} $output -> result]} {
             puts "    result: $result"
-            unset result
         }
     } else {
         lappend broken "$name: listed miss $test now passes; take it off the list"

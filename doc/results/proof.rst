@@ -1,7 +1,7 @@
 Results of the proof
 ====================
 
-All figures on this page come from runs on commit 3988dcf, on 2026-12-22, with ngspice-45 on this machine (8 cores seen by nproc; the mesh results were solved with UBIETY_WORKERS=7, so their solve times are for one ngspice among seven). The held-out mesh results are the committed files of proof/results/FAMILY/heldout, written by ``tclsh proof/run_set.tcl -set heldout``; the extractor values were made afresh by each command below.
+The figures on this page, except those of the section on times (which names its own run), come from runs on commit 3988dcf, on 2026-12-22, with ngspice-45 on this machine (8 cores seen by nproc; the mesh results were solved with UBIETY_WORKERS=7, so their solve times are for one ngspice among seven). The held-out mesh results are the committed files of proof/results/FAMILY/heldout, written by ``tclsh proof/run_set.tcl -set heldout``; the extractor values were made afresh by each command below.
 
 Error histogram
 ---------------
