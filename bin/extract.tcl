@@ -29,6 +29,19 @@ if {[catch {
     set stack [::ubiety::define_stack $stack_file]
     set handle [::ubiety::extract_substrate -stack $stack -geometry $geometry_file {*}$extra]
     puts [::ubiety::report_substrate -format $format $handle]
+
+    # peak resident memory of this process
+    set channel [open /proc/self/status r]
+    set status [read $channel]
+    close $channel
+    if {![regexp -line {^VmHWM:\s+(\d+) kB$} $status - peak]} {
+        error "no VmHWM line in /proc/self/status"
+    }
+    if {$format eq "list"} {
+        puts "memory $peak"
+    } else {
+        puts "peak memory $peak kB"
+    }
 } message]} {
     puts stderr "extract.tcl: $message"
     exit 1

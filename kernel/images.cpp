@@ -16,6 +16,18 @@ const std::size_t settled_run = 8;
 const double ratio_tolerance = 1e-6;
 const double spacing_tolerance = 1e-7;
 
+std::vector<double> reflections(const std::vector<double>& resistivities)
+{
+    std::size_t layers = resistivities.size();
+    std::vector<double> reflection(layers - 1);
+    for (std::size_t i = 0; i + 1 < layers; ++i) {
+        double upper = 1.0 / resistivities[i];
+        double lower = 1.0 / resistivities[i + 1];
+        reflection[i] = (upper - lower) / (upper + lower);
+    }
+    return reflection;
+}
+
 // image function F(k) of the stack as a series in exp(-k depth)
 Series image_series(const std::vector<double>& thicknesses,
                     const std::vector<double>& resistivities, const SeriesLimits& limits)
@@ -24,12 +36,7 @@ Series image_series(const std::vector<double>& thicknesses,
     if (layers == 1)
         return Series::constant(1.0);
 
-    std::vector<double> reflection(layers - 1);
-    for (std::size_t i = 0; i + 1 < layers; ++i) {
-        double upper = 1.0 / resistivities[i];
-        double lower = 1.0 / resistivities[i + 1];
-        reflection[i] = (upper - lower) / (upper + lower);
-    }
+    std::vector<double> reflection = reflections(resistivities);
 
     // interfaces from the bottom up
     Series gamma = Series::constant(reflection[layers - 2]);
@@ -41,6 +48,94 @@ Series image_series(const std::vector<double>& thicknesses,
 
     Series first = product(gamma, Series::monomial(2.0 * thicknesses[0], 1.0), limits);
     return product(sum(Series::constant(1.0), first, limits), geometric(first, limits), limits);
+}
+
+// surface source seen at the chip bottom: every interface passes the wave down
+// with (1 + r) / (1 + r E), E the reflection of what lies below it
+Series transfer_series(const std::vector<double>& thicknesses,
+                       const std::vector<double>& resistivities, double depth,
+                       const SeriesLimits& limits)
+{
+    std::size_t layers = resistivities.size();
+    Series result = Series::monomial(depth, 1.0);
+    if (layers == 1)
+        return result;
+
+    std::vector<double> reflection = reflections(resistivities);
+    Series gamma = Series::constant(reflection[layers - 2]);
+    result = result.scaled(1.0 + reflection[layers - 2]);
+    for (std::size_t i = layers - 2; i-- > 0;) {
+        Series below = product(gamma, Series::monomial(2.0 * thicknesses[i + 1], 1.0), limits);
+        Series passed = geometric(below.scaled(-reflection[i]), limits);
+        result = product(result, passed, limits).scaled(1.0 + reflection[i]);
+        gamma = product(sum(Series::constant(reflection[i]), below, limits), passed, limits);
+    }
+    Series first = product(gamma, Series::monomial(2.0 * thicknesses[0], 1.0), limits);
+    return product(result, geometric(first, limits), limits);
+}
+
+// reflection seen from the last layer looking up at its top, the surface
+// reflecting with +1
+Series upward_reflection(const std::vector<double>& thicknesses,
+                         const std::vector<double>& resistivities, const SeriesLimits& limits)
+{
+    std::vector<double> reflection = reflections(resistivities);
+    Series up = Series::constant(1.0);
+    for (std::size_t j = 0; j < reflection.size(); ++j) {
+        double upward = -reflection[j];
+        Series seen = product(up, Series::monomial(2.0 * thicknesses[j], 1.0), limits);
+        up = product(sum(Series::constant(upward), seen, limits), geometric(seen.scaled(-upward), limits),
+                     limits);
+    }
+    return up;
+}
+
+double top_of_last(const std::vector<double>& thicknesses, std::size_t layers)
+{
+    double top = 0.0;
+    for (std::size_t j = 0; j + 1 < layers; ++j)
+        top += thicknesses[j];
+    return top;
+}
+
+// source and observer at the chip bottom: the direct term and its reflection
+// from the layers above
+Series bottom_series(const std::vector<double>& thicknesses,
+                     const std::vector<double>& resistivities, double depth,
+                     const SeriesLimits& limits)
+{
+    double top = top_of_last(thicknesses, resistivities.size());
+    Series up = upward_reflection(thicknesses, resistivities, limits);
+    Series reflected = product(up, Series::monomial(2.0 * (depth - top), 1.0), limits);
+    return sum(Series::constant(1.0), reflected, limits);
+}
+
+// bottom source seen at the surface, by upward transmission and the surface's doubling
+Series upward_series(const std::vector<double>& thicknesses,
+                     const std::vector<double>& resistivities, double depth,
+                     const SeriesLimits& limits)
+{
+    std::size_t layers = resistivities.size();
+    std::vector<double> reflection = reflections(resistivities);
+    double top = top_of_last(thicknesses, layers);
+    Series result = Series::monomial(depth - top, 2.0);
+
+    // reflection at the top of each layer, from the surface down
+    std::vector<Series> above{Series::constant(1.0)};
+    for (std::size_t j = 0; j < reflection.size(); ++j) {
+        double upward = -reflection[j];
+        Series seen = product(above.back(), Series::monomial(2.0 * thicknesses[j], 1.0), limits);
+        above.push_back(product(sum(Series::constant(upward), seen, limits),
+                                geometric(seen.scaled(-upward), limits), limits));
+    }
+    for (std::size_t j = reflection.size(); j-- > 0;) {
+        double upward = -reflection[j];
+        Series seen = product(above[j], Series::monomial(2.0 * thicknesses[j], 1.0), limits);
+        Series passed = geometric(seen.scaled(-upward), limits);
+        result = product(product(result, passed, limits), Series::monomial(thicknesses[j], 1.0 + upward),
+                         limits);
+    }
+    return result;
 }
 
 bool near(double a, double b, double tolerance)
@@ -82,37 +177,60 @@ void sum_tail(Tail& tail)
     tail.a2 = tail.c / (2.0 * tail.step * tail.step * tail.step) * remainder;
 }
 
+// every moment of a tail off the origin of its lattice, summed term by term;
+// a surface tail keeps the closed forms of a0 and a2 above
+void sum_tail_moments(Tail& tail, bool closed_form)
+{
+    double sums[4] = {0.0, 0.0, 0.0, 0.0};
+    double power = std::pow(tail.r, double(tail.last_index));
+    for (long n = tail.last_index + 1; n < tail.last_index + 100000000L; ++n) {
+        power *= tail.r;
+        double depth = tail.offset + double(n) * tail.step;
+        double term = tail.c * power / depth;
+        sums[0] += term;
+        sums[1] += term / depth;
+        sums[2] += term / (2.0 * depth * depth);
+        sums[3] += 1.5 * term / (depth * depth * depth);
+        if (std::fabs(term) <= 1e-18 * std::fabs(sums[0]) || power == 0.0)
+            break;
+    }
+    if (!closed_form) {
+        tail.a0 = sums[0];
+        tail.a2 = sums[2];
+    }
+    tail.a1 = sums[1];
+    tail.a3 = sums[3];
 }
 
-ImageSet build_images(const std::vector<double>& thicknesses,
-                      const std::vector<double>& resistivities, double lateral)
+ImageSet settle_images(const Series& series, double lateral, bool on_origin)
 {
-    if (!(lateral > 0.0) || !std::isfinite(lateral))
-        throw std::runtime_error("the lateral distance for the image set must be positive, got " +
-                                 describe(lateral));
-
     ImageSet images;
     images.lateral = lateral;
     double explicit_depth = 10.0 * lateral;
-
-    double thickest = 0.0;
-    for (double thickness : thicknesses)
-        thickest = std::max(thickest, thickness);
-
-    // reach past the explicit depth so the tail has terms to be fitted on
-    SeriesLimits limits{explicit_depth + 64.0 * thickest, NIMAGES + 256};
-    Series series = image_series(thicknesses, resistivities, limits);
 
     std::vector<Term> terms;
     for (const Term& term : series.terms())
         if (term.depth < series.exact_to())
             terms.push_back(term);
 
+    // terms that have decayed to nothing end the series, since the ratio of
+    // two denormal coefficients is no ratio of the sequence
+    bool decayed = false;
+    if (!on_origin && !terms.empty()) {
+        double largest = 0.0;
+        for (const Term& term : terms)
+            largest = std::max(largest, std::fabs(term.coefficient));
+        while (!terms.empty() && std::fabs(terms.back().coefficient) < 1e-100 * largest) {
+            terms.pop_back();
+            decayed = true;
+        }
+    }
+
     std::size_t explicit_count = 0;
     while (explicit_count < terms.size() && terms[explicit_count].depth < explicit_depth)
         ++explicit_count;
 
-    bool finite = std::isinf(series.exact_to());
+    bool finite = std::isinf(series.exact_to()) || decayed;
     if (!finite && series.exact_to() <= explicit_depth)
         throw std::runtime_error("the image series needs more than " + std::to_string(NIMAGES) +
                                  " terms to reach a depth of " + describe(explicit_depth) + " um");
@@ -131,7 +249,15 @@ ImageSet build_images(const std::vector<double>& thicknesses,
         if (!(step > 0.0) || !(std::fabs(r) < 1.0))
             throw std::runtime_error("the image series does not settle into a converging "
                                      "geometric sequence (ratio " + describe(r) + ")");
-        double last_index = last.depth / step;
+
+        // a series through the chip bottom lies on a lattice shifted off the origin
+        double offset = 0.0;
+        if (!on_origin) {
+            offset = last.depth - std::floor(last.depth / step + 1e-9) * step;
+            if (offset < 1e-9 * step)
+                offset = 0.0;
+        }
+        double last_index = (last.depth - offset) / step;
         if (std::fabs(last_index - std::round(last_index)) > 1e-6 * last_index)
             throw std::runtime_error("the deepest image terms do not lie on a depth lattice, "
                                      "so the tail is not summed");
@@ -140,7 +266,7 @@ ImageSet build_images(const std::vector<double>& thicknesses,
         while (start > 0) {
             const Term& upper = terms[start - 1];
             const Term& lower = terms[start];
-            double index = upper.depth / step;
+            double index = (upper.depth - offset) / step;
             if (std::fabs(index - std::round(index)) > 1e-6 * std::max(1.0, index))
                 break;
             if (!near(lower.depth - upper.depth, step, spacing_tolerance))
@@ -157,15 +283,18 @@ ImageSet build_images(const std::vector<double>& thicknesses,
         Tail& tail = images.tail;
         tail.step = step;
         tail.r = r;
+        tail.offset = offset;
         if (explicit_count < size)
-            tail.last_index = std::lround(terms[explicit_count].depth / step) - 1;
+            tail.last_index = std::lround((terms[explicit_count].depth - offset) / step) - 1;
         else
-            tail.last_index = std::lround(last.depth / step);
+            tail.last_index = std::lround(last_index);
 
-        double reference = std::pow(std::fabs(r), std::round(last.depth / step));
+        double reference = std::pow(std::fabs(r), std::round(last_index));
         if (reference > 1e-200) {
-            tail.c = last.coefficient / std::pow(r, std::round(last.depth / step));
-            sum_tail(tail);
+            tail.c = last.coefficient / std::pow(r, std::round(last_index));
+            if (on_origin)
+                sum_tail(tail);
+            sum_tail_moments(tail, on_origin);
         }
     }
 
@@ -180,6 +309,51 @@ ImageSet build_images(const std::vector<double>& thicknesses,
     return images;
 }
 
+SeriesLimits limits_for(const std::vector<double>& thicknesses, double lateral, double depth)
+{
+    if (!(lateral > 0.0) || !std::isfinite(lateral))
+        throw std::runtime_error("the lateral distance for the image set must be positive, got " +
+                                 describe(lateral));
+    double thickest = 0.0;
+    for (double thickness : thicknesses)
+        thickest = std::max(thickest, thickness);
+
+    // reach past the explicit depth so the tail has terms to be fitted on
+    return {10.0 * lateral + 2.0 * depth + 64.0 * thickest, NIMAGES + 256};
+}
+
+void check_depth(const std::vector<double>& thicknesses, std::size_t layers, double depth)
+{
+    double top = top_of_last(thicknesses, layers);
+    if (!std::isfinite(depth) || !(depth > top))
+        throw std::runtime_error("the chip bottom at " + describe(depth) +
+                                 " um must lie below the top of the last layer at " + describe(top) + " um");
+}
+
+}
+
+ImageSet build_images(const std::vector<double>& thicknesses,
+                      const std::vector<double>& resistivities, double lateral, Path path, double depth)
+{
+    if (path == Path::surface) {
+        SeriesLimits limits = limits_for(thicknesses, lateral, 0.0);
+        return settle_images(image_series(thicknesses, resistivities, limits), lateral, true);
+    }
+    check_depth(thicknesses, resistivities.size(), depth);
+    SeriesLimits limits = limits_for(thicknesses, lateral, depth);
+    if (path == Path::transfer)
+        return settle_images(transfer_series(thicknesses, resistivities, depth, limits), lateral, false);
+    return settle_images(bottom_series(thicknesses, resistivities, depth, limits), lateral, false);
+}
+
+ImageSet build_upward_images(const std::vector<double>& thicknesses,
+                             const std::vector<double>& resistivities, double lateral, double depth)
+{
+    check_depth(thicknesses, resistivities.size(), depth);
+    SeriesLimits limits = limits_for(thicknesses, lateral, depth);
+    return settle_images(upward_series(thicknesses, resistivities, depth, limits), lateral, false);
+}
+
 double image_sum(const ImageSet& images, double rho, bool with_tail)
 {
     double total = 0.0;
@@ -188,6 +362,19 @@ double image_sum(const ImageSet& images, double rho, bool with_tail)
     if (with_tail)
         total += images.tail.a0 - images.tail.a2 * rho * rho;
     return total;
+}
+
+double image_slope(const ImageSet& images, double rho)
+{
+    double total = 0.0;
+    for (std::size_t n = 0; n < images.weights.size(); ++n) {
+        double depth = images.depths[n];
+        if (depth <= 0.0)
+            continue;
+        double squared = rho * rho + depth * depth;
+        total -= images.weights[n] * depth / (squared * std::sqrt(squared));
+    }
+    return total - images.tail.a1 + images.tail.a3 * rho * rho;
 }
 
 }

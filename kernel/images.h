@@ -7,8 +7,8 @@ namespace ubiety {
 
 constexpr std::size_t NIMAGES = 4000;
 
-// far images w_n = c r^n at depth n * step for every n > last_index,
-// summed as a0 - a2 * rho^2
+// far images w_n = c r^n at depth offset + n * step for every n > last_index,
+// summed as a0 - a2 * rho^2, and their depth derivative as -a1 + a3 * rho^2
 struct Tail {
     double c = 0.0;
     double r = 0.0;
@@ -16,7 +16,14 @@ struct Tail {
     long last_index = 0;
     double a0 = 0.0;
     double a2 = 0.0;
+    double offset = 0.0;
+    double a1 = 0.0;
+    double a3 = 0.0;
 };
+
+// source and observer planes of an image series: both on the surface, the
+// surface and the chip bottom, or both on the chip bottom
+enum class Path { surface, transfer, bottom };
 
 struct ImageSet {
     std::vector<double> weights;
@@ -25,11 +32,22 @@ struct ImageSet {
     double lateral = 0.0;
 };
 
-// thicknesses of every layer but the last, resistivities of every layer
+// thicknesses of every layer but the last, resistivities of every layer; the
+// chip bottom lies at depth in the last layer, which the semispace extends
 ImageSet build_images(const std::vector<double>& thicknesses,
-                      const std::vector<double>& resistivities, double lateral);
+                      const std::vector<double>& resistivities, double lateral,
+                      Path path = Path::surface, double depth = 0.0);
+
+// images of the path from the chip bottom up to the surface, built by upward
+// transmission for a source of 1 / (4 pi sigma_last); by reciprocity they equal
+// the transfer images times 2 rho_1 / rho_last
+ImageSet build_upward_images(const std::vector<double>& thicknesses,
+                             const std::vector<double>& resistivities, double lateral, double depth);
 
 // sum of w_n / sqrt(rho^2 + d_n^2) plus the tail, without the rho_1 / (2 pi) factor
 double image_sum(const ImageSet& images, double rho, bool with_tail);
+
+// sum of w_n d/dd (1 / sqrt(rho^2 + d^2)) over the images below depth 0, with the tail
+double image_slope(const ImageSet& images, double rho);
 
 }

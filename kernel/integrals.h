@@ -8,4 +8,11 @@ double rect_integral_unchecked(double x1, double y1, double x2, double y2, doubl
 
 double rect_integral(double x1, double y1, double x2, double y2, double x, double y, double depth);
 
+// its derivative with respect to a positive depth, minus the solid angle
+// that the rectangle subtends
+double rect_slope_unchecked(double x1, double y1, double x2, double y2, double x, double y,
+                            double depth);
+
+double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);
+
 }

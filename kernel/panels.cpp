@@ -80,4 +80,55 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
     return sizes;
 }
 
+std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction)
+{
+    if (!std::isfinite(low) || !std::isfinite(high) || !std::isfinite(thickness) ||
+        !std::isfinite(under_fraction))
+        throw std::runtime_error("divide_bottom: every argument must be a finite number");
+    if (!(high > low))
+        throw std::runtime_error("divide_bottom: the contacts' span needs low < high");
+    if (!(thickness > 0.0))
+        throw std::runtime_error("divide_bottom: the chip thickness must be positive");
+    if (!(under_fraction > 0.0) || under_fraction > 1.0)
+        throw std::runtime_error("divide_bottom: under_fraction must lie in (0, 1]");
+
+    double largest = thickness / 4.0;
+    double under = under_fraction * largest;
+    double reach = 3.0 * thickness;
+
+    double count = std::ceil((high - low) / under * (1.0 - slack));
+    if (count > most_panels)
+        throw std::runtime_error("divide_bottom: more than a million panels on one side");
+    count = std::max(count, 1.0);
+
+    // outer panels grow from the inner size to the largest, then stay equal
+    std::vector<double> outer;
+    double used = 0.0;
+    double size = under * 1.5;
+    while (size < largest && used + size <= reach * (1.0 - slack)) {
+        outer.push_back(size);
+        used += size;
+        size *= 1.5;
+    }
+    double rest = reach - used;
+    double equal = std::ceil(rest / largest * (1.0 - slack));
+    for (double i = 0; i < equal; ++i)
+        outer.push_back(rest / equal);
+
+    std::vector<double> edges;
+    double at = low - reach;
+    edges.push_back(at);
+    for (std::size_t i = outer.size(); i-- > 0;)
+        edges.push_back(at += outer[i]);
+    edges.back() = low;
+    for (double i = 1; i < count; ++i)
+        edges.push_back(low + (high - low) * i / count);
+    edges.push_back(high);
+    at = high;
+    for (double panel : outer)
+        edges.push_back(at += panel);
+    edges.back() = high + reach;
+    return edges;
+}
+
 }

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstring>
 #include <limits>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 
@@ -54,20 +55,42 @@ bool overlap(const Rectangle& a, const Rectangle& b)
 
 }
 
+Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep)
+{
+    std::size_t size = matrix.rows();
+    if (matrix.cols() != Eigen::Index(size))
+        throw std::runtime_error("eliminate: the matrix must be square");
+    if (keep == 0 || keep > size)
+        throw std::runtime_error("eliminate: keep " + std::to_string(keep) + " of " + std::to_string(size) +
+                                 " rows, expected 1 to " + std::to_string(size));
+    if (keep == size)
+        return matrix;
+    std::size_t gone = size - keep;
+    Eigen::PartialPivLU<Eigen::MatrixXd> factor(matrix.bottomRightCorner(gone, gone));
+    Eigen::MatrixXd carried = factor.solve(matrix.bottomLeftCorner(gone, keep));
+    Eigen::MatrixXd result = matrix.topLeftCorner(keep, keep) - matrix.topRightCorner(keep, gone) * carried;
+    if (!result.allFinite())
+        throw std::runtime_error("eliminate: the eliminated block is singular");
+    return result;
+}
+
 Substrate::Substrate() = default;
 
 void Substrate::set_stack(const std::vector<double>& thicknesses,
                           const std::vector<double>& resistivities, const std::string& bottom)
 {
-    if (bottom == "insulating" || bottom == "backside")
-        throw std::runtime_error("bottom mode " + bottom + " is not built");
-    if (bottom != "open")
+    if (bottom != "open" && bottom != "insulating" && bottom != "backside")
         throw std::runtime_error("unknown bottom mode \"" + bottom +
                                  "\", expected open, insulating or backside");
     if (resistivities.empty())
         throw std::runtime_error("the stack needs at least one layer");
-    if (thicknesses.size() + 1 != resistivities.size())
+    bool finite = bottom != "open";
+    if (!finite && thicknesses.size() + 1 != resistivities.size())
         throw std::runtime_error("an open bottom needs one thickness fewer than resistivities, got " +
+                                 std::to_string(thicknesses.size()) + " thicknesses for " +
+                                 std::to_string(resistivities.size()) + " layers");
+    if (finite && thicknesses.size() != resistivities.size())
+        throw std::runtime_error("bottom " + bottom + " needs a thickness for every layer, got " +
                                  std::to_string(thicknesses.size()) + " thicknesses for " +
                                  std::to_string(resistivities.size()) + " layers");
     for (double resistivity : resistivities)
@@ -78,7 +101,14 @@ void Substrate::set_stack(const std::vector<double>& thicknesses,
             throw std::runtime_error("every thickness must be positive, got " + describe(thickness));
 
     thicknesses_ = thicknesses;
+    chip_thickness_ = 0.0;
+    if (finite) {
+        for (double thickness : thicknesses)
+            chip_thickness_ += thickness;
+        thicknesses_.pop_back();
+    }
     resistivities_ = resistivities;
+    bottom_ = bottom;
     stack_set_ = true;
     extracted_ = false;
 }
@@ -96,6 +126,14 @@ void Substrate::set_discretisation(int panels_across, double grading, double lar
     panels_across_ = panels_across;
     grading_ = grading;
     largest_fraction_ = largest_fraction;
+    extracted_ = false;
+}
+
+void Substrate::set_bottom_discretisation(double under_fraction)
+{
+    if (!std::isfinite(under_fraction) || !(under_fraction > 0.0) || under_fraction > 1.0)
+        throw std::runtime_error("under_fraction must lie in (0, 1], got " + describe(under_fraction));
+    under_fraction_ = under_fraction;
     extracted_ = false;
 }
 
@@ -175,8 +213,10 @@ double Substrate::largest_panel(const Rectangle& rectangle) const
     for (const Rectangle& other : rectangles_)
         if (other.contact != rectangle.contact)
             limit = std::min(limit, gap(rectangle, other));
-    if (resistivities_.size() > 1)
+    if (!thicknesses_.empty())
         limit = std::min(limit, thicknesses_[0]);
+    else if (bottom_ != "open")
+        limit = std::min(limit, chip_thickness_);
     return largest_fraction_ * limit;
 }
 
@@ -213,7 +253,7 @@ void Substrate::build_elements()
 
 void Substrate::fill_panel_matrix(const ImageSet& images)
 {
-    std::size_t count = elements_.size();
+    std::size_t count = top_count_;
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
     std::size_t image_total = images.weights.size();
     Eigen::Map<const Eigen::ArrayXd> weights(images.weights.data(), image_total);
@@ -237,8 +277,9 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
     }
 
     // a pair far from both panels takes the point form both ways, so its
-    // image sum is found once and written to both halves
-    panel_matrix_.resize(count, count);
+    // image sum is found once and written to both halves; column j writes
+    // row j only left of the diagonal, so columns fill in parallel
+#pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t j = 0; j < count; ++j) {
         const Element& source = elements_[j];
 
@@ -269,6 +310,229 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
     }
 }
 
+void Substrate::build_bottom()
+{
+    double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
+    for (const Rectangle& rectangle : rectangles_) {
+        x1 = std::min(x1, rectangle.x1);
+        y1 = std::min(y1, rectangle.y1);
+        x2 = std::max(x2, rectangle.x2);
+        y2 = std::max(y2, rectangle.y2);
+    }
+    std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_);
+    std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_);
+    std::size_t count = (edges_x.size() - 1) * (edges_y.size() - 1);
+    if (elements_.size() + count > most_elements)
+        throw std::runtime_error("more than " + std::to_string(most_elements) + " elements (" +
+                                 std::to_string(elements_.size()) + " on the contacts and " +
+                                 std::to_string(count) + " on the chip bottom), coarsen the discretisation");
+
+    int owner = bottom_ == "backside" ? int(names_.size()) : -1;
+    for (std::size_t iy = 0; iy + 1 < edges_y.size(); ++iy)
+        for (std::size_t ix = 0; ix + 1 < edges_x.size(); ++ix)
+            elements_.push_back({edges_x[ix], edges_y[iy], edges_x[ix + 1], edges_y[iy + 1], owner, true});
+}
+
+namespace {
+
+// a smooth function of the lateral distance, tabulated with its slope and
+// read back by cubic Hermite interpolation
+class RadialTable {
+public:
+    template <typename Value, typename Slope>
+    RadialTable(double reach, double step, Value value, Slope slope) : step_(step)
+    {
+        std::size_t count = std::size_t(std::ceil(reach / step)) + 2;
+        values_.resize(count);
+        slopes_.resize(count);
+        for (std::size_t i = 0; i < count; ++i) {
+            values_[i] = value(double(i) * step);
+            slopes_[i] = slope(double(i) * step);
+        }
+    }
+
+    double operator()(double rho) const
+    {
+        double position = rho / step_;
+        std::size_t i = std::size_t(position);
+        if (i + 1 >= values_.size())
+            throw std::runtime_error("radial table read at " + describe(rho) + " um, past its reach");
+        double t = position - double(i);
+        double t2 = t * t;
+        double t3 = t2 * t;
+        return (2.0 * t3 - 3.0 * t2 + 1.0) * values_[i] + (t3 - 2.0 * t2 + t) * step_ * slopes_[i] +
+               (-2.0 * t3 + 3.0 * t2) * values_[i + 1] + (t3 - t2) * step_ * slopes_[i + 1];
+    }
+
+private:
+    double step_;
+    std::vector<double> values_;
+    std::vector<double> slopes_;
+};
+
+// potential and its depth slope of one image set between the two planes, each
+// panel near its observer integrated image by image and the rest read from tables
+class PlaneKernel {
+public:
+    PlaneKernel(const ImageSet& images, double reach) : images_(images)
+    {
+        double shallowest = infinity;
+        for (double depth : images.depths)
+            if (depth > 0.0)
+                shallowest = std::min(shallowest, depth);
+        double step = std::min(shallowest / 32.0, reach / 8.0);
+        const ImageSet& set = images_;
+        potential_ = std::make_unique<RadialTable>(reach, step,
+            [&set](double rho) { return deep_sum(set, rho); },
+            [&set](double rho) {
+                double total = -2.0 * set.tail.a2 * rho;
+                for (std::size_t n = 0; n < set.weights.size(); ++n) {
+                    if (set.depths[n] <= 0.0)
+                        continue;
+                    double squared = rho * rho + set.depths[n] * set.depths[n];
+                    total -= set.weights[n] * rho / (squared * std::sqrt(squared));
+                }
+                return total;
+            });
+        slope_ = std::make_unique<RadialTable>(reach, step,
+            [&set](double rho) { return image_slope(set, rho); },
+            [&set](double rho) {
+                double total = 2.0 * set.tail.a3 * rho;
+                for (std::size_t n = 0; n < set.weights.size(); ++n) {
+                    double depth = set.depths[n];
+                    if (depth <= 0.0)
+                        continue;
+                    double squared = rho * rho + depth * depth;
+                    total += 3.0 * set.weights[n] * depth * rho / (squared * squared * std::sqrt(squared));
+                }
+                return total;
+            });
+    }
+
+    // mean potential over the panel per unit of its current, without the prefactor
+    double potential(const Element& panel, double x, double y, double near_squared, double spread) const
+    {
+        double cx = 0.5 * (panel.x1 + panel.x2);
+        double cy = 0.5 * (panel.y1 + panel.y2);
+        double rho_squared = (x - cx) * (x - cx) + (y - cy) * (y - cy);
+        double rho = std::sqrt(rho_squared);
+        double area = (panel.x2 - panel.x1) * (panel.y2 - panel.y1);
+        double total = (*potential_)(rho) - images_.tail.a2 * spread;
+        for (std::size_t n = 0; n < images_.weights.size(); ++n) {
+            double depth = images_.depths[n];
+            if (rho_squared + depth * depth > near_squared) {
+                if (depth <= 0.0)
+                    total += images_.weights[n] / rho;
+                break;
+            }
+            total += images_.weights[n] * rect_integral_unchecked(panel.x1, panel.y1, panel.x2, panel.y2, x, y,
+                                                                   depth) / area;
+            if (depth > 0.0)
+                total -= images_.weights[n] / std::sqrt(rho_squared + depth * depth);
+        }
+        return total;
+    }
+
+    // integral over the panel of the depth slope of every image below the plane
+    double slope(const Element& panel, double x, double y, double near_squared, double spread) const
+    {
+        double cx = 0.5 * (panel.x1 + panel.x2);
+        double cy = 0.5 * (panel.y1 + panel.y2);
+        double rho_squared = (x - cx) * (x - cx) + (y - cy) * (y - cy);
+        double area = (panel.x2 - panel.x1) * (panel.y2 - panel.y1);
+        double total = area * ((*slope_)(std::sqrt(rho_squared)) + images_.tail.a3 * spread);
+        for (std::size_t n = 0; n < images_.weights.size(); ++n) {
+            double depth = images_.depths[n];
+            if (rho_squared + depth * depth > near_squared)
+                break;
+            if (depth <= 0.0)
+                continue;
+            double squared = rho_squared + depth * depth;
+            total += images_.weights[n] * (rect_slope_unchecked(panel.x1, panel.y1, panel.x2, panel.y2, x, y, depth) +
+                                           area * depth / (squared * std::sqrt(squared)));
+        }
+        return total;
+    }
+
+private:
+    static double deep_sum(const ImageSet& set, double rho)
+    {
+        double total = set.tail.a0 - set.tail.a2 * rho * rho;
+        for (std::size_t n = 0; n < set.weights.size(); ++n)
+            if (set.depths[n] > 0.0)
+                total += set.weights[n] / std::sqrt(rho * rho + set.depths[n] * set.depths[n]);
+        return total;
+    }
+
+    const ImageSet& images_;
+    std::unique_ptr<RadialTable> potential_;
+    std::unique_ptr<RadialTable> slope_;
+};
+
+}
+
+// P blocks between the surface and the bottom and among bottom elements, and
+// the slopes D of H; the surface block is already filled
+void Substrate::fill_bottom_blocks()
+{
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::size_t bottoms = count - top;
+
+    // the bottom covers every top element, so its diagonal bounds every distance
+    double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
+    for (std::size_t i = top; i < count; ++i) {
+        x1 = std::min(x1, elements_[i].x1);
+        y1 = std::min(y1, elements_[i].y1);
+        x2 = std::max(x2, elements_[i].x2);
+        y2 = std::max(y2, elements_[i].y2);
+    }
+    double reach = std::hypot(x2 - x1, y2 - y1);
+    ImageSet transfer = build_images(thicknesses_, resistivities_, reach, Path::transfer, chip_thickness_);
+    ImageSet below = build_images(thicknesses_, resistivities_, reach, Path::bottom, chip_thickness_);
+    PlaneKernel across(transfer, reach);
+    PlaneKernel within(below, reach);
+
+    double top_scale = resistivities_.front() * resistivity_scale / (2.0 * pi);
+    double bottom_scale = resistivities_.back() * resistivity_scale / (4.0 * pi);
+    double across_slope = resistivities_.front() / resistivities_.back() / (2.0 * pi);
+    double within_slope = 1.0 / (4.0 * pi);
+
+    std::vector<double> centre_x(count), centre_y(count), near_squared(count), spread(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        const Element& element = elements_[i];
+        centre_x[i] = 0.5 * (element.x1 + element.x2);
+        centre_y[i] = 0.5 * (element.y1 + element.y2);
+        double width = element.x2 - element.x1;
+        double height = element.y2 - element.y1;
+        double near = 10.0 * std::max(width, height);
+        near_squared[i] = near * near;
+        spread[i] = (width * width + height * height) / 12.0;
+    }
+
+    flux_ = Eigen::MatrixXd::Zero(count, bottoms);
+#pragma omp parallel for schedule(dynamic, 8)
+    for (std::size_t k = top; k < count; ++k) {
+        const Element& bottom = elements_[k];
+        for (std::size_t i = 0; i < top; ++i) {
+            const Element& surface = elements_[i];
+            panel_matrix_(i, k) = top_scale * across.potential(bottom, centre_x[i], centre_y[i],
+                                                               near_squared[k], spread[k]);
+            panel_matrix_(k, i) = top_scale * across.potential(surface, centre_x[k], centre_y[k],
+                                                               near_squared[i], spread[i]);
+            flux_(i, k - top) = across_slope * across.slope(bottom, centre_x[i], centre_y[i],
+                                                            near_squared[k], spread[k]);
+        }
+        for (std::size_t i = top; i < count; ++i) {
+            panel_matrix_(i, k) = bottom_scale * within.potential(bottom, centre_x[i], centre_y[i],
+                                                                  near_squared[k], spread[k]);
+            flux_(i, k - top) = within_slope * within.slope(bottom, centre_x[i], centre_y[i],
+                                                            near_squared[k], spread[k]);
+        }
+    }
+    image_count_ = std::max(image_count_, int(std::max(transfer.weights.size(), below.weights.size())));
+}
+
 void Substrate::extract()
 {
     extracted_ = false;
@@ -278,12 +542,21 @@ void Substrate::extract()
 
     ImageSet images = image_set(0.0);
     build_elements();
+    top_count_ = elements_.size();
+    if (bottom_ != "open")
+        build_bottom();
+
+    std::size_t count = elements_.size();
+    panel_matrix_.resize(count, count);
     fill_panel_matrix(images);
     image_count_ = int(images.weights.size());
+    flux_.resize(0, 0);
+    leak_.clear();
+    if (bottom_ != "open")
+        fill_bottom_blocks();
 
     // collocation leaves P slightly unsymmetric, so its mean with P^T is used
     Eigen::MatrixXd& panel = panel_matrix_;
-    std::size_t count = elements_.size();
     double largest = panel.cwiseAbs().maxCoeff();
     double skew = 0.0;
     for (std::size_t j = 0; j < count; ++j) {
@@ -296,7 +569,35 @@ void Substrate::extract()
     }
     asymmetry_ = skew / largest;
 
-    Eigen::LLT<Eigen::MatrixXd> factor(panel);
+    if (bottom_ == "insulating")
+        solve_insulating();
+    else if (bottom_ == "backside")
+        solve_backside();
+    else
+        solve_open();
+    extracted_ = true;
+}
+
+// reference node last, every row and column summing to zero
+void Substrate::set_admittance(const Eigen::MatrixXd& grouped)
+{
+    if (!grouped.allFinite())
+        throw std::runtime_error("the contact admittance is not finite");
+    std::size_t contacts = grouped.rows();
+    admittance_ = Eigen::MatrixXd::Zero(contacts + 1, contacts + 1);
+    admittance_.topLeftCorner(contacts, contacts) = grouped;
+    for (std::size_t i = 0; i < contacts; ++i) {
+        double row = grouped.row(i).sum();
+        admittance_(i, contacts) = -row;
+        admittance_(contacts, i) = -row;
+    }
+    admittance_(contacts, contacts) = grouped.sum();
+}
+
+void Substrate::solve_open()
+{
+    std::size_t count = elements_.size();
+    Eigen::LLT<Eigen::MatrixXd> factor(panel_matrix_);
     if (factor.info() != Eigen::Success)
         throw std::runtime_error("the panel matrix is not positive definite, its Cholesky "
                                  "factorisation failed");
@@ -309,20 +610,87 @@ void Substrate::extract()
     Eigen::MatrixXd spread = factor.solve(incidence);
     Eigen::MatrixXd grouped = incidence.transpose() * spread;
     grouped = 0.5 * (grouped + grouped.transpose()).eval();
-    if (!grouped.allFinite())
-        throw std::runtime_error("the contact admittance is not finite");
+    set_admittance(grouped);
+}
 
-    // reference node last, every row and column summing to zero
-    admittance_ = Eigen::MatrixXd::Zero(contacts + 1, contacts + 1);
-    admittance_.topLeftCorner(contacts, contacts) = grouped;
-    for (std::size_t i = 0; i < contacts; ++i) {
-        double row = grouped.row(i).sum();
-        admittance_(i, contacts) = -row;
-        admittance_(contacts, i) = -row;
-    }
-    admittance_(contacts, contacts) = grouped.sum();
+// With no current through an insulating bottom the element equations H phi = P I
+// are P_tt I_t - D_tb phi_b = phi_t over the surface and P_bt I_t - M phi_b = 0
+// over the bottom, M = I / 2 + D_bb. Gaussian elimination of the bottom
+// potentials leaves P_tt - D_tb M^-1 P_bt, whose inverse grouped by contacts is
+// what eliminating the bottom nodes from F^T P^-1 H F gives.
+void Substrate::solve_insulating()
+{
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::size_t bottoms = count - top;
+    Eigen::MatrixXd equations(count, count);
+    equations.leftCols(top) = panel_matrix_.leftCols(top);
+    equations.rightCols(bottoms) = -flux_;
+    equations.bottomRightCorner(bottoms, bottoms).diagonal().array() -= 0.5;
+    Eigen::MatrixXd effective = eliminate(equations, top);
 
-    extracted_ = true;
+    double largest = effective.cwiseAbs().maxCoeff();
+    double skew = (effective - effective.transpose()).cwiseAbs().maxCoeff();
+    asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
+    effective = 0.5 * (effective + effective.transpose()).eval();
+
+    Eigen::LLT<Eigen::MatrixXd> factor(effective);
+    if (factor.info() != Eigen::Success)
+        throw std::runtime_error("the panel matrix of the insulating chip is not positive definite, "
+                                 "its Cholesky factorisation failed");
+    std::size_t contacts = names_.size();
+    Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(top, contacts);
+    for (std::size_t i = 0; i < top; ++i)
+        incidence(i, elements_[i].contact) = 1.0;
+    Eigen::MatrixXd grouped = incidence.transpose() * factor.solve(incidence);
+    grouped = 0.5 * (grouped + grouped.transpose()).eval();
+    set_admittance(grouped);
+
+    leak_.clear();
+    for (std::size_t i = 0; i < contacts; ++i)
+        leak_.push_back(-100.0 * admittance_(i, contacts) / admittance_(i, i));
+}
+
+// The backside is one more contact of every bottom element: Y = F^T P^-1 H F
+// with H F holding the surface contacts and, for the backside, D 1 over
+// I / 2 + D_bb 1. The virtual reference is then joined to the backside.
+void Substrate::solve_backside()
+{
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::size_t bottoms = count - top;
+    Eigen::LLT<Eigen::MatrixXd> factor(panel_matrix_);
+    if (factor.info() != Eigen::Success)
+        throw std::runtime_error("the panel matrix is not positive definite, its Cholesky "
+                                 "factorisation failed");
+
+    std::size_t contacts = names_.size();
+    Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, contacts + 1);
+    for (std::size_t i = 0; i < count; ++i)
+        incidence(i, elements_[i].contact) = 1.0;
+    Eigen::MatrixXd driven = Eigen::MatrixXd::Zero(count, contacts + 1);
+    driven.topLeftCorner(top, contacts) = incidence.topLeftCorner(top, contacts);
+    driven.col(contacts) = flux_.rowwise().sum();
+    driven.col(contacts).tail(bottoms).array() += 0.5;
+
+    Eigen::MatrixXd grouped = incidence.transpose() * factor.solve(driven);
+    double largest = grouped.cwiseAbs().maxCoeff();
+    double skew = (grouped - grouped.transpose()).cwiseAbs().maxCoeff();
+    asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
+    grouped = 0.5 * (grouped + grouped.transpose()).eval();
+    set_admittance(grouped);
+
+    leak_.clear();
+    std::size_t reference = contacts + 1;
+    for (std::size_t i = 0; i < contacts; ++i)
+        leak_.push_back(-100.0 * admittance_(i, reference) / admittance_(i, i));
+
+    // the backside stands for the potential at infinity
+    Eigen::MatrixXd joined = admittance_.topLeftCorner(contacts + 1, contacts + 1);
+    joined.col(contacts) += admittance_.col(reference).head(contacts + 1);
+    joined.row(contacts) += admittance_.row(reference).head(contacts + 1);
+    joined(contacts, contacts) += admittance_(reference, reference);
+    admittance_ = joined;
 }
 
 int Substrate::contact_count() const
@@ -341,6 +709,29 @@ int Substrate::element_count() const
 {
     require_extracted();
     return int(elements_.size());
+}
+
+int Substrate::bottom_count() const
+{
+    require_extracted();
+    return int(elements_.size() - top_count_);
+}
+
+double Substrate::chip_thickness() const
+{
+    require_stack();
+    return chip_thickness_;
+}
+
+std::string Substrate::reference_name() const
+{
+    return bottom_ == "backside" ? "backside" : "reference";
+}
+
+std::vector<double> Substrate::reference_leak() const
+{
+    require_extracted();
+    return leak_;
 }
 
 int Substrate::image_count() const
@@ -438,6 +829,23 @@ double Substrate::short_circuit(int node) const
     return conductance == 0.0 ? infinity : 1.0 / conductance;
 }
 
+std::vector<double> Substrate::flux_matrix() const
+{
+    require_extracted();
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::vector<double> values(count * count, 0.0);
+    for (std::size_t i = 0; i < count; ++i) {
+        if (i < top || flux_.size() == 0)
+            values[i * count + i] = 1.0;
+        else
+            values[i * count + i] = 0.5;
+        for (std::size_t k = top; k < count && flux_.size(); ++k)
+            values[i * count + k] += flux_(i, k - top);
+    }
+    return values;
+}
+
 const std::vector<Element>& Substrate::element_list() const
 {
     require_extracted();
@@ -518,8 +926,12 @@ void Substrate::write_matrices(const std::string& prefix) const
     if (!file)
         throw std::runtime_error("write_matrices: cannot open " + prefix + ".F");
     good = true;
-    for (const Element& element : elements_)
-        good = std::fprintf(file, "%d\n", element.contact) > 0 && good;
+    for (const Element& element : elements_) {
+        if (element.bottom)
+            good = std::fprintf(file, "bottom\n") > 0 && good;
+        else
+            good = std::fprintf(file, "%d\n", element.contact) > 0 && good;
+    }
     good = std::fclose(file) == 0 && good;
     if (!good)
         throw std::runtime_error("write_matrices: failed writing " + prefix + ".F");

@@ -14,10 +14,16 @@ struct Rectangle {
     int contact;
 };
 
+// a bottom element lies on the chip bottom and belongs to no top contact
 struct Element {
     double x1, y1, x2, y2;
     int contact;
+    bool bottom = false;
 };
+
+// Gaussian elimination of every row and column past keep: the Schur complement
+// A_kk - A_ke A_ee^-1 A_ek, by an LU factor of A_ee with partial pivoting
+Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep);
 
 class Substrate {
 public:
@@ -26,12 +32,23 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
+    void set_bottom_discretisation(double under_fraction);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void extract();
 
     int contact_count() const;
     std::string contact_name(int index) const;
     int element_count() const;
+    int bottom_count() const;
+    std::string bottom() const { return bottom_; }
+    double chip_thickness() const;
+
+    // the last node: the potential at infinity, or the backside
+    std::string reference_name() const;
+
+    // percent of each contact's short-circuit current that reaches the virtual
+    // reference of a finite chip; empty for an open bottom
+    std::vector<double> reference_leak() const;
     int image_count() const;
     double asymmetry() const;
 
@@ -45,6 +62,9 @@ public:
 
     // count^2 entries of the panel matrix P, row-major, as write_matrices writes them
     std::vector<double> panel_matrix() const;
+
+    // count^2 entries of H, row-major; the identity for an open bottom
+    std::vector<double> flux_matrix() const;
 
     // a lateral distance of 0 means that of the contacts added so far
     std::vector<double> images(double lateral = 0.0) const;
@@ -61,11 +81,21 @@ private:
     ImageSet image_set(double lateral) const;
     double largest_panel(const Rectangle& rectangle) const;
     void build_elements();
+    void build_bottom();
     void fill_panel_matrix(const ImageSet& images);
+    void fill_bottom_blocks();
+    void solve_open();
+    void solve_insulating();
+    void solve_backside();
+    void set_admittance(const Eigen::MatrixXd& grouped);
 
+    // thicknesses_ holds every layer but the last, which the semispace extends
     std::vector<double> thicknesses_;
     std::vector<double> resistivities_;
+    std::string bottom_ = "open";
+    double chip_thickness_ = 0.0;
     bool stack_set_ = false;
+    double under_fraction_ = 0.8;
 
     int panels_across_ = 8;
     double grading_ = 1.5;
@@ -76,10 +106,13 @@ private:
 
     bool extracted_ = false;
     std::vector<Element> elements_;
+    std::size_t top_count_ = 0;
     int image_count_ = 0;
     double asymmetry_ = 0.0;
     Eigen::MatrixXd panel_matrix_;
+    Eigen::MatrixXd flux_;
     Eigen::MatrixXd admittance_;
+    std::vector<double> leak_;
 };
 
 }

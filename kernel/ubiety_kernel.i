@@ -6,6 +6,21 @@
 #include "panels.h"
 #include "images.h"
 #include "series.h"
+
+// an image set of one path through the stack, for tests: thicknesses of every
+// layer but the last, the chip bottom at depth
+ubiety::ImageSet path_set(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
+                          const std::string& path, double depth, double lateral) {
+    if (path == "surface")
+        return ubiety::build_images(thicknesses, resistivities, lateral);
+    if (path == "transfer")
+        return ubiety::build_images(thicknesses, resistivities, lateral, ubiety::Path::transfer, depth);
+    if (path == "bottom")
+        return ubiety::build_images(thicknesses, resistivities, lateral, ubiety::Path::bottom, depth);
+    if (path == "upward")
+        return ubiety::build_upward_images(thicknesses, resistivities, lateral, depth);
+    throw std::runtime_error("unknown path " + path + ", expected surface, transfer, bottom or upward");
+}
 %}
 
 %include <std_string.i>
@@ -53,11 +68,17 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
+    void set_bottom_discretisation(double under_fraction);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void extract();
     int contact_count() const;
     std::string contact_name(int index) const;
     int element_count() const;
+    int bottom_count() const;
+    std::string bottom() const;
+    double chip_thickness() const;
+    std::string reference_name() const;
+    std::vector<double> reference_leak() const;
     int image_count() const;
     double asymmetry() const;
     std::vector<double> admittance() const;
@@ -69,11 +90,14 @@ public:
     double green(double rho, double lateral = 0.0, bool with_tail = true) const;
     void write_matrices(const std::string& prefix) const;
     std::vector<double> panel_matrix() const;
+    std::vector<double> flux_matrix() const;
 };
 
 double rect_integral(double x1, double y1, double x2, double y2, double x, double y, double depth);
 std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
                                 double largest);
+double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);
+std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction);
 
 }
 
@@ -93,6 +117,49 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 }
 
 %inline %{
+// {weight depth ...} followed by the tail {c r step last a0 a2 offset a1 a3}
+std::vector<double> path_images(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
+                                const std::string& path, double depth, double lateral) {
+    ubiety::ImageSet set = path_set(thicknesses, resistivities, path, depth, lateral);
+    std::vector<double> values;
+    for (std::size_t n = 0; n < set.weights.size(); ++n) {
+        values.push_back(set.weights[n]);
+        values.push_back(set.depths[n]);
+    }
+    const ubiety::Tail& tail = set.tail;
+    for (double value : {tail.c, tail.r, tail.step, double(tail.last_index), tail.a0, tail.a2, tail.offset,
+                         tail.a1, tail.a3})
+        values.push_back(value);
+    return values;
+}
+
+// sum of w_n / sqrt(rho^2 + d_n^2) with its tail, and its depth slope, without prefactors
+std::vector<double> path_green(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
+                               const std::string& path, double depth, double lateral, double rho) {
+    ubiety::ImageSet set = path_set(thicknesses, resistivities, path, depth, lateral);
+    return {ubiety::image_sum(set, rho, true), ubiety::image_slope(set, rho)};
+}
+
+// Gaussian elimination of a square matrix given row-major, keeping its first
+// keep rows and columns, row-major out
+std::vector<double> eliminate_nodes(const std::vector<double>& values, int size, int keep) {
+    if (size < 1 || values.size() != std::size_t(size) * std::size_t(size))
+        throw std::runtime_error("eliminate_nodes: " + std::to_string(values.size()) +
+                                 " values for a matrix of size " + std::to_string(size));
+    if (keep < 1)
+        throw std::runtime_error("eliminate_nodes: keep must be at least 1");
+    Eigen::MatrixXd matrix(size, size);
+    for (int i = 0; i < size; ++i)
+        for (int j = 0; j < size; ++j)
+            matrix(i, j) = values[std::size_t(i) * size + j];
+    Eigen::MatrixXd result = ubiety::eliminate(matrix, std::size_t(keep));
+    std::vector<double> flat;
+    for (int i = 0; i < keep; ++i)
+        for (int j = 0; j < keep; ++j)
+            flat.push_back(result(i, j));
+    return flat;
+}
+
 int nimages() {
     return int(ubiety::NIMAGES);
 }

@@ -67,11 +67,16 @@ test extract-3.3 {garbled contact list refused} -body {
     ::ubiety::extract_substrate -stack uniform15 -contacts {{a 0 0 2}}
 } -returnCodes error -result {extract_substrate: contact "a 0 0 2" is not {name x1 y1 x2 y2}}
 
-test extract-3.4 {a finite bottom is refused until it is built} -body {
+test extract-3.4 {finite bottoms name the last node and report the leak} -body {
     set file [scratch_file chip.stack "stack chip10\nlayer a -thickness 10 -resistivity 20\nbottom insulating\n"]
     ::ubiety::define_stack $file
-    ::ubiety::extract_substrate -stack chip10 -contacts {{a 0 0 2 2}}
-} -returnCodes error -result {extract_substrate: stack chip10 has a insulating bottom, which is not built yet}
+    set insulating [::ubiety::result [::ubiety::extract_substrate -stack chip10 -contacts {{a 0 0 2 2} {b 6 0 8 2}}]]
+    set file [scratch_file back.stack "stack back10\nlayer a -thickness 10 -resistivity 20\nbottom backside\n"]
+    ::ubiety::define_stack $file
+    set backside [::ubiety::result [::ubiety::extract_substrate -stack back10 -contacts {{a 0 0 2 2} {b 6 0 8 2}}]]
+    list [lmap pair [dict get $insulating pairs] {lrange $pair 0 1}] [llength [dict get $insulating leak]] \
+        [lmap pair [dict get $backside pairs] {lrange $pair 0 1}] [expr {[dict get $backside bottom_elements] > 0}]
+} -result {{{a b} {a reference} {b reference}} 2 {{a b} {a backside} {b backside}} 1}
 
 test extract-3.5 {unknown stack refused} -body {
     ::ubiety::extract_substrate -stack nokit -contacts {{a 0 0 2 2}}

@@ -585,10 +585,10 @@ test kernel-6.4 {extract with no contact} -body {
     refusal {%s set_stack {} {15} open; %s extract}
 } -result {no contact to extract}
 
-test kernel-6.5 {unknown and unbuilt bottom modes} -body {
+test kernel-6.5 {unknown bottom modes, and finite bottoms without every thickness} -body {
     list [refusal {%s set_stack {} {15} floating}] [refusal {%s set_stack {} {15} insulating}] \
-        [refusal {%s set_stack {} {15} backside}]
-} -result {{unknown bottom mode "floating", expected open, insulating or backside} {bottom mode insulating is not built} {bottom mode backside is not built}}
+        [refusal {%s set_stack {7} {15 0.05} backside}] [refusal {%s set_stack {7 293} {15 0.05} backside}]
+} -result {{unknown bottom mode "floating", expected open, insulating or backside} {bottom insulating needs a thickness for every layer, got 0 thicknesses for 1 layers} {bottom backside needs a thickness for every layer, got 1 thicknesses for 2 layers} accepted}
 
 test kernel-6.6 {garbled numbers} -body {
     list [refusal {%s set_stack {} {fifteen} open}] [refusal {%s set_stack {} {0} open}] \
@@ -689,6 +689,294 @@ test kernel-9.3 {a sum past its term count is exact to the first dropped term} -
 test kernel-9.4 {a series with an odd list is refused} -body {
     list [catch {::ubiety_kernel::series_sum {0} {} 1.0 10} message] $message
 } -result {1 {series_sum: a series is a list of depth and coefficient pairs}}
+
+# finite chips: the surface-to-bottom and bottom-to-bottom image series
+
+set chip_reflection [expr {(1.0 / 20 - 1.0 / 1) / (1.0 / 20 + 1.0 / 1)}]
+
+# Simpson in k of J0(k rho) times a spectral function given as a command prefix
+proc spectral {function rho top steps} {
+    set step [expr {double($top) / $steps}]
+    set total 0.0
+    for {set i 0} {$i <= $steps} {incr i} {
+        set k [expr {$i * $step}]
+        set weight [expr {$i == 0 || $i == $steps ? 1 : ($i % 2 ? 4 : 2)}]
+        set total [expr {$total + $weight * [::math::special::J0 [expr {$k * $rho}]] * [{*}$function $k]}]
+    }
+    expr {$total * $step / 3}
+}
+
+# 7 um of 20 ohm cm on 1 ohm cm, the chip bottom at 10 um
+proc transfer_spectrum {k} {
+    set K $::chip_reflection
+    expr {(1 + $K) * exp(-10 * $k) / (1 - $K * exp(-14 * $k))}
+}
+proc transfer_slope_spectrum {k} {
+    expr {-$k * [transfer_spectrum $k]}
+}
+proc reflected_spectrum {k} {
+    set K $::chip_reflection
+    set y [expr {exp(-14 * $k)}]
+    expr {(-$K + $y) / (1 - $K * $y) * exp(-6 * $k)}
+}
+proc reflected_slope_spectrum {k} {
+    expr {-$k * [reflected_spectrum $k]}
+}
+
+test kernel-10.1 {transfer images follow (1 + K) K^n at T + 2 n h} -body {
+    set images [::ubiety_kernel::path_images {7} {20 1} transfer 10 20]
+    set faults {}
+    foreach n {0 1 2 9} {
+        lassign [lrange $images [expr {2 * $n}] [expr {2 * $n + 1}]] weight depth
+        set expected [expr {(1 + $chip_reflection) * $chip_reflection ** $n}]
+        if {[relative $weight $expected] > 1e-12 || abs($depth - (10 + 14 * $n)) > 1e-9} {
+            lappend faults "term $n: $weight at $depth"
+        }
+    }
+    lassign [lrange $images end-8 end] c r step last a0 a2 offset
+    list $faults [within $r $chip_reflection 1e-12] [within $step 14 1e-12] [within $offset 10 1e-12]
+} -result {{} ok ok ok}
+
+test kernel-10.2 {surface-to-bottom Green's function and its slope against the spectral integral} -body {
+    set results {}
+    foreach rho {1 4 10} {
+        lassign [::ubiety_kernel::path_green {7} {20 1} transfer 10 20 $rho] green slope
+        lappend results $rho [within $green [spectral transfer_spectrum $rho 4.0 2000] 1e-6] \
+            [within $slope [spectral transfer_slope_spectrum $rho 4.0 2000] 1e-6]
+    }
+    set results
+} -result {1 ok ok 4 ok ok 10 ok ok}
+
+test kernel-10.3 {bottom-to-bottom Green's function and its slope against the spectral integral} -body {
+    set results {}
+    foreach rho {1 3 6} {
+        lassign [::ubiety_kernel::path_green {7} {20 1} bottom 10 20 $rho] green slope
+        set expected [expr {[spectral reflected_spectrum $rho 6.0 3000] + 1.0 / $rho}]
+        lappend results $rho [within $green $expected 1e-6] \
+            [within $slope [spectral reflected_slope_spectrum $rho 6.0 3000] 1e-6]
+    }
+    set results
+} -result {1 ok ok 3 ok ok 6 ok ok}
+
+# By reciprocity a source on the bottom seen at the surface, built by upward
+# transmission for 1 / (4 pi sigma_last), equals the transfer series for
+# 1 / (2 pi sigma_1): the weights differ by 2 rho_1 / rho_last.
+test kernel-10.4 {reciprocity of the surface and the bottom, two and three layers} -body {
+    set results {}
+    foreach {thicknesses resistivities depth} {{7} {20 1} 10 {7} {15 0.05} 300 {4 2} {1 2 4} 9} {
+        set ratio [expr {2.0 * [lindex $resistivities 0] / [lindex $resistivities end]}]
+        foreach rho {2 30} {
+            set down [lindex [::ubiety_kernel::path_green $thicknesses $resistivities transfer $depth 50 $rho] 0]
+            set up [lindex [::ubiety_kernel::path_green $thicknesses $resistivities upward $depth 50 $rho] 0]
+            lappend results [within $up [expr {$ratio * $down}] 1e-9]
+        }
+    }
+    set results
+} -result {ok ok ok ok ok ok}
+
+test kernel-10.5 {the transfer slope is the depth derivative of the transfer Green's function} -body {
+    set step 1e-3
+    set results {}
+    foreach rho {0.5 8} {
+        set slope [lindex [::ubiety_kernel::path_green {7} {20 1} transfer 10 20 $rho] 1]
+        set above [lindex [::ubiety_kernel::path_green {7} {20 1} transfer [expr {10 - $step}] 20 $rho] 0]
+        set below [lindex [::ubiety_kernel::path_green {7} {20 1} transfer [expr {10 + $step}] 20 $rho] 0]
+        lappend results [within $slope [expr {($below - $above) / (2 * $step)}] 1e-6]
+    }
+    set results
+} -result {ok ok}
+
+test kernel-10.6 {one layer: a surface source and its image in the bottom} -body {
+    lassign [::ubiety_kernel::path_green {} {15} transfer 300 2000 100] transfer slope
+    set bottom [lindex [::ubiety_kernel::path_green {} {15} bottom 300 2000 100] 0]
+    list [within $transfer [expr {1.0 / hypot(100, 300)}] 1e-14] \
+        [within $slope [expr {-300 / (100.0 ** 2 + 300.0 ** 2) ** 1.5}] 1e-14] \
+        [within $bottom [expr {1.0 / 100 + 1.0 / hypot(100, 600)}] 1e-14]
+} -result {ok ok ok}
+
+test kernel-10.7 {a chip bottom above the last layer's top is refused} -body {
+    list [catch {::ubiety_kernel::path_green {7} {20 1} transfer 7 20 1} message] $message \
+        [catch {::ubiety_kernel::path_green {7} {20 1} transfer 6.9 20 1}] \
+        [catch {::ubiety_kernel::path_green {7} {20 1} sideways 10 20 1} other] $other
+} -result {1 {the chip bottom at 7 um must lie below the top of the last layer at 7 um} 1 1 {unknown path sideways, expected surface, transfer, bottom or upward}}
+
+test kernel-10.8 {rect_slope is the depth derivative of rect_integral} -body {
+    set results {}
+    foreach {x y depth} {0.3 0.2 0.5 3 -1 2 1.5 0.5 0.01} {
+        set step 1e-5
+        set difference [expr {([::ubiety_kernel::rect_integral 0 0 2 1 $x $y [expr {$depth + $step}]] \
+            - [::ubiety_kernel::rect_integral 0 0 2 1 $x $y [expr {$depth - $step}]]) / (2 * $step)}]
+        lappend results [within [::ubiety_kernel::rect_slope 0 0 2 1 $x $y $depth] $difference 1e-6]
+    }
+    lappend results [catch {::ubiety_kernel::rect_slope 0 0 2 1 0.5 0.5 0}]
+} -result {ok ok ok 1}
+
+# bottom panels
+
+test kernel-10.9 {bottom panels of T / 4, a span just past a whole count, and the reach} -body {
+    # at an under fraction of 1 the panels over the contacts are T / 4 = 2.5 um
+    # for T = 10: 4 over exactly 10 um and 5 just past it, and 12 of 2.5 um
+    # over each 30 um beyond
+    set exact [::ubiety_kernel::divide_bottom 0 10 10 1.0]
+    set past [::ubiety_kernel::divide_bottom 0 10.00001 10 1.0]
+    set sizes {}
+    foreach left [lrange $exact 0 end-1] right [lrange $exact 1 end] {
+        lappend sizes [expr {$right - $left}]
+    }
+    set largest [tcl::mathfunc::max {*}$sizes]
+    set graded [::ubiety_kernel::divide_bottom 0 10 10 0.5]
+    set inner [lmap edge $graded {expr {$edge >= -1e-9 && $edge <= 10 + 1e-9 ? $edge : [continue]}}]
+    list [llength $exact] [llength $past] [within [lindex $exact 0] -30 1e-12] [within [lindex $exact end] 40 1e-12] \
+        [expr {abs($largest - 2.5) < 1e-12}] [expr {[llength $inner] - 1}] \
+        [expr {[tcl::mathfunc::max {*}[lmap left [lrange $graded 0 end-1] right [lrange $graded 1 end] {expr {$right - $left}}]] <= 2.5 + 1e-12}]
+} -result {29 30 ok ok 1 8 1}
+
+test kernel-10.10 {bottom panel arguments} -body {
+    lmap arguments {{0 10 10 0} {0 10 10 1.0001} {10 0 10 0.5} {0 10 0 0.5} {0 10 10 1}} {
+        expr {[catch {::ubiety_kernel::divide_bottom {*}$arguments}] ? "refused" : "accepted"}
+    }
+} -result {refused refused refused refused accepted}
+
+# the element matrices of a finite chip
+
+proc finite {thicknesses resistivities bottom contacts {discretisation {4 1.5 0.5}} {under 1.0}} {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack $thicknesses $resistivities $bottom
+    $substrate set_discretisation {*}$discretisation
+    $substrate set_bottom_discretisation $under
+    foreach contact $contacts {
+        $substrate add_contact {*}$contact
+    }
+    $substrate extract
+    return $substrate
+}
+
+# Over an infinite bottom the surface rows of H sum to 1 - 1 and the bottom
+# rows to 1/2 - 1/2, because every flux line of a surface source crosses the
+# bottom, and half of those of a bottom source. Over the finite bottom of one
+# uniform layer a surface row sums to 1 - W / 2 pi and a bottom row to
+# 1/2 - W' / 4 pi, W the solid angle of the bottom seen from the observer and
+# W' that seen from its image in the surface, at twice the depth. Panels more
+# than ten panel sizes from the observer take the point form, which moves the
+# sums by a few parts in 10^4 here.
+test kernel-10.11 {row sums of H on one layer against the solid angles} -body {
+    set substrate [finite {4} {10} insulating {{c1 0 0 1 1}}]
+    set count [$substrate element_count]
+    set top [expr {$count - [$substrate bottom_count]}]
+    set flux [$substrate flux_matrix]
+    set elements [$substrate elements]
+    set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
+    for {set k $top} {$k < $count} {incr k} {
+        lassign [lrange $elements [expr {5 * $k}] [expr {5 * $k + 3}]] a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    set results {}
+    foreach row [list 0 $top [expr {$count - 1}]] {
+        lassign [lrange $elements [expr {5 * $row}] [expr {5 * $row + 3}]] a b c d
+        set x [expr {($a + $c) / 2.0}]
+        set y [expr {($b + $d) / 2.0}]
+        set sum [tcl::mathop::+ {*}[lrange $flux [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]]
+        if {$row < $top} {
+            set angle [expr {-[::ubiety_kernel::rect_slope $x1 $y1 $x2 $y2 $x $y 4]}]
+            set expected [expr {1.0 - $angle / (2 * $pi)}]
+        } else {
+            set angle [expr {-[::ubiety_kernel::rect_slope $x1 $y1 $x2 $y2 $x $y 8]}]
+            set expected [expr {0.5 - $angle / (4 * $pi)}]
+        }
+        lappend results [expr {abs($sum - $expected) < 1e-3}] [expr {$sum > 0 && $sum < 0.5}]
+    }
+    rename $substrate ""
+    set results
+} -result {1 1 1 1 1 1}
+
+# A planted reversal of the slope's sign makes the row sums 1 + W / 2 pi and
+# 1/2 + W' / 4 pi, which the test above refuses, and so does a factor 2.
+
+test kernel-10.12 {Gaussian elimination against an explicit inverse, zero sums kept} -body {
+    # five nodes with zero row and column sums, not symmetric; the last two go
+    set matrix {
+        {5.0 -1.0 -2.0 -1.5 -0.5}
+        {-1.2 4.0 -0.8 -1.0 -1.0}
+        {-1.8 -0.6 3.9 -0.5 -1.0}
+        {-1.5 -1.4 -0.3 4.2 -1.0}
+        {-0.5 -1.0 -0.8 -1.2 3.5}
+    }
+    set flat [concat {*}$matrix]
+    set kept [::ubiety_kernel::eliminate_nodes $flat 5 3]
+    # explicit inverse of the 2 x 2 block
+    lassign [lindex $matrix 3] - - - a b
+    lassign [lindex $matrix 4] - - - c d
+    set det [expr {$a * $d - $b * $c}]
+    set inverse [list [list [expr {$d / $det}] [expr {-$b / $det}]] [list [expr {-$c / $det}] [expr {$a / $det}]]]
+    set faults {}
+    set rows {0 0 0}
+    set columns {0 0 0}
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j < 3} {incr j} {
+            set value [lindex $matrix $i $j]
+            foreach p {0 1} {
+                foreach q {0 1} {
+                    set value [expr {$value - [lindex $matrix $i [expr {3 + $p}]] * [lindex $inverse $p $q] \
+                        * [lindex $matrix [expr {3 + $q}] $j]}]
+                }
+            }
+            set got [lindex $kept [expr {3 * $i + $j}]]
+            if {abs($got - $value) > 1e-12} {
+                lappend faults "$i $j: $got against $value"
+            }
+            lset rows $i [expr {[lindex $rows $i] + $got}]
+            lset columns $j [expr {[lindex $columns $j] + $got}]
+        }
+    }
+    list $faults [lmap sum [concat $rows $columns] {expr {abs($sum) < 1e-12}}]
+} -result {{} {1 1 1 1 1 1}}
+
+test kernel-10.13 {elimination arguments} -body {
+    list [catch {::ubiety_kernel::eliminate_nodes {1 2 3} 2 1}] [catch {::ubiety_kernel::eliminate_nodes {1 0 0 1} 2 0}] \
+        [catch {::ubiety_kernel::eliminate_nodes {1 0 0 1} 2 3}] [::ubiety_kernel::eliminate_nodes {1 0 0 1} 2 2] \
+        [catch {::ubiety_kernel::eliminate_nodes {1 1 1 1 0 0 1 0 0} 3 1}]
+} -result {1 1 1 {1.0 0.0 0.0 1.0} 1}
+
+test kernel-10.14 {an insulating chip: zero sums, the reference leak and the pair against its halves} -body {
+    set substrate [finite {7 3} {20 1} insulating {{c1 0 0 2 2} {c2 8 0 10 2}}]
+    set y [$substrate admittance]
+    set sums {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row 0.0
+        set column 0.0
+        for {set j 0} {$j < 3} {incr j} {
+            set row [expr {$row + [lindex $y [expr {3 * $i + $j}]]}]
+            set column [expr {$column + [lindex $y [expr {3 * $j + $i}]]}]
+        }
+        lappend sums [expr {abs($row) < 1e-12 * [lindex $y 0] && abs($column) < 1e-12 * [lindex $y 0]}]
+    }
+    set leak [$substrate reference_leak]
+    set expected [expr {-100.0 * [lindex $y 2] / [lindex $y 0]}]
+    set result [list $sums [$substrate reference_name] [llength $leak] [within [lindex $leak 0] $expected 1e-12] \
+        [expr {[$substrate two_terminal 0 1] > 0}]]
+    rename $substrate ""
+    set result
+} -result {{1 1 1} reference 2 ok 1}
+
+test kernel-10.15 {a backside chip joins the reference to the backside} -body {
+    set substrate [finite {7 293} {15 0.05} backside {{c1 0 0 2 2} {c2 8 0 10 2}}]
+    set y [$substrate admittance]
+    set row [expr {[lindex $y 0] + [lindex $y 1] + [lindex $y 2]}]
+    set result [list [$substrate reference_name] [llength $y] [expr {abs($row) < 1e-12 * [lindex $y 0]}] \
+        [expr {[lindex [$substrate reference_leak] 0] < 2.0}] [expr {[$substrate bottom_count] > 0}]]
+    rename $substrate ""
+    set result
+} -result {backside 9 1 1 1}
+
+# The budget of the 300 um backside chip is 2,500 elements (reference manual,
+# method): the paper-scale strips at the frozen parameters.
+test kernel-10.16 {the 300 um backside strips stay within their element budget} -body {
+    set substrate [finite {7 293} {15 0.05} backside {{c1 -25 -50 -15 50} {c2 15 -50 25 50}} {16 2.0 0.5} 0.8]
+    set count [$substrate element_count]
+    rename $substrate ""
+    expr {$count <= 2500 ? "ok" : "$count elements"}
+} -result ok
 
 # Not tested, because no input reaches them (the draw of 2026-12-22 made these
 # mutations): in fill_panel_matrix, far_both && i > j against i >= j, since a

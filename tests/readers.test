@@ -53,6 +53,14 @@ test stack-2.7 {finite bottom needs every thickness} -body {
     stack_error "stack s\nlayer a -thickness 7 -resistivity 15\nlayer b -resistivity 1\nbottom insulating\n"
 } -result {FILE:4: layer b: -thickness is missing}
 
+test stack-2.12 {a backside needs a finite thickness} -body {
+    stack_error "stack s\nlayer a -thickness 7 -resistivity 15\nlayer b -resistivity 0.05\nbottom backside\n"
+} -result {FILE:4: layer b: -thickness is missing}
+
+test stack-2.13 {a misspelt bottom mode refused} -body {
+    stack_error "stack s\nlayer a -thickness 7 -resistivity 15\nlayer b -thickness 293 -resistivity 0.05\nbottom backsides\n"
+} -result {FILE:4: bottom: unknown mode "backsides", expected open, insulating or backside}
+
 test stack-2.8 {unknown bottom refused} -body {
     stack_error "stack s\nlayer a -resistivity 15\nbottom floating\n"
 } -result {FILE:3: bottom: unknown mode "floating", expected open, insulating or backside}

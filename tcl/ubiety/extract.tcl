@@ -63,9 +63,6 @@ proc ::ubiety::extract_substrate {args} {
 
     # stack into the kernel
     set bottom [dict get $stack bottom]
-    if {$bottom ne "open"} {
-        error "extract_substrate: stack $stack_name has a $bottom bottom, which is not built yet"
-    }
     set thicknesses {}
     set resistivities {}
     foreach layer [dict get $stack layers] {
@@ -80,6 +77,7 @@ proc ::ubiety::extract_substrate {args} {
     try {
         $substrate set_stack $thicknesses $resistivities $bottom
         $substrate set_discretisation $parameters::panels_across $parameters::grading $parameters::largest_fraction
+        $substrate set_bottom_discretisation $parameters::under_fraction
         foreach contact $contacts {
             $substrate add_contact {*}$contact
         }
@@ -92,10 +90,11 @@ proc ::ubiety::extract_substrate {args} {
         for {set i 0} {$i < $count} {incr i} {
             lappend names [$substrate contact_name $i]
         }
+        set reference [$substrate reference_name]
         set pairs {}
         for {set i 0} {$i < $count} {incr i} {
             for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
-                set to [expr {$j == $count ? "reference" : [lindex $names $j]}]
+                set to [expr {$j == $count ? $reference : [lindex $names $j]}]
                 lappend pairs [list [lindex $names $i] $to \
                     [$substrate two_terminal $i $j] \
                     [$substrate direct $i $j]]
@@ -114,12 +113,14 @@ proc ::ubiety::extract_substrate {args} {
         $substrate write_matrices [file join $out substrate_$stack_name]
 
         set result [dict create \
-            geometry $name stack $stack_name contacts $names \
-            elements [$substrate element_count] images [$substrate image_count] \
+            geometry $name stack $stack_name contacts $names bottom $bottom reference $reference \
+            elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
+            leak [$substrate reference_leak] images [$substrate image_count] \
             nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
             seconds $seconds pairs $pairs short_circuit $short_circuit \
             admittance [$substrate admittance] out $out \
-            parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction]]
+            parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction \
+                $parameters::under_fraction]]
     } finally {
         rename $substrate ""
     }
@@ -139,7 +140,8 @@ proc ::ubiety::result {handle} {
 
 # the matrices that extract_substrate writes: PREFIX.P (the panel matrix as
 # little-endian doubles, row-major), PREFIX.F (the contact of each element, one
-# a line) and PREFIX.Y (the admittance matrix, one row a line)
+# a line, or bottom for an element of the chip bottom) and PREFIX.Y (the
+# admittance matrix, one row a line, the reference or backside last)
 proc ::ubiety::read_matrices {prefix} {
     foreach suffix {P F Y} {
         if {![file isfile $prefix.$suffix]} {
@@ -154,6 +156,10 @@ proc ::ubiety::read_matrices {prefix} {
     set number 0
     foreach line $lines {
         incr number
+        if {$line eq "bottom"} {
+            lappend contacts bottom
+            continue
+        }
         if {![string is digit -strict $line]} {
             error "$prefix.F:$number: not a contact index: $line"
         }
@@ -191,8 +197,9 @@ proc ::ubiety::read_matrices {prefix} {
         }
         lappend admittance $values
     }
-    if {[llength $admittance] != [llength [lsort -integer -unique $contacts]] + 1} {
-        error "$prefix.Y: [llength $admittance] rows for [llength [lsort -integer -unique $contacts]] contacts and the reference"
+    set surface [lsort -integer -unique [lsearch -all -inline -not -exact $contacts bottom]]
+    if {[llength $admittance] != [llength $surface] + 1} {
+        error "$prefix.Y: [llength $admittance] rows for [llength $surface] contacts and the reference"
     }
     return [dict create contacts $contacts panel $panel admittance $admittance]
 }

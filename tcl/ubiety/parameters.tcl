@@ -5,5 +5,9 @@ namespace eval ::ubiety::parameters {
     variable panels_across 16
     variable grading 2.0
     variable largest_fraction 0.5
+    # bottom panels over the contacts as a fraction of T / 4; 0.8 is the
+    # finest that keeps the paper-scale strips on the 10 um chip under the
+    # element cap
+    variable under_fraction 0.8
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"
 }

@@ -34,13 +34,23 @@ proc ::ubiety::report_substrate {args} {
                 lassign $pair from to resistance
                 lappend lines "pair $from $to [format_ohms $resistance]"
             }
+            if {[dict get $result bottom] eq "insulating"} {
+                foreach name [dict get $result contacts] value [dict get $result leak] {
+                    lappend lines "leak $name [format %.6g $value]"
+                }
+            }
         }
         table {
             lappend lines "geometry [dict get $result geometry] on stack [dict get $result stack]"
             lappend lines [format "%d elements, %d explicit images (NIMAGES %d), asymmetry %.2e, %.3f s" \
                 [dict get $result elements] [dict get $result images] [dict get $result nimages] \
                 [dict get $result asymmetry] [dict get $result seconds]]
-            lappend lines [format "parameters: panels across %s, grading %s, largest fraction %s" {*}[dict get $result parameters]]
+            lappend lines [format "parameters: panels across %s, grading %s, largest fraction %s, bottom under fraction %s" \
+                {*}[dict get $result parameters]]
+            if {[dict get $result bottom] ne "open"} {
+                lappend lines [format "%s bottom: %d of the elements on the chip bottom" [dict get $result bottom] \
+                    [dict get $result bottom_elements]]
+            }
             lappend lines ""
             lappend lines [format "%-12s %-12s %16s %16s" from to "two-terminal" "direct"]
             foreach pair [dict get $result pairs] {
@@ -48,9 +58,19 @@ proc ::ubiety::report_substrate {args} {
                 lappend lines [format "%-12s %-12s %16s %16s" $from $to [format_ohms $resistance] [format_ohms $direct]]
             }
             lappend lines ""
-            lappend lines [format "%-12s %16s" contact "R_is"]
-            foreach name [dict get $result contacts] value [dict get $result short_circuit] {
-                lappend lines [format "%-12s %16s" $name [format_ohms $value]]
+            if {[dict get $result bottom] eq "open"} {
+                lappend lines [format "%-12s %16s" contact "R_is"]
+                foreach name [dict get $result contacts] value [dict get $result short_circuit] {
+                    lappend lines [format "%-12s %16s" $name [format_ohms $value]]
+                }
+            } else {
+                # the leak is the share of the short-circuit current that
+                # reaches the virtual reference, which a finite chip has not
+                lappend lines [format "%-12s %16s %16s" contact "R_is" "leak %"]
+                foreach name [dict get $result contacts] value [dict get $result short_circuit] \
+                        leak [dict get $result leak] {
+                    lappend lines [format "%-12s %16s %16.6g" $name [format_ohms $value] $leak]
+                }
             }
         }
         default {

@@ -1,0 +1,4 @@
+geometry cell_three
+contact c1 -box {0 -0.6 0.8 0.6}
+contact c2 -box {2.3 -0.5 3.3 0.5}
+contact c3 -box {6.3 -1 6.9 1}
