@@ -32,7 +32,7 @@ Stack file
      - ``-sheet OHMS -depth UM``
      - optional, the n-well of the VPB network
 
-With an open bottom the last layer is semi-infinite and must have no thickness. With an insulating or backside bottom every layer needs one. This release extracts open bottoms only, and extract_substrate refuses the others.
+With an open bottom the last layer is semi-infinite and must have no thickness. With an insulating or backside bottom every layer needs one, and the chip thickness is their sum.
 
 .. list-table:: Stacks of this release
    :header-rows: 1
@@ -46,6 +46,20 @@ With an open bottom the last layer is semi-infinite and must have no thickness. 
    * - stacks/epi7_p0p05_open.stack
      - 7 um of 15 ohm cm on 0.05 ohm cm
      - open
+   * - stacks/epi7_p0p05_backside.stack
+     - 7 um of 15 ohm cm on 293 um of 0.05 ohm cm
+     - backside
+   * - stacks/epi20_7um_bB_open.stack
+     - 7 um of 20 ohm cm on B ohm cm
+     - open
+   * - stacks/epi20_7um_bB_t10.stack
+     - 7 um of 20 ohm cm on 3 um of B ohm cm
+     - insulating
+   * - stacks/epi20_7um_bB_t300.stack
+     - 7 um of 20 ohm cm on 293 um of B ohm cm
+     - insulating
+
+The epi20_7um stacks are those of the paper's Figure 4, with B one of 0p05, 1 and 100 (0.05, 1 and 100 ohm cm).
 
 Geometry file
 -------------

@@ -46,6 +46,8 @@ Each contact rectangle is split into panels graded geometrically towards its edg
      - ratio of neighbouring panel sizes from the edge inwards
    * - largest_fraction
      - largest panel as a fraction of the least of the rectangle's shortest side, the distance to the nearest other contact, and the top layer's thickness where it is finite
+   * - under_fraction
+     - bottom panels over the contacts' bounding box as a fraction of T/4, on a finite chip
 
 Collocation is at the panel centres. The potential of a uniform unit current over a panel is the integral of each image term over the rectangle, in closed form,
 
@@ -55,9 +57,75 @@ Collocation is at the panel centres. The potential of a uniform unit current ove
 
 taken between the corners. A panel whose image lies more than ten panel sizes from the observer uses the point form.
 
+Finite chips
+------------
+
+A stack with an insulating or backside bottom has a finite thickness T. The Green's function stays that of the layered semispace, with the last layer carried on below T, and the chip bottom is discretised as in section 2.2 of the paper. The boundary integral equation then holds over the contacts and the bottom,
+
+.. math::
+
+   \alpha\,\phi(x_0) + \int_{bottom} \sigma_N \frac{\partial G}{\partial z}\,\phi \, dA
+   = \int_{contacts} G\, J \, dA + \int_{bottom} G\, J \, dA
+
+with :math:`\alpha = 1` on the surface, where G already holds the mirror in the insulating top, and :math:`\alpha = 1/2` on the bottom. Three image series serve it, each built by the same series algebra:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Spectral form
+     - Prefactor
+   * - surface to surface
+     - :math:`F` above
+     - :math:`\rho_1 / 2\pi`
+   * - surface to bottom
+     - :math:`e^{-kT} \prod_i (1 + K_i)\,/\,(1 + K_i \Gamma_{i+1} y_{i+1})\;/\,(1 - \Gamma_1 y_1)`
+     - :math:`\rho_1 / 2\pi`
+   * - bottom to bottom
+     - :math:`1 + \Gamma^{up} e^{-2k(T - z_N)}`, where :math:`\Gamma^{up}` is the reflection of the layers above the last, seen from below with the surface reflecting +1, and :math:`z_N` is the top of the last layer
+     - :math:`\rho_N / 4\pi`
+
+The bottom-to-bottom series holds the direct term at depth 0. Its images and those of the surface-to-bottom series lie on a depth lattice that is shifted off the origin, so their tails are summed term by term, their depth slopes too. The surface-to-bottom series equals, by reciprocity, the series of a bottom source seen at the surface built by upward transmission, times :math:`\rho_N / 2\rho_1`, and a test compares the two.
+
+The normal derivative of an image at depth d is its depth derivative. Its integral over a rectangle is minus the solid angle that the rectangle subtends,
+
+.. math::
+
+   \int\!\!\int \frac{\partial}{\partial d} \frac{dx\,dy}{\sqrt{x^2+y^2+d^2}} = -\Big[\arctan\frac{xy}{d\sqrt{x^2+y^2+d^2}}\Big]
+
+between the corners. Between a surface observer and a bottom panel the slope carries :math:`\rho_1 / 2\pi\rho_N`, and between two bottom panels :math:`1 / 4\pi`. The direct term contributes only the 1/2 of the bottom's own row. A bottom panel far from its observer takes the point form, and the sum over the images at a lateral distance is read from a table of the image sum and its slope in the lateral distance (cubic Hermite, with a step of 1/32 of the shallowest image).
+
+The bottom covers the contacts' bounding box and 3T beyond it. Over the box its panels are at most under_fraction times T/4, and beyond it they grow by half each step to at most T/4 (design review, finding 4). With P over every element and
+
+.. math::
+
+   H = \begin{pmatrix} I & D_{tb} \\ 0 & I/2 + D_{bb} \end{pmatrix}
+
+the element equations are :math:`H\Phi = P I`.
+
+The element budget of the 300 um backside chip is 2,500 elements. Its largest proof geometry, the paper-scale strips of stacks/epi7_p0p05_backside.stack, has 1,994, 650 of them on the bottom (bin/extract.tcl on 2026-12-23), and the kernel tests hold it to the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bottom
+     - Solution
+     - Last node
+   * - open
+     - :math:`Y_e = P^{-1}` over the contacts
+     - reference, the potential at infinity
+   * - insulating
+     - no current through the bottom: Gaussian elimination of the bottom potentials from the element equations leaves :math:`P_{tt} - D_{tb} M^{-1} P_{bt}`, :math:`M = I/2 + D_{bb}`, which is inverted over the contacts. This is the contact admittance that eliminating the bottom nodes from :math:`F^T P^{-1} H F` gives.
+     - reference, the virtual reference of the semispace below the bottom's reach
+   * - backside
+     - every bottom element belongs to the contact named backside: :math:`Y = F^T P^{-1} H F` over the contacts and the backside
+     - backside, with the virtual reference joined to it
+
+An insulating chip has no reference. Its contact pairs are the figures that count, and the share of each contact's short-circuit current that reaches the virtual reference is reported as a leak, a model error of its own. On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way.
+
 Matrices
 --------
 
-P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. The element admittance matrix is :math:`Y_e = P^{-1}` (H is the identity on an open bottom), the incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
+P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
 
 Every resistance that the project reports between two contacts is a two-terminal resistance: one volt between them, every other contact and the reference floating. It is found from the full Laplacian with one terminal grounded, over the part of the network connected to the other, so a terminal that the network does not reach gives inf. Resistance to the reference is found the same way. The direct resistances :math:`-1/Y_{ij}` and the short-circuit resistance :math:`R_{is} = 1/Y_{ii}` of the paper's Table 1 are reported beside them.
