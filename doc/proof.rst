@@ -71,6 +71,35 @@ A resistor joins the centres of two boxes across each shared face, including a p
 
 A geometry that is mirror-symmetric about x = 0 or y = 0 is meshed on one side of the plane. About y = 0 every excitation is symmetric and the plane is a Neumann boundary. About x = 0, where each contact has a mirror partner, the deck holds an even mesh (Neumann plane) and an odd mesh (plane at zero volts, through half a box), and the full admittance matrix is rebuilt from the two. A mesh of a symmetric geometry that is kept whole (only the tests do this) is built as the mirror image of its half, so the two give the same resistances.
 
+Finite chips and die walls
+--------------------------
+
+A stack with an insulating or backside bottom is meshed down to the chip bottom at z = T, and the side ends lie at least T from the centre as well as at the open rule's extent. The extent check doubles the lateral extent only. A geometry with a die line ends at the die box, and its walls have no resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bottom
+     - Bottom faces
+     - Far sides
+     - Pairs compared
+   * - open
+     - asymptotic resistor to node 0, the reference
+     - asymptotic resistor to node 0
+     - every contact pair and every contact to the reference
+   * - backside
+     - half a box height to node 0, which is the backside
+     - asymptotic resistor to node 0
+     - every contact pair and every contact to the backside
+   * - insulating
+     - none
+     - r / (sigma A) to a floating node of the mesh, or to node 0 in the odd mesh
+     - contact pairs only
+
+An insulating chip has no reference, so a geometry with fewer than two contacts is refused on it. A pair excitation carries no net current, and far from the contacts a thin slab carries the field of a two-dimensional dipole, whose potential falls as 1/r, so the far sides end in the plain law to a node that floats with the mean potential. In the odd mesh of a mirrored geometry that node is at zero by antisymmetry and is node 0.
+
+A slab whose one contact covers the whole die top has the resistance rho T / A. The mesh gives it exactly where every box spans its layer, and the tests check that on one and two layers. At the recipe's grading the boxes along the die walls are refined for an edge that carries no singularity there, and where boxes of unequal height meet side by side their centres lie at different depths, so a potential that varies with depth alone is no exact solution of the network. The whole-die slab then comes out low: -2.50 % on one layer 5 um thick, -0.17 % on two layers and -0.86 % on the 300 um chip of epi7_p0p05_backside (runs of 2026-12-23 by a scratch script). Backside pairs, whose current runs mostly downwards, carry some of this error, and the mesh rows of the backside family measure what the estimate sees of it.
+
 Recipe
 ------
 

@@ -163,10 +163,22 @@ proc ::proof::two_terminal {matrix i j} {
     return [lindex $x [lsearch $keep $i]]
 }
 
-# every contact pair and every contact to the reference
-proc ::proof::pair_resistances {contacts y} {
+# every contact pair, and every contact to the reference that the bottom has:
+# the potential at infinity (open), the backside, or none (insulating)
+proc ::proof::pair_resistances {contacts y {bottom open}} {
+    switch -- $bottom {
+        open {set far reference}
+        backside {set far backside}
+        insulating {set far ""}
+        default {
+            error "pairs: unknown bottom $bottom"
+        }
+    }
     set matrix [laplacian $contacts $y]
     set reference [llength $contacts]
+    if {$far eq ""} {
+        set matrix [lmap row [lrange $matrix 0 end-1] {lrange $row 0 end-1}]
+    }
     set pairs {}
     set index 0
     foreach a $contacts {
@@ -177,7 +189,9 @@ proc ::proof::pair_resistances {contacts y} {
             }
             incr other
         }
-        dict set pairs "$a reference" [two_terminal $matrix $index $reference]
+        if {$far ne ""} {
+            dict set pairs "$a $far" [two_terminal $matrix $index $reference]
+        }
         incr index
     }
     return $pairs

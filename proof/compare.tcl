@@ -4,8 +4,9 @@ namespace eval ::proof {
 
 # extractor output in list format
 proc ::proof::parse_extractor {text} {
-    set result [dict create geometry "" stack "" contacts {} elements "" seconds "" pairs {}]
+    set result [dict create geometry "" stack "" contacts {} elements "" seconds "" memory "" pairs {} leaks {}]
     set number 0
+    set leaklines {}
     foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq ""} continue
@@ -20,6 +21,15 @@ proc ::proof::parse_extractor {text} {
                     error "extractor output line $number: not a number: $line"
                 }
                 dict set result $word [lindex $words 1]
+            }
+            memory {
+                if {[llength $words] != 2 || ![regexp {^[0-9]+$} [lindex $words 1]] || [lindex $words 1] == 0} {
+                    error "extractor output line $number: memory is not a positive whole number of KB: $line"
+                }
+                if {[dict get $result memory] ne ""} {
+                    error "extractor output line $number: memory given twice"
+                }
+                dict set result memory [scan [lindex $words 1] %d]
             }
             contacts {
                 if {[llength $words] < 2} {
@@ -40,18 +50,37 @@ proc ::proof::parse_extractor {text} {
                 }
                 dict set result pairs "$from $to" $ohms
             }
+            leak {
+                if {[llength $words] != 3} {
+                    error "extractor output line $number: unparsed line: $line"
+                }
+                lassign $words - name pct
+                if {![string is double -strict $pct] || [string match -nocase *n* $pct]} {
+                    error "extractor output line $number: leak is not a finite percentage: $line"
+                }
+                if {[dict exists $result leaks $name]} {
+                    error "extractor output line $number: leak of $name given twice"
+                }
+                dict set result leaks $name $pct
+                dict set leaklines $name $number
+            }
             default {
                 error "extractor output line $number: unparsed line: $line"
             }
         }
     }
-    foreach word {geometry stack seconds} {
+    foreach word {geometry stack seconds memory} {
         if {[dict get $result $word] eq ""} {
             error "extractor output: no $word line"
         }
     }
     if {![llength [dict get $result contacts]]} {
         error "extractor output: no contacts line"
+    }
+    dict for {name number} $leaklines {
+        if {$name ni [dict get $result contacts]} {
+            error "extractor output line $number: leak of $name, which is not a contact"
+        }
     }
     return $result
 }
@@ -76,7 +105,7 @@ proc ::proof::pair_value {pairs a b} {
     if {[dict exists $pairs "$a $b"]} {
         return [dict get $pairs "$a $b"]
     }
-    if {$b ne "reference" && [dict exists $pairs "$b $a"]} {
+    if {$b ni {reference backside} && [dict exists $pairs "$b $a"]} {
         return [dict get $pairs "$b $a"]
     }
     return ""
@@ -176,6 +205,43 @@ proc ::proof::check_extracted {extracted geometry} {
     if {[lsort [dict get $extracted contacts]] ne $expected} {
         error "extractor reports contacts [dict get $extracted contacts], expected $expected"
     }
+}
+
+# the extractor's far node and leak lines must suit the stack's bottom: a
+# backside is named backside, an insulating stack reports a leak per contact
+proc ::proof::check_bottom {extracted bottom} {
+    set far [expr {$bottom eq "backside" ? "backside" : "reference"}]
+    set contacts [dict get $extracted contacts]
+    foreach pair [dict keys [dict get $extracted pairs]] {
+        foreach node $pair {
+            if {$node ni $contacts && $node ne $far} {
+                error "extractor reports pair [join $pair -] on a stack with a $bottom bottom, whose far node is $far"
+            }
+        }
+    }
+    set leaks [dict get $extracted leaks]
+    if {$bottom ne "insulating"} {
+        if {[dict size $leaks]} {
+            error "extractor reports leaks of [join [dict keys $leaks] {, }] on a stack with a $bottom bottom"
+        }
+        return
+    }
+    foreach name $contacts {
+        if {![dict exists $leaks $name]} {
+            error "extractor reports no leak of contact $name on an insulating stack"
+        }
+    }
+}
+
+# largest leak of rows {label contact pct}; the first listed wins a tie
+proc ::proof::largest_leak {rows} {
+    set chosen ""
+    foreach row $rows {
+        if {$chosen eq "" || [lindex $row 2] > [lindex $chosen 2]} {
+            set chosen $row
+        }
+    }
+    return $chosen
 }
 
 # fresh mesh values must repeat the committed ones

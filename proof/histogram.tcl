@@ -9,14 +9,20 @@ if {[llength $argv]} {
 if {[catch {
     set rows {}
     set unreachable 0
-    foreach family [dict keys $::proof::families] {
+    set families [::proof::committed_families]
+    if {![llength $families]} {
+        error "no family has committed held-out results"
+    }
+    foreach family $families {
         set stackfile [::proof::family_stack $family]
+        set bottom [dict get [::proof::read_stack $stackfile] bottom]
         foreach file [::proof::geometry_files $family heldout] {
             set geometry [::proof::read_geometry $file]
             set name [dict get $geometry name]
             set committed [::proof::read_result [::proof::result_file $family heldout $name]]
             set extracted [::proof::run_extractor $stackfile $file]
             ::proof::check_extracted $extracted $geometry
+            ::proof::check_bottom $extracted $bottom
             foreach row [::proof::compare_pairs [dict get $committed pairs] [dict get $extracted pairs]] {
                 if {[lindex $row 4] eq "unreachable"} {
                     incr unreachable
@@ -44,6 +50,11 @@ foreach {low count} [::proof::histogram $errors] {
     puts [format "%-18s %d" [format "\[%+.1f, %+.1f)" $low [expr {$low + 0.5}]] $count]
 }
 puts "pairs: [llength $rows], unreachable: $unreachable"
+puts "families: [join $families {, }]"
+set missing [::proof::uncommitted_families]
+if {[llength $missing]} {
+    puts "no committed held-out results: [join $missing {, }]"
+}
 lassign $worst name pair extractor value error
 puts [format "worst: %s %s, extractor %s ohm, mesh %s ohm, error %+.3f%%" $name [join $pair -] \
     [::proof::format_ohms $extractor] [::proof::format_ohms $value] $error]

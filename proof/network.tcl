@@ -103,10 +103,10 @@ proc ::proof::targets {slope edges interfaces corners} {
     return [list $lateralx $lateraly $depth]
 }
 
-# base grid and refinement of one mesh; returns the saved tree, or nothing when
-# the mesh passes the box limit
-proc ::proof::build_tree {contacts reduce layers recipe divisions centre extent {limit Inf}} {
-    lassign $centre cx cy
+# base grid and refinement of one mesh inside bounds {left right front back depth};
+# returns the saved tree, or nothing when the mesh passes the box limit
+proc ::proof::build_tree {contacts layers recipe divisions bounds {limit Inf}} {
+    lassign $bounds left right front back depth
     set slope [expr {[dict get $recipe grading] - 1.0}]
     set across {}
     set along {}
@@ -122,27 +122,20 @@ proc ::proof::build_tree {contacts reduce layers recipe divisions centre extent 
         lappend xedges $x1 $x2
         lappend yedges $y1 $y2
     }
-    set axes {}
-    foreach axis {x y} list [list $xedges $yedges] middle [list $cx $cy] {
-        if {[dict get $reduce $axis]} {
-            lappend axes [key_lines 0.0 $extent $list]
-        } else {
-            lappend axes [key_lines [expr {$middle - $extent}] [expr {$middle + $extent}] $list]
-        }
-    }
+    set axes [list [key_lines $left $right $xedges] [key_lines $front $back $yedges]]
 
     # depth: the surface, each interface and the bottom of the mesh
     set interfaces {}
     set zlines [list 0.0]
     foreach layer [lrange $layers 0 end-1] {
         lassign $layer top bottom
-        if {$bottom >= $extent - $::proof::tolerance} {
-            error "mesh: layer interface at z = $bottom is not above the mesh bottom at $extent"
+        if {$bottom >= $depth - $::proof::tolerance} {
+            error "mesh: layer interface at z = $bottom is not above the mesh bottom at $depth"
         }
         lappend zlines $bottom
         lappend interfaces $bottom [expr {max($finest, ($bottom - $top) * [dict get $recipe interface])}]
     }
-    lappend zlines $extent
+    lappend zlines $depth
     lappend axes $zlines
 
     ::proof::tree::base {*}$axes
@@ -204,17 +197,33 @@ proc ::proof::refine_variant {saved variant} {
 # mesh plan of a geometry: one or two meshes and how to rebuild the full admittance
 proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
     set contacts [dict get $geometry contacts]
-    if {[dict get $geometry die] ne ""} {
-        error "mesh: die side walls not built"
+    set bottom [dict get $stack bottom]
+    if {$bottom ni {open insulating backside}} {
+        error "mesh: unknown bottom $bottom"
     }
-    if {[dict get $stack bottom] ne "open"} {
-        error "mesh: bottom [dict get $stack bottom] not built"
+    if {$bottom eq "insulating" && [dict size $contacts] < 2} {
+        error "mesh: [dict get $geometry name] has no contact pair: an insulating chip has no reference"
     }
     if {$variant ni {base median full}} {
         error "unknown mesh variant $variant"
     }
     set layers [layers $stack]
     set symmetry [symmetry $contacts]
+
+    # a mirror plane of the contacts is kept only where the die is symmetric too
+    set die ""
+    if {[dict get $geometry die] ne ""} {
+        set die [dict get $geometry die box]
+        lassign $die dx1 dy1 dx2 dy2
+        if {![near $dx1 [expr {-$dx2}]]} {
+            dict set symmetry x 0
+            dict set symmetry partners {}
+        }
+        if {![near $dy1 [expr {-$dy2}]]} {
+            dict set symmetry y 0
+        }
+    }
+
     # a mesh kept whole across a mirror plane is built as the mirror image of its
     # half, so that it repeats the reduced mesh exactly
     set half [dict create x [dict get $symmetry x] y [dict get $symmetry y]]
@@ -231,8 +240,13 @@ proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
-    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    if {$die ne ""} {
+        set cx [expr {($dx1 + $dx2) / 2.0}]
+        set cy [expr {($dy1 + $dy2) / 2.0}]
+    } else {
+        set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    }
     if {[dict get $symmetry x]} {set cx 0.0}
     if {[dict get $symmetry y]} {set cy 0.0}
     set size 0.0
@@ -249,28 +263,61 @@ proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
         set extent [expr {max($extent, 2.0 * [lindex $layer 1])}]
     }
 
+    # a finite chip ends at its own bottom and reaches at least as far sideways
+    if {$bottom eq "open"} {
+        set depth $extent
+    } else {
+        set depth [lindex $layers end 1]
+        set extent [expr {max($extent, $depth)}]
+    }
+    if {$die ne ""} {
+        set extent [expr {max($dx2 - $cx, $cx - $dx1, $dy2 - $cy, $cy - $dy1)}]
+    }
+
+    # far sides and bottom
+    if {$die ne ""} {
+        set side neumann
+    } elseif {$bottom eq "insulating"} {
+        set side dipole
+    } else {
+        set side far
+    }
+    set floating [expr {$side eq "dipole"}]
+    set ends [dict create xlo $side xhi $side ylo $side yhi $side \
+        zhi [dict get {open far backside dirichlet insulating neumann} $bottom]]
+
     # the finest edge division whose base mesh keeps within the node budget; a
     # trial stops as soon as it passes the budget
     set terminals [terminals $contacts $reduce]
-    set budget [expr {[dict get $recipe budget] - [llength $terminals]}]
+    set budget [expr {[dict get $recipe budget] - [llength $terminals] - $floating}]
+    set bounds [mesh_bounds $half [list $cx $cy] $die $extent $depth]
     set chosen ""
     foreach divisions [dict get $recipe divisions] {
-        set tree [build_tree $contacts $half $layers $recipe $divisions [list $cx $cy] $extent $budget]
+        set tree [build_tree $contacts $layers $recipe $divisions $bounds $budget]
         if {$tree ne ""} {
             set chosen $divisions
             break
         }
     }
     if {$chosen eq ""} {
-        set tree [build_tree $contacts $half $layers $recipe $divisions [list $cx $cy] $extent]
-        set count [expr {[tree_nodes $tree] + [llength $terminals]}]
+        set tree [build_tree $contacts $layers $recipe $divisions $bounds]
+        set count [expr {[tree_nodes $tree] + [llength $terminals] + $floating}]
         error "mesh: [dict get $geometry name] needs $count base nodes at the coarsest edge division, over the budget of [dict get $recipe budget]"
     }
     set divisions $chosen
     set grading [dict get $recipe grading]
+
+    # the extent check moves only the boundaries that stand for more chip: the
+    # far sides where there is no die, and an open bottom
     if {$extent_scale != 1.0} {
-        set extent [expr {$extent_scale * $extent}]
-        set tree [build_tree $contacts $half $layers $recipe $divisions [list $cx $cy] $extent]
+        if {$die eq ""} {
+            set extent [expr {$extent_scale * $extent}]
+        }
+        if {$bottom eq "open"} {
+            set depth [expr {$extent_scale * $depth}]
+        }
+        set bounds [mesh_bounds $half [list $cx $cy] $die $extent $depth]
+        set tree [build_tree $contacts $layers $recipe $divisions $bounds]
     }
     set tree [refine_variant $tree $variant]
     foreach axis {x y} number {0 1} {
@@ -281,30 +328,56 @@ proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
         }
     }
 
-    set ends [dict create xlo far xhi far ylo far yhi far zhi far]
     if {[dict get $reduce y]} {
         dict set ends ylo neumann
     }
     set base [dict create tree $tree layers $layers centre [list $cx $cy] \
         law [dict get $recipe law] terminals $terminals]
+
+    # The far sides of an insulating chip end on a floating node of the mesh: a
+    # pair excitation has no net current, and the far field of a thin slab is a
+    # two-dimensional dipole's. The odd mesh ties that node to 0, where the odd
+    # solution vanishes by antisymmetry.
     set meshes {}
     if {[dict get $reduce x]} {
         dict set ends xlo neumann
-        lappend meshes [dict merge $base [dict create prefix e mode even ends $ends]]
+        lappend meshes [dict merge $base [dict create prefix e mode even ends $ends far efar]]
         set pairs 0
         foreach terminal $terminals {
             if {[dict get $terminal kind] ne "self"} {incr pairs}
         }
         if {$pairs} {
             dict set ends xlo dirichlet
-            lappend meshes [dict merge $base [dict create prefix o mode odd ends $ends]]
+            lappend meshes [dict merge $base [dict create prefix o mode odd ends $ends far 0]]
         }
     } else {
-        lappend meshes [dict merge $base [dict create prefix m mode whole ends $ends]]
+        lappend meshes [dict merge $base [dict create prefix m mode whole ends $ends far mfar]]
     }
     return [dict create meshes $meshes reduce $reduce partners [dict get $symmetry partners] \
-        contacts [dict keys $contacts] extent $extent divisions $divisions grading $grading \
-        nodes [expr {[tree_nodes $tree] + [llength $terminals]}]]
+        contacts [dict keys $contacts] bottom $bottom extent $extent depth $depth \
+        divisions $divisions grading $grading \
+        nodes [expr {[tree_nodes $tree] + [llength $terminals] + $floating}]]
+}
+
+# mesh bounds {left right front back depth}: the die box, or the extent about the centre;
+# an axis meshed in half starts at its mirror plane
+proc ::proof::mesh_bounds {half centre die extent depth} {
+    set bounds {}
+    foreach axis {x y} middle $centre low {0 1} {
+        if {$die ne ""} {
+            set from [lindex $die $low]
+            set to [lindex $die [expr {$low + 2}]]
+        } else {
+            set from [expr {$middle - $extent}]
+            set to [expr {$middle + $extent}]
+        }
+        if {[dict get $half $axis]} {
+            set from 0.0
+        }
+        lappend bounds $from $to
+    }
+    lappend bounds $depth
+    return $bounds
 }
 
 # contacts in the meshed part; a contact across the x mirror plane is cut there
@@ -375,6 +448,7 @@ proc ::proof::network {mesh linesvar} {
         lappend sources [list v$prefix$index ${prefix}t$index [dict get $terminal name] [dict get $terminal kind]]
     }
     set covered {}
+    set floating 0
 
     set count [llength $lines]
     set lows [list [lindex $keys(0) 0] [lindex $keys(1) 0] [lindex $keys(2) 0]]
@@ -405,6 +479,7 @@ proc ::proof::network {mesh linesvar} {
 
         # faces on the mesh boundary
         set g 0.0
+        set gfar 0.0
         for {set face 0} {$face < 6} {incr face} {
             if {[llength $nb($id,$face)]} continue
             set normal [expr {$face / 2}]
@@ -434,18 +509,23 @@ proc ::proof::network {mesh linesvar} {
                         }
                     }
                 }
-                far {
+                far - dipole {
                     set fx [expr {$face < 2 ? $position : ($x0 + $x1) / 2.0}]
                     set fy [expr {$face == 2 || $face == 3 ? $position : ($y0 + $y1) / 2.0}]
                     set fz [expr {$face == 5 ? $position : ($z0 + $z1) / 2.0}]
                     set offset [expr {abs([lindex [list [expr {$fx - $cx}] [expr {$fy - $cy}] $fz] $normal])}]
                     set r2 [expr {($fx - $cx) ** 2 + ($fy - $cy) ** 2 + $fz ** 2}]
-                    if {$law eq "cos"} {
-                        set outer [expr {$r2 / ($own * $area * $offset)}]
-                    } else {
+                    if {$kind eq "dipole"} {
                         set outer [expr {sqrt($r2) / ($own * $area)}]
+                        set gfar [expr {$gfar + 1.0 / ($half / ($own * $area) + $outer)}]
+                    } else {
+                        if {$law eq "cos"} {
+                            set outer [expr {$r2 / ($own * $area * $offset)}]
+                        } else {
+                            set outer [expr {sqrt($r2) / ($own * $area)}]
+                        }
+                        set g [expr {$g + 1.0 / ($half / ($own * $area) + $outer)}]
                     }
-                    set g [expr {$g + 1.0 / ($half / ($own * $area) + $outer)}]
                 }
                 dirichlet {
                     set g [expr {$g + $own * $area / $half}]
@@ -459,6 +539,13 @@ proc ::proof::network {mesh linesvar} {
         if {$g > 0} {
             lappend lines [format "R%d %s 0 %.10g" [incr count] $here [expr {1.0 / $g}]]
         }
+        if {$gfar > 0} {
+            set far [dict get $mesh far]
+            lappend lines [format "R%d %s %s %.10g" [incr count] $here $far [expr {1.0 / $gfar}]]
+            if {$far ne "0"} {
+                set floating 1
+            }
+        }
     }
     set index 0
     foreach terminal $terminals {
@@ -467,6 +554,6 @@ proc ::proof::network {mesh linesvar} {
             error "mesh: contact [dict get $terminal name] covers no box"
         }
     }
-    return [dict create nodes [expr {[llength $ids] + [llength $terminals]}] sources $sources]
+    return [dict create nodes [expr {[llength $ids] + [llength $terminals] + $floating}] sources $sources]
 }
 

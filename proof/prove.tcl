@@ -24,6 +24,7 @@ if {[catch {
     set solved [dict get [::proof::solve_built [dict create $label $built] 1] $label]
     set extracted [::proof::run_extractor $stackfile $geometryfile]
     ::proof::check_extracted $extracted $geometry
+    ::proof::check_bottom $extracted [dict get $stack bottom]
     set rows [::proof::compare_pairs [dict get $solved pairs] [dict get $extracted pairs]]
 } message]} {
     puts stderr "prove: $message"
@@ -32,7 +33,10 @@ if {[catch {
 
 puts "geometry [dict get $geometry name] on [dict get $stack name]"
 puts "mesh: [dict get $solved nodes] nodes, [format %.1f [dict get $solved seconds]] s solve[expr {[dict get $solved cached] ? " (cached)" : ""}], deck sha256 [dict get $solved sha256]"
-puts "extractor: [dict get $extracted seconds] s"
+puts "extractor: [dict get $extracted seconds] s, peak memory [dict get $extracted memory] KB"
+dict for {contact pct} [dict get $extracted leaks] {
+    puts [format "leak of %s to the virtual reference: %.4f%% of its short-circuit current" $contact $pct]
+}
 puts [::proof::table $rows]
 set flagged 0
 foreach row $rows {

@@ -157,14 +157,17 @@ proc ::proof::read_stack {path} {
     if {[dict get $stack bottom] eq ""} {
         fail_at [dict get $stack stack_line] "missing bottom"
     }
+    set bottom [dict get $stack bottom]
     set index 0
     foreach layer $layers {
         incr index
         set lastlayer [expr {$index == [llength $layers]}]
-        if {$lastlayer && [dict get $stack bottom] eq "open"} {
+        if {$lastlayer && $bottom eq "open"} {
             if {[dict get $layer thickness] ne ""} {
                 fail_at [dict get $layer line] "thickness on the last layer of an open bottom"
             }
+        } elseif {$lastlayer && [dict get $layer thickness] eq ""} {
+            fail_at [dict get $layer line] "layer [dict get $layer name]: no finite thickness, which bottom $bottom needs"
         } elseif {[dict get $layer thickness] eq ""} {
             fail_at [dict get $layer line] "layer [dict get $layer name]: missing -thickness"
         }
@@ -226,14 +229,8 @@ proc ::proof::stack_word {word args} {
                 fail "bottom: unknown word [lindex $args 1]"
             }
             set kind [lindex $args 0]
-            switch -- $kind {
-                open {}
-                insulating - backside {
-                    fail "bottom $kind not built"
-                }
-                default {
-                    fail "bottom: unknown word $kind"
-                }
+            if {$kind ni {open insulating backside}} {
+                fail "bottom: unknown word $kind"
             }
             dict set stack bottom $kind
             dict set stack bottom_line $reader(line)

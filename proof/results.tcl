@@ -87,6 +87,24 @@ proc ::proof::read_result {path} {
     if {![dict size [dict get $result pairs]]} {
         error "mesh result $path: no pair line"
     }
+
+    # pairs name contacts, and at most one far node: reference or backside
+    set contacts [dict get $result contacts]
+    set far ""
+    foreach pair [dict keys [dict get $result pairs]] {
+        lassign $pair a b
+        if {$a ni $contacts} {
+            error "mesh result $path: pair $a $b names no contact $a"
+        }
+        if {$b in $contacts} continue
+        if {$b ni {reference backside}} {
+            error "mesh result $path: pair $a $b names no contact $b"
+        }
+        if {$far ne "" && $b ne $far} {
+            error "mesh result $path: pairs to both $far and $b"
+        }
+        set far $b
+    }
     return $result
 }
 

@@ -36,7 +36,12 @@ proc ::proof::solve_built {builds workers} {
         set entry [dict get $solved $label]
         set plan [dict get $built plan]
         set y [admittance $plan [dict get $built deck] [dict get $entry currents]]
-        set pairs [pair_resistances [dict get $plan contacts] $y]
+        # hand-made plans of the tests carry no bottom and stand for an open one
+        set bottom open
+        if {[dict exists $plan bottom]} {
+            set bottom [dict get $plan bottom]
+        }
+        set pairs [pair_resistances [dict get $plan contacts] $y $bottom]
         dict set results $label [dict create pairs $pairs admittance $y \
             contacts [dict get $plan contacts] nodes [dict get $built deck nodes] \
             seconds [dict get $entry seconds] key [dict get $entry key] \

@@ -138,6 +138,16 @@ test proof-compare-1 {error is signed extractor minus mesh over mesh, inf is unr
     list [format %.3f [lindex $rows 0 3]] [lindex $rows 1 4] [lindex $rows 2 4]
 } -result {3.000 unreachable unreachable}
 
+test proof-compare-2 {on an insulating stack the mesh has contact pairs only, and the extractor's reference pairs are not compared} -body {
+    set rows [::proof::compare_pairs {{a b} 100.0} {{a b} 102.0 {a reference} 50.0 {b reference} 60.0}]
+    list [llength $rows] [lindex $rows 0 0] [format %.3f [lindex $rows 0 3]]
+} -result {1 {a b} 2.000}
+
+test proof-compare-3 {a backside pair is looked up in its own order only} -body {
+    set rows [::proof::compare_pairs {{a backside} 50.0 {a b} 100.0} {{backside a} 49.0 {b a} 101.0}]
+    list [lindex $rows 0 4] [lindex $rows 1 4]
+} -result {unreachable ok}
+
 test proof-same-1 {a sample just past 1e-6 relative fails} -body {
     message {::proof::check_same s {{a b} 100.000101} {{a b} 100.0}}
 } -match glob -result {s pair a-b: fresh mesh 100.000101 differs*}
@@ -219,8 +229,77 @@ test proof-extract-1 {garbled extractor output} -body {
 } -result {extractor output line 7: unparsed line: extra line here}
 
 test proof-extract-2 {extractor output with inf} -body {
-    dict get [::proof::parse_extractor "geometry g\nstack s\ncontacts a b\nelements 4\nseconds 0.1\npair a b inf\npair a reference 10\n"] pairs
+    dict get [::proof::parse_extractor "geometry g\nstack s\ncontacts a b\nelements 4\nseconds 0.1\nmemory 5120\npair a b inf\npair a reference 10\n"] pairs
 } -result {{a b} Inf {a reference} 10}
+
+# list output of an insulating stack; extra lines go in before the pairs
+proc extractor_text {{memory "memory 20480"} {extra {}}} {
+    set lines [list "geometry g" "stack s" "contacts a b" "elements 4" "seconds 0.1"]
+    if {$memory ne ""} {
+        lappend lines $memory
+    }
+    lappend lines {*}$extra "leak a 0.25" "leak b 1.5" "pair a b 100" "pair a reference 60" "pair b reference 70"
+    return [join $lines \n]\n
+}
+
+test proof-extract-3 {memory and leak lines read} -body {
+    set result [::proof::parse_extractor [extractor_text]]
+    list [dict get $result memory] [dict get $result leaks]
+} -result {20480 {a 0.25 b 1.5}}
+
+test proof-extract-4 {a memory line that is not a whole number of KB fails} -body {
+    list [message {::proof::parse_extractor [extractor_text "memory 20.5"]}] \
+        [message {::proof::parse_extractor [extractor_text "memory lots"]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480 KB"]}]
+} -result {{extractor output line 6: memory is not a positive whole number of KB: memory 20.5} {extractor output line 6: memory is not a positive whole number of KB: memory lots} {extractor output line 6: memory is not a positive whole number of KB: memory 20480 KB}}
+
+test proof-extract-5 {output without a memory line fails} -body {
+    message {::proof::parse_extractor [extractor_text ""]}
+} -result {extractor output: no memory line}
+
+test proof-extract-6 {a leak of an unknown contact fails} -body {
+    message {::proof::parse_extractor [extractor_text "memory 20480" {"leak c 0.5"}]}
+} -result {extractor output line 7: leak of c, which is not a contact}
+
+test proof-extract-7 {a garbled or repeated leak fails} -body {
+    list [message {::proof::parse_extractor [extractor_text "memory 20480" {"leak a some"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"leak a nan"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"leak a inf"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"leak a 0.5 %"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"leak a 0.5"}]}]
+} -result {{extractor output line 7: leak is not a finite percentage: leak a some} {extractor output line 7: leak is not a finite percentage: leak a nan} {extractor output line 7: leak is not a finite percentage: leak a inf} {extractor output line 7: unparsed line: leak a 0.5 %} {extractor output line 8: leak of a given twice}}
+
+test proof-bottom-1 {an insulating stack needs a leak of every contact} -body {
+    set extracted [::proof::parse_extractor [string map {"leak b 1.5\n" ""} [extractor_text]]]
+    message {::proof::check_bottom $extracted insulating}
+} -result {extractor reports no leak of contact b on an insulating stack}
+
+test proof-bottom-2 {leaks on an open stack fail} -body {
+    message {::proof::check_bottom [::proof::parse_extractor [extractor_text]] open}
+} -result {extractor reports leaks of a, b on a stack with a open bottom}
+
+test proof-bottom-3 {a backside stack names its far node backside} -body {
+    set text "geometry g\nstack s\ncontacts a b\nelements 4\nseconds 0.1\nmemory 100\npair a b 100\npair a backside 60\n"
+    set good [::proof::check_bottom [::proof::parse_extractor $text] backside]
+    set bad [message {::proof::check_bottom [::proof::parse_extractor [string map {backside reference} $text]] backside}]
+    list $good $bad
+} -result {{} {extractor reports pair a-reference on a stack with a backside bottom, whose far node is backside}}
+
+test proof-bottom-4 {an insulating stack with its leaks and reference pairs passes} -body {
+    ::proof::check_bottom [::proof::parse_extractor [extractor_text]] insulating
+} -result {}
+
+test proof-leak-1 {the largest leak, larger first} -body {
+    ::proof::largest_leak {{f/g a 2.5} {f/g b 0.5} {f/h a 1.0}}
+} -result {f/g a 2.5}
+
+test proof-leak-2 {the largest leak, larger last} -body {
+    ::proof::largest_leak {{f/g a 0.5} {f/g b 1.0} {f/h a 2.5}}
+} -result {f/h a 2.5}
+
+test proof-leak-3 {no leak gives no row} -body {
+    ::proof::largest_leak {}
+} -result {}
 
 test proof-result-1 {a garbled mesh result fails} -body {
     set path [scratch_file result.txt "# generated by proof/run_set.tcl (x) on 2000-01-01\ngeometry g\nwhatever 1\n"]
@@ -311,6 +390,39 @@ test proof-budget-2 {the edge division steps down just past the node budget} -bo
     list $fits $past
 } -result {4 2}
 
+test proof-group-1 {an unknown group is refused} -body {
+    message {::proof::group epi20}
+} -result {unknown group epi20 (known: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300)}
+
+test proof-group-2 {every family is in exactly one group, and every member of a group is a family} -body {
+    set seen {}
+    dict for {group members} $::proof::groups {
+        foreach family $members {
+            ::proof::family $family
+            dict lappend seen $family $group
+        }
+    }
+    list [lsort [dict keys $seen]] [dict filter $seen script {family groups} {expr {[llength $groups] != 1}}]
+} -result [list [lsort [dict keys $::proof::families]] {}]
+
+test proof-group-3 {a new family is keyed by the name on its stack line} -body {
+    set bad {}
+    dict for {family config} $::proof::families {
+        set channel [open [::proof::family_stack $family] r]
+        set text [read $channel]
+        close $channel
+        if {$family ni {uniform15 epi7_p0p05} && ![regexp -line "^stack $family\$" $text]} {
+            lappend bad $family
+        }
+    }
+    set bad
+} -result {}
+
+test proof-group-4 {-family and -group choose families, an unknown one is refused} -body {
+    list [::proof::chosen_families -group epi20_7um_t10] [::proof::chosen_families -family uniform15] \
+        [message {::proof::chosen_families -family epi20}] [llength [::proof::chosen_families]]
+} -match glob -result [list {epi20_7um_b0p05_t10 epi20_7um_b1_t10 epi20_7um_b100_t10} uniform15 {unknown family epi20 *} [dict size $::proof::families]]
+
 test proof-budget-3 {held-out geometries outside the CI sample have the larger budget} -body {
     list [::proof::budget_of uniform15 heldout placed_six] [::proof::budget_of uniform15 heldout cell_pair_unequal] \
         [::proof::budget_of uniform15 tuning square10]
@@ -354,6 +466,25 @@ test proof-hardest-2 {the hardest tuning geometry is the larger estimate, larger
     ::proof::hardest $estimates f
 } -result b
 
+test proof-hardest-4 {the hardest over a group is the larger estimate, larger in the first family} -body {
+    set estimates [::proof::read_estimates [scratch_file hard4.txt [estimates_text {
+        "estimate f a nodes 10 mesh_refinement_pct 0.80" "estimate f b nodes 10 mesh_refinement_pct 0.30"
+        "estimate g c nodes 10 mesh_refinement_pct 0.70" "estimate g d nodes 10 mesh_refinement_pct 0.20"}]]]
+    list [::proof::hardest_of $estimates {f g}] [::proof::hardest_of $estimates {g f}]
+} -result {{f a} {f a}}
+
+test proof-hardest-5 {the hardest over a group is the larger estimate, larger in the last family} -body {
+    set estimates [::proof::read_estimates [scratch_file hard5.txt [estimates_text {
+        "estimate f a nodes 10 mesh_refinement_pct 0.40" "estimate f b nodes 10 mesh_refinement_pct 0.30"
+        "estimate g c nodes 10 mesh_refinement_pct 0.20" "estimate g d nodes 10 mesh_refinement_pct 0.90"}]]]
+    list [::proof::hardest_of $estimates {f g}] [::proof::hardest_of $estimates {g f}]
+} -result {{g d} {g d}}
+
+test proof-hardest-6 {a group with a family without estimates fails} -body {
+    set estimates [::proof::read_estimates [scratch_file hard6.txt [estimates_text {"estimate f a nodes 10 mesh_refinement_pct 0.3"}]]]
+    message {::proof::hardest_of $estimates {f g}}
+} -result {tuning estimates: no geometry of family g}
+
 test proof-hardest-3 {a family with no estimate fails} -body {
     set estimates [::proof::read_estimates [scratch_file hard3.txt [estimates_text {"estimate f a nodes 10 mesh_refinement_pct 0.3"}]]]
     message {::proof::hardest $estimates g}
@@ -381,7 +512,7 @@ test proof-estimates-6 {a line without its deck hash fails} -body {
     message {::proof::read_estimates [scratch_file unhashed_estimates.txt "# generated by proof/tune.tcl (x) on 2000-01-01\nestimate f a nodes 10 mesh_refinement_pct 0.3\n"]}
 } -match glob -result {tuning estimates *unhashed_estimates.txt:2: unparsed line: estimate f a nodes 10 mesh_refinement_pct 0.3}
 
-test proof-estimates-5 {the committed tuning estimates read, with every tuning geometry of both families} -body {
+test proof-estimates-5 {the committed tuning estimates read, with every tuning geometry of every family} -body {
     set estimates [::proof::read_estimates [::proof::estimates_file]]
     set missing {}
     foreach family [dict keys $::proof::families] {

@@ -1,0 +1,2 @@
+geometry single
+contact a -box {-1 -1 1 1}

@@ -1,0 +1,6 @@
+# the contacts of trio in a die centred on them
+geometry trio_die
+contact a -box {-3 -1 -2 1}
+contact b -box {2 -1 3 1}
+contact m -box {-0.5 -0.5 0.5 0.5}
+die -box {-5 -4 5 4}
