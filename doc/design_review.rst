@@ -34,7 +34,7 @@ Findings of the first review
      - medium
      - Bottom panels scaled by the 7 um epi on a 300 um backside chip give about 12,400 bottom elements and several GB of dense matrices.
      - Bottom panels sized from the chip thickness (largest T/4), bottom extent 3T or the die.
-     - not built yet: bottom elements (ubiety:release1:bottom_elements), proof of epi7_p0p05 with backside.
+     - tests/kernel.test, kernel-10.9 (T/4 and a span just past it), kernel-10.16 (the 300 um backside chip within its budget of 2,500 elements); bench proof_epi7_p0p05_backside; proof/results/extraction_report.txt (elements, seconds and peak memory of every proof geometry); scripts/tune_bottom.tcl (the effect of a reach of 6T against 3T).
    * - 5
      - high
      - Forming the exact inverse for 1,000 inverters needs 5 to 20 GB and N cubed time, and reduce_substrate had no P to band.
@@ -64,7 +64,7 @@ Findings of the first review
      - high
      - With an insulating bottom the mesh has no reference node, and resistance to the reference on a laterally infinite 10 um chip grows without limit.
      - The reference follows the bottom mode: infinity (open), the backside (backside), none (insulating, contact pairs only, leakage to the virtual reference reported as a model error).
-     - not built yet: insulating and backside bottoms (ubiety:release1:bottom_insulating, ubiety:release1:bottom_backside). The open bottom's reference is covered by the proof rows of this release.
+     - tests/proof_bottom.test (pair keys, the single contact refused on an insulating chip); benches proof_epi7_p0p05_backside, proof_epi20_7um_t10 and proof_epi20_7um_t300, which print reference_leak_pct.
    * - 11
      - high
      - A 2 um contact in a die corner on epi22_bulk3p5 comes out 11 % low with images in two walls only.
@@ -131,7 +131,7 @@ The second round took the revision that replaced the proof's tensor grid, raised
      - high
      - On a finite chip Ye = P^-1 H, so the inverse of the banded Ye differs from P on the band even at b = N; insulating bottom elements fall in no contact window, and the backside's centre puts it mid-scanline, banded with its neighbours only.
      - Bottom elements are never banded: the bottom block is eliminated exactly (insulating) or kept whole as the backside contact; the band applies to the top elements, and band_residual is taken on the approximate inverse before H.
-     - not built yet: ubiety:release2:schur and ubiety:release2:band_residual, with ubiety:release1:bottom_elements.
+     - not built yet: ubiety:release2:schur and ubiety:release2:band_residual. The exact elimination of an insulating bottom (kernel solve_insulating) and the backside contact are built and are what the band will apply beside.
    * - 15
      - medium
      - Eigen 3.4's LLT is not threaded (85 s at 12,000 elements on 2 cores), so the placement cannot extract in 10 s, and the proof's check meshes were budgeted at 40 s a terminal while the refined check mesh of the hardest tuning geometry is about four times the base.
@@ -207,3 +207,60 @@ The revision that replaced the proof's tensor grid by the box mesh had one desig
      - The proof's reader accepted contacts that touch, which the extractor refuses, and whose mesh resistance does not converge.
      - Touching contacts, along an edge or at a corner, are refused with the line of the second contact.
      - tests/proof.test, proof-read-11 and proof-read-12.
+
+Review of the finite chips
+--------------------------
+
+The revision that added finite chips (the surface-to-bottom and bottom series, H, the insulating elimination, the backside, and the finite chips and die walls of the mesh) had one design review of its own, by a reviewer with no part in it who had the requirements, the plan, the paper and a list of what changed. It worked by reading and by runs of the built kernel and of the proof's code in a scratch folder, two ngspice runs at a time, and it did not run signoff or CI. "Exact" below is the same geometry on an open stack whose last layer is 1e9 ohm cm, which holds an insulating bottom in its images.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - high
+     - Past the bottom's reach of 3T the semispace carries on below an insulating chip, so current leaks there. On the 10 um chip the strips_d30 pair is -6.2 % against the mesh with a 20 ohm cm bulk, -5.0 % with 5, -2.8 % with 100 and -2.5 % with 1 ohm cm, and a uniform chip is -7.3 % against exact. The error falls only about as 1/(reach + 1.5T), and the T/4 panels are not its cause.
+     - Not fixed: the reach of 3T and the largest panel of T/4 are the specification's (finding 4), and a reach of 30T within T/4 panels passes the element cap. The proof stacks (bulks of 0.05, 1 and 100 ohm cm) pass, and the sweep of the Figure 4 report shows the others.
+     - tests/kernel.test, kernel-10.19 (listed miss, a uniform 5 um chip against exact); signoff/pending, ubiety:tests:kernel-10.19; doc/results/thickness.rst.
+   * - 28
+     - high
+     - Three-layer stacks of incommensurate thicknesses do not extract, open or finite: the image weights oscillate under several roots of the same size and never settle into one ratio, so the tail is not summed ({2 5} on {10 20 0.05}, {7 3} on {20 100 10}). kernel-4.6 passes only because its stack has one ratio.
+     - Not fixed in this release: no stack of the specification has three layers. The fix is a tail summed per root of the denominator.
+     - tests/kernel.test, kernel-10.20 (listed miss); signoff/pending, ubiety:tests:kernel-10.20.
+   * - 29
+     - medium
+     - The leak does not measure the model error of an insulating chip: strips_d30 on 0.05 ohm cm leaks 96.8 % with a pair error of -0.03 %, the uniform chip 41.7 % with -7.3 %.
+     - The reference manual says that the leak is no bound on the pair error. A figure of the change of every pair between reaches of 3T and 1.5T is not built.
+     - doc/method.rst.
+   * - 30
+     - medium
+     - The 6,000-element cap refuses paper-scale geometries on thin chips: strips 60 um apart on the 10 um chip need 6,080 elements and the paper's 7.1 um chip with strips_d30 needs 7,044. strips_d30 on the 10 um chip has 4,970.
+     - The cap stays until the exact path of the next release raises it to 16,000. A test holds the 10 um strips under it.
+     - tests/kernel.test, kernel-10.18; ubiety:release2:exact_path.
+   * - 31
+     - medium
+     - The 10 s limit on 2 cores has little margin: strips_d30 on the 10 um chip takes 6.6 to 7.5 s to extract, and 5,600 elements took 8.6 to 9.8 s. The kernel factors with Eigen's own unthreaded LLT and LU.
+     - The extraction report fails any geometry over 10 s or 4 GB. LAPACK comes with the exact path.
+     - proof/extraction.tcl and proof/results/extraction_report.txt; ubiety:release2:exact_path.
+   * - 32
+     - low
+     - The table of a bottom series steps by a 32nd of its shallowest image, twice the last layer's thickness, so a chip bottom just below a layer top costs without bound (25 s and 592 MB for a last layer of 0.0001 um).
+     - A finite chip whose last layer is thinner than a thousandth of the chip is refused.
+     - tests/kernel.test, kernel-10.17.
+   * - 33
+     - low
+     - The extractor ignored a die line, while the mesh now ends at Neumann die walls, so a die geometry would compare a walled mesh with an unwalled extraction.
+     - extract_substrate refuses a geometry with a die line until the wall images are built.
+     - tests/extract.test, extract-3.6.
+   * - 34
+     - low
+     - The mesh itself reads low on the insulating slab: strips_d30 on a uniform 10 um chip is -1.15 % against exact, squares7_d35 -0.42 %, on the side where the extractor errs too.
+     - Not done: the uniform slab strips are not in the tuning set of the insulating families.
+     - None yet.
+
+Checked and found sound in this review, by runs: a backside uniform 10 um chip against exact within 0.02 % on strips_d30 and squares7_d35, which checks the slopes, the off-diagonal blocks of P and the 1/2 of the bottom rows together; the insulating elimination against F^T P^-1 H F formed from the kernel's own P and H with the bottom nodes then eliminated, to 2.5e-10 on 820 elements; the held-out geometries of epi7_p0p05_backside within 0.5 % of the mesh; the Hermite table to about 2e-8; the floating far node of the insulating mesh (doubling the extent moved a pair by 0.02 %). By reading: the three image series.

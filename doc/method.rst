@@ -121,7 +121,7 @@ The element budget of the 300 um backside chip is 2,500 elements. Its largest pr
      - every bottom element belongs to the contact named backside: :math:`Y = F^T P^{-1} H F` over the contacts and the backside
      - backside, with the virtual reference joined to it
 
-An insulating chip has no reference. Its contact pairs are the figures that count, and the share of each contact's short-circuit current that reaches the virtual reference is reported as a leak, a model error of its own. On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way.
+An insulating chip has no reference. Its contact pairs are the figures that count, and the share of each contact's short-circuit current that reaches the virtual reference is reported as a leak, a model error of its own. The leak is no bound on the pair error: strips_d30 on a 0.05 ohm cm bulk of the 10 um chip leaks 97 % and is within 0.03 % of the mesh, while on a uniform 10 um chip the same pair leaks 42 % and is 7 % low, because the semispace carries on below the bottom past its reach of 3T (design review, finding 27). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way.
 
 Matrices
 --------

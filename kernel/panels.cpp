@@ -80,10 +80,11 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
     return sizes;
 }
 
-std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction)
+std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
+                                  double reach_thicknesses)
 {
     if (!std::isfinite(low) || !std::isfinite(high) || !std::isfinite(thickness) ||
-        !std::isfinite(under_fraction))
+        !std::isfinite(under_fraction) || !std::isfinite(reach_thicknesses))
         throw std::runtime_error("divide_bottom: every argument must be a finite number");
     if (!(high > low))
         throw std::runtime_error("divide_bottom: the contacts' span needs low < high");
@@ -91,10 +92,12 @@ std::vector<double> divide_bottom(double low, double high, double thickness, dou
         throw std::runtime_error("divide_bottom: the chip thickness must be positive");
     if (!(under_fraction > 0.0) || under_fraction > 1.0)
         throw std::runtime_error("divide_bottom: under_fraction must lie in (0, 1]");
+    if (!(reach_thicknesses > 0.0) || reach_thicknesses > 100.0)
+        throw std::runtime_error("divide_bottom: the reach must lie in (0, 100] thicknesses");
 
     double largest = thickness / 4.0;
     double under = under_fraction * largest;
-    double reach = 3.0 * thickness;
+    double reach = reach_thicknesses * thickness;
 
     double count = std::ceil((high - low) / under * (1.0 - slack));
     if (count > most_panels)

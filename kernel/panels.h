@@ -11,7 +11,8 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 // edges of the bottom panels along one axis: equal panels of at most
 // under_fraction * thickness / 4 over the contacts' span, then on each side
 // panels growing by half each step and equal ones of at most thickness / 4,
-// out to 3 thicknesses beyond it
-std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction);
+// out to reach thicknesses beyond it
+std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
+                                  double reach = 3.0);
 
 }

@@ -100,11 +100,21 @@ void Substrate::set_stack(const std::vector<double>& thicknesses,
         if (!std::isfinite(thickness) || !(thickness > 0.0))
             throw std::runtime_error("every thickness must be positive, got " + describe(thickness));
 
+    double total = 0.0;
+    for (double thickness : thicknesses)
+        total += thickness;
+
+    // the bottom's shallowest image lies twice the last layer's thickness down,
+    // and the tables of the bottom series step by a 32nd of that
+    if (finite && thicknesses.back() < 1e-3 * total)
+        throw std::runtime_error("the last layer of a finite chip must be at least a thousandth of the chip "
+                                 "thickness, got " + describe(thicknesses.back()) + " um of " +
+                                 describe(total) + " um");
+
     thicknesses_ = thicknesses;
     chip_thickness_ = 0.0;
     if (finite) {
-        for (double thickness : thicknesses)
-            chip_thickness_ += thickness;
+        chip_thickness_ = total;
         thicknesses_.pop_back();
     }
     resistivities_ = resistivities;
@@ -129,11 +139,14 @@ void Substrate::set_discretisation(int panels_across, double grading, double lar
     extracted_ = false;
 }
 
-void Substrate::set_bottom_discretisation(double under_fraction)
+void Substrate::set_bottom_discretisation(double under_fraction, double reach)
 {
     if (!std::isfinite(under_fraction) || !(under_fraction > 0.0) || under_fraction > 1.0)
         throw std::runtime_error("under_fraction must lie in (0, 1], got " + describe(under_fraction));
+    if (!std::isfinite(reach) || !(reach > 0.0) || reach > 100.0)
+        throw std::runtime_error("the bottom reach must lie in (0, 100] chip thicknesses, got " + describe(reach));
     under_fraction_ = under_fraction;
+    reach_ = reach;
     extracted_ = false;
 }
 
@@ -319,8 +332,8 @@ void Substrate::build_bottom()
         x2 = std::max(x2, rectangle.x2);
         y2 = std::max(y2, rectangle.y2);
     }
-    std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_);
-    std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_);
+    std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_, reach_);
+    std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_, reach_);
     std::size_t count = (edges_x.size() - 1) * (edges_y.size() - 1);
     if (elements_.size() + count > most_elements)
         throw std::runtime_error("more than " + std::to_string(most_elements) + " elements (" +

@@ -32,7 +32,7 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
-    void set_bottom_discretisation(double under_fraction);
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void extract();
 
@@ -96,6 +96,7 @@ private:
     double chip_thickness_ = 0.0;
     bool stack_set_ = false;
     double under_fraction_ = 0.8;
+    double reach_ = 3.0;
 
     int panels_across_ = 8;
     double grading_ = 1.5;

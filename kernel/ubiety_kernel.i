@@ -68,7 +68,7 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
-    void set_bottom_discretisation(double under_fraction);
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void extract();
     int contact_count() const;
@@ -97,7 +97,8 @@ double rect_integral(double x1, double y1, double x2, double y2, double x, doubl
 std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
                                 double largest);
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);
-std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction);
+std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
+                                  double reach = 3.0);
 
 }
 

@@ -256,3 +256,21 @@ proc ::proof::check_same {what fresh committed {limit 1e-6}} {
         }
     }
 }
+
+# limits of one extraction of a proof geometry: 10 s and 4 GB; returns what is over
+proc ::proof::extraction_over {seconds memory} {
+    if {![string is double -strict $seconds] || $seconds < 0 || [string match -nocase *n* $seconds]} {
+        error "extraction time is not a number: $seconds"
+    }
+    if {![string is integer -strict $memory] || $memory <= 0} {
+        error "peak memory is not a positive number of kB: $memory"
+    }
+    set over {}
+    if {$seconds > 10.0} {
+        lappend over [format "%.3f s over 10 s" $seconds]
+    }
+    if {$memory > 4 * 1024 * 1024} {
+        lappend over [format "%.1f MB over 4 GB" [expr {$memory / 1024.0}]]
+    }
+    return $over
+}

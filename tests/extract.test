@@ -78,6 +78,11 @@ test extract-3.4 {finite bottoms name the last node and report the leak} -body {
         [lmap pair [dict get $backside pairs] {lrange $pair 0 1}] [expr {[dict get $backside bottom_elements] > 0}]
 } -result {{{a b} {a reference} {b reference}} 2 {{a b} {a backside} {b backside}} 1}
 
+test extract-3.6 {a geometry with a die line is refused} -body {
+    set file [scratch_file walled.geom "geometry walled\ncontact a -box {0 0 2 2}\ndie -box {-10 -10 10 10}\n"]
+    ::ubiety::extract_substrate -stack uniform15 -geometry $file
+} -returnCodes error -result {extract_substrate: geometry walled has a die line, and the images in the die walls are not built}
+
 test extract-3.5 {unknown stack refused} -body {
     ::ubiety::extract_substrate -stack nokit -contacts {{a 0 0 2 2}}
 } -returnCodes error -result {no stack named nokit, load it with define_stack}

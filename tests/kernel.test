@@ -832,10 +832,10 @@ test kernel-10.9 {bottom panels of T / 4, a span just past a whole count, and th
 } -result {29 30 ok ok 1 8 1}
 
 test kernel-10.10 {bottom panel arguments} -body {
-    lmap arguments {{0 10 10 0} {0 10 10 1.0001} {10 0 10 0.5} {0 10 0 0.5} {0 10 10 1}} {
+    lmap arguments {{0 10 10 0} {0 10 10 1.0001} {10 0 10 0.5} {0 10 0 0.5} {0 10 10 1} {0 10 10 1 0} {0 10 10 1 100.001} {0 10 10 1 100}} {
         expr {[catch {::ubiety_kernel::divide_bottom {*}$arguments}] ? "refused" : "accepted"}
     }
-} -result {refused refused refused refused accepted}
+} -result {refused refused refused refused accepted refused refused accepted}
 
 # the element matrices of a finite chip
 
@@ -977,6 +977,57 @@ test kernel-10.16 {the 300 um backside strips stay within their element budget} 
     rename $substrate ""
     expr {$count <= 2500 ? "ok" : "$count elements"}
 } -result ok
+
+test kernel-10.17 {a last layer just under a thousandth of a finite chip is refused} -body {
+    list [refusal {%s set_stack {9.99 0.01} {20 1} insulating}] [refusal {%s set_stack {9.991 0.0099} {20 1} insulating}]
+} -result {accepted {the last layer of a finite chip must be at least a thousandth of the chip thickness, got 0.0099 um of 10.0009 um}}
+
+# The paper-scale strips on the 10 um chip: the contacts' elements of an open
+# extraction and the bottom panels that divide_bottom gives, against the cap.
+test kernel-10.18 {the strips on the 10 um chip stay under the element cap} -body {
+    set substrate [substrate 7 {20 1} {16 2.0 0.5}]
+    $substrate add_contact c1 -25 -50 -15 50
+    $substrate add_contact c2 15 -50 25 50
+    $substrate extract
+    set top [$substrate element_count]
+    rename $substrate ""
+    set across [expr {[llength [::ubiety_kernel::divide_bottom -25 25 10 0.8]] - 1}]
+    set along [expr {[llength [::ubiety_kernel::divide_bottom -50 50 10 0.8]] - 1}]
+    set count [expr {$top + $across * $along}]
+    list $count [expr {$count <= 6000}]
+} -result {4970 1}
+
+# Beyond the bottom's reach of 3T the semispace carries on below the chip, so
+# current leaks past an insulating bottom (design review). A uniform 5 um chip
+# is compared with the same 5 um as the top layer of an open stack on
+# 1e9 ohm cm, whose images hold the insulating bottom exactly.
+test kernel-10.19 {an insulating uniform chip against its exact series} -constraints knownMiss -body {
+    set contacts {{a -25 -2.5 -20 2.5} {b 20 -2.5 25 2.5}}
+    set chip [finite {5} {20} insulating $contacts {16 2.0 0.5} 0.8]
+    set value [$chip two_terminal 0 1]
+    rename $chip ""
+    set exact [substrate 5 {20 1e9} {16 2.0 0.5}]
+    foreach contact $contacts {
+        $exact add_contact {*}$contact
+    }
+    $exact extract
+    set reference [$exact two_terminal 0 1]
+    rename $exact ""
+    within $value $reference 0.02
+} -result ok
+
+# Three layers whose image weights oscillate under more than one root of the
+# same size never settle into one ratio, so the tail is not summed (design review).
+test kernel-10.20 {a three-layer stack of incommensurate thicknesses extracts} -constraints knownMiss -body {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {2 5} {10 20 0.05} open
+    $substrate set_discretisation 16 2.0 0.5
+    $substrate add_contact a 0 0 1 1
+    $substrate add_contact b 5 0 6 1
+    set code [catch {$substrate extract} message]
+    rename $substrate ""
+    list $code $message
+} -result {0 {}}
 
 # Not tested, because no input reaches them (the draw of 2026-12-22 made these
 # mutations): in fill_panel_matrix, far_both && i > j against i >= j, since a

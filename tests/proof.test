@@ -584,4 +584,14 @@ test proof-histogram-1 {half-percent bins} -body {
 } -result {-1.0 1 -0.5 1 0.0 2 0.5 1 1.0 1}
 
 file delete -force $::proof::workdir
+test proof-extraction-1 {extraction limits of 10 s and 4 GB, and the case just past each} -body {
+    list [::proof::extraction_over 10.0 4194304] [::proof::extraction_over 10.001 4194304] \
+        [::proof::extraction_over 10.0 4194305] [llength [::proof::extraction_over 11 4194305]]
+} -result {{} {{10.001 s over 10 s}} {{4096.0 MB over 4 GB}} 2}
+
+test proof-extraction-2 {garbled and missing extraction figures fail} -body {
+    list [catch {::proof::extraction_over nan 100}] [catch {::proof::extraction_over 1.0 ""}] \
+        [catch {::proof::extraction_over "" 100}] [catch {::proof::extraction_over 1.0 0}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -43,6 +43,9 @@ proc ::ubiety::extract_substrate {args} {
         set geometry [read_geometry [dict get $options -geometry]]
         set name [dict get $geometry name]
         set contacts [dict get $geometry contacts]
+        if {[dict get $geometry die] ne ""} {
+            error "extract_substrate: geometry $name has a die line, and the images in the die walls are not built"
+        }
     } else {
         set contacts [dict get $options -contacts]
         set name block
@@ -77,7 +80,7 @@ proc ::ubiety::extract_substrate {args} {
     try {
         $substrate set_stack $thicknesses $resistivities $bottom
         $substrate set_discretisation $parameters::panels_across $parameters::grading $parameters::largest_fraction
-        $substrate set_bottom_discretisation $parameters::under_fraction
+        $substrate set_bottom_discretisation $parameters::under_fraction $parameters::bottom_reach
         foreach contact $contacts {
             $substrate add_contact {*}$contact
         }

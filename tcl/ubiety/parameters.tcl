@@ -9,5 +9,7 @@ namespace eval ::ubiety::parameters {
     # finest that keeps the paper-scale strips on the 10 um chip under the
     # element cap
     variable under_fraction 0.8
+    # the bottom reaches this many chip thicknesses beyond the contacts
+    variable bottom_reach 3.0
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"
 }
