@@ -14,3 +14,4 @@ ubiety-substrate extracts the resistive network of the substrate under a block o
    design_review
    results/proof
    results/tuning
+   results/thickness

@@ -9,14 +9,14 @@ Commands
 ``tclsh proof/prove.tcl -stack FILE -geometry FILE``
    proves one geometry: it meshes and solves it (or reads the cache), runs bin/extract.tcl on the same files, and prints every pair with the extractor's value, the mesh's value and the error in per cent.
 
-``tclsh proof/run_set.tcl -set heldout|tuning ?-family F?``
+``tclsh proof/run_set.tcl -set heldout|tuning ?-family F | -group G?``
    solves every geometry of a set and writes proof/results/FAMILY/SET/GEOMETRY.txt: the deck's SHA-256, its node count and solve time, the ngspice version line, the terminal admittance matrix and the pair resistances. ``make proof`` runs both sets.
 
-``tclsh proof/bench.tcl FAMILY``
+``tclsh proof/bench.tcl GROUP``
    the command bench of signoff (see below).
 
-``tclsh proof/tune.tcl``
-   the mesh's tuning run: every tuning geometry with the base, median-refined, extent-doubled and (up to 60,000 nodes) fully halved mesh, and the plain square against its closed form. It writes proof/results/tuning_report.txt and proof/results/tuning_estimates.txt.
+``tclsh proof/tune.tcl ?-family F | -group G?``
+   the mesh's tuning run: every tuning geometry with the base, median-refined, extent-doubled and (up to 60,000 nodes) fully halved mesh, and the plain square against its closed form. It writes proof/results/tuning_report.txt and proof/results/tuning_estimates.txt. With -family or -group it solves those families alone and merges their lines into the committed files, keeping every other family's lines as they are, and it refuses to merge into a report of another recipe.
 
 ``tclsh proof/times.tcl``
    the extraction time of every proof geometry beside the committed solve time of its mesh, and their ratio.
@@ -24,31 +24,57 @@ Commands
 ``tclsh proof/histogram.tcl``
    the error histogram of the held-out sets in 0.5 % bins, from the committed mesh results and fresh extractions.
 
+``tclsh proof/extraction.tcl ?-group G?``
+   element count, extraction time and peak memory of every tuning and held-out geometry, written to proof/results/extraction_report.txt. It fails when a geometry takes more than 10 s or 4 GB.
+
+``tclsh proof/thickness.tcl``
+   the sweep of the paper's Figure 4 (results page, thickness), written to proof/results/thickness_report.txt.
+
 ``tclsh proof/cost.tcl``
    nodes and one-thread solve time of the rows of 2, 4, 6 and 8 contacts in tests/cases/proof/cost, on uniform15.
 
 Families
 --------
 
+A family is one stack with its geometry folders and its CI sample. A group is one bench and one set of spec rows, and holds one family or, for the epi20_7um stacks, the three bulks of one bottom.
+
 .. list-table::
    :header-rows: 1
 
-   * - Family
-     - Stack file
+   * - Group
+     - Families (stack files in stacks/)
      - Geometry folders
-     - CI sample
+     - CI sample of each family
    * - uniform15
-     - stacks/uniform15.stack
+     - uniform15
      - tests/cases/proof/{tuning,heldout}/uniform15
      - squares10_d30 (paper scale, catches the planted faults of this family), cell_pair_unequal
    * - epi7_p0p05
-     - stacks/epi7_p0p05_open.stack
+     - epi7_p0p05 (epi7_p0p05_open.stack)
      - tests/cases/proof/{tuning,heldout}/epi7_p0p05_open
      - strips_d30 (paper scale, catches the planted faults of this family), cell_pair_unequal
+   * - epi7_p0p05_backside
+     - epi7_p0p05_backside
+     - tests/cases/proof/{tuning,heldout}/epi7_p0p05_backside
+     - strips_d30, cell_pair_unequal
+   * - epi20_7um_open
+     - epi20_7um_b0p05_open, epi20_7um_b1_open, epi20_7um_b100_open
+     - tests/cases/proof/{tuning,heldout}/epi20_7um
+     - strips_d30 (the paper's Figure 4 structure), cell_pair_unequal
+   * - epi20_7um_t10
+     - epi20_7um_b0p05_t10, epi20_7um_b1_t10, epi20_7um_b100_t10
+     - tests/cases/proof/{tuning,heldout}/epi20_7um
+     - strips_d30, cell_pair_unequal
+   * - epi20_7um_t300
+     - epi20_7um_b0p05_t300, epi20_7um_b1_t300, epi20_7um_b100_t300
+     - tests/cases/proof/{tuning,heldout}/epi20_7um
+     - strips_d30, cell_pair_unequal
 
-The refinement geometry of each family in CI is its hardest tuning geometry, the one with the largest mesh error estimate in the committed tuning run (proof/results/tuning_estimates.txt). The held-out sets hold three placed-contact geometries as well (placed_four, placed_five and placed_six): four to six cell-scale contacts in two cell rows, one row flipped as a cell row is, with a tap-sized contact among them and gaps from 0.3 um. They were written before the recipe below was chosen, and they are outside the CI sample.
+The finite and epi20_7um families have the tuning geometries pair_unequal_gap3 (cell scale) and squares10_d40 (paper scale), and the held-out geometries strips_d30, squares7_d35 (paper scale), cell_pair_unequal and cell_three (cell scale).
 
-Held-out geometries are solved by proof/run_set.tcl and bench.tcl; scripts/tune.tcl and proof/tune.tcl read the tuning folders only. One exception in how the tensor grid's recipe came about in the first release is recorded here: while that recipe was being changed to keep every base mesh within 25,000 nodes, the held-out geometry cell_pair_unequal of uniform15 was solved at four trial pairs of grading and division (runs of 2026-12-22 by a throw-away script). The locally refined mesh below was chosen on square10 and pair_unequal_gap3 of the tuning set and then checked by the tuning run on every tuning geometry; no held-out geometry was solved while it was being chosen.
+The refinement geometry of each group in CI is its hardest tuning geometry, the one with the largest mesh error estimate of any of its families in the committed tuning run (proof/results/tuning_estimates.txt). The held-out sets hold three placed-contact geometries as well (placed_four, placed_five and placed_six): four to six cell-scale contacts in two cell rows, one row flipped as a cell row is, with a tap-sized contact among them and gaps from 0.3 um. They were written before the recipe below was chosen, and they are outside the CI sample.
+
+Held-out geometries are solved by proof/run_set.tcl and bench.tcl; scripts/tune.tcl and proof/tune.tcl read the tuning folders only. One exception in how the tensor grid's recipe came about in the first release is recorded here: while that recipe was being changed to keep every base mesh within 25,000 nodes, the held-out geometry cell_pair_unequal of uniform15 was solved at four trial pairs of grading and division (runs of 2026-12-22 by a throw-away script). The locally refined mesh below was chosen on square10 and pair_unequal_gap3 of the tuning set and then checked by the tuning run on every tuning geometry; no held-out geometry was solved while it was being chosen. The finite-chip mesh rules were written before any held-out geometry of the new families was solved. Before the bottom panels of the extractor were tuned, the held-out geometries of the 10 um and 300 um epi20_7um stacks were meshed once in a scratch run to measure their node counts, and a few of them were compared with the extractor at its first bottom parameters (runs of 2026-12-23). The bottom parameters were then chosen by scripts/tune_bottom.tcl, whose rule reads the tuning geometries alone, and the reach stayed at the specification's 3T.
 
 Mesh
 ----
@@ -182,7 +208,7 @@ The mesh's own error is estimated in CI on the hardest tuning geometry of each f
 Bench and gates
 ---------------
 
-``tclsh proof/bench.tcl FAMILY`` checks that every held-out deck still has the SHA-256 of its committed result, solves the CI sample again and requires it to equal the committed values within 1e-6 (relative), solves the hardest tuning geometry three times, runs the extractor on every held-out geometry and prints::
+``tclsh proof/bench.tcl GROUP`` checks, for every family of the group, that every held-out deck still has the SHA-256 of its committed result, solves the CI sample again and requires it to equal the committed values within 1e-6 (relative), solves the hardest tuning geometry three times, runs the extractor on every held-out geometry and prints::
 
     worst_pair_error_pct = ...     largest |extractor - mesh| / mesh over all held-out pairs, per cent
     unreachable_pairs = ...        pairs that one side connects and the other does not
@@ -191,10 +217,11 @@ Bench and gates
     extraction_seconds = ...
     mesh_solve_seconds = ...       the committed solve times of the held-out decks
     extraction_to_mesh_time_ratio = ...
+    reference_leak_pct = ...       insulating groups only: the largest leak of the extractor (reference manual, method)
 
-with comment lines (starting with #) that name the worst pair, the two refinement estimates, and the worst pair and unreachable count of each held-out geometry, so that a fault's log shows which geometry caught it.
+with comment lines (starting with #) that name the worst pair, the two refinement estimates, and the worst pair and unreachable count of each held-out geometry as FAMILY/GEOMETRY, so that a fault's log shows which geometry caught it.
 
-signoff/substrate.toml binds worst_pair_error_pct at most 5 (rows proof_uniform15 and proof_epi7_p0p05), mesh_refinement_pct at most 1 (rows proof_uniform15_mesh and proof_epi7_p0p05_mesh), and unreachable_pairs at most 0 (the project's rows proof_uniform15_unreachable and proof_epi7_p0p05_unreachable). The first four are accuracy gates of the specification and never stand on the pending list.
+signoff/substrate.toml binds, for each group, worst_pair_error_pct at most 5 (row proof_GROUP), mesh_refinement_pct at most 1 (row proof_GROUP_mesh) and unreachable_pairs at most 0 (the project's row proof_GROUP_unreachable). The rows of uniform15 and epi7_p0p05 for the first two figures stand in the locked limits file. worst_pair_error_pct and mesh_refinement_pct are accuracy gates of the specification and never stand on the pending list.
 
 Planted faults
 --------------
