@@ -67,6 +67,6 @@ Run: ``tclsh proof/thickness.tcl`` on commit 9cb288f, 2026-12-23 (proof/results/
 
 The extractor had 1,344 elements on the open bottom, 1,994 on the 300 um chip (650 on the bottom) and 4,970 on the 10 um chip (3,626 on the bottom). The meshes had 39,744, 40,563 and 28,693 nodes.
 
-The paper's trends hold. At 300 um the bottom does not matter: the 300 um chip and the open bottom differ by at most 0.05 % on either side, and on the extractor's side with 650 bottom elements where the paper found 4 enough. The 10 um chip departs from the open bottom by up to a factor of 1.7 on a resistive bulk, because the current is held in the chip, and it needs many bottom elements (3,626 here, against the 324 of the paper at this thickness). The resistance rises with the bulk resistivity on every chip, most steeply between 1 and 20 ohm cm.
+The paper's trends hold. At 300 um the bottom does not matter: the 300 um chip and the open bottom differ by at most 0.05 % on either side, and on the extractor's side with 650 bottom elements where the paper found 4 enough. The 10 um chip departs from the open bottom by up to a factor of 1.8 on a resistive bulk, because the current is held in the chip, and it needs many bottom elements (3,626 here, against the 324 of the paper at this thickness).
 
 On the 10 um chip the extractor is low by 2.5 to 5.1 % for bulks of 1 to 100 ohm cm, and over the proof's 5 % at 5 and 20 ohm cm. Past the bottom's reach of 3T the semispace carries on below the chip and takes current that the chip holds (design review, finding 27). The error is smallest where a conductive bulk spreads the current under the contacts and largest where the bulk is about as resistive as the epi. The proof families of the 10 um chip (bulks of 0.05, 1 and 100 ohm cm) are within their 5 %, and the miss at 5 and 20 ohm cm stands in signoff/pending under ubiety:tests:kernel-10.19.
