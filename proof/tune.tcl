@@ -91,6 +91,19 @@ proc read_estimate_lines {path} {
 
 # a fully halved deck has eight times the nodes; larger ones than this would take hours
 set full_limit 60000
+
+# nodes of the fully halved deck: eight boxes for each box of the base deck,
+# and the same contact and floating far nodes
+proc full_nodes {built} {
+    set others 0
+    foreach mesh [dict get $built plan meshes] {
+        incr others [llength [dict get $mesh terminals]]
+        if {[dict get $mesh ends xhi] eq "dipole" && [dict get $mesh far] ne "0"} {
+            incr others
+        }
+    }
+    expr {8 * ([dict get $built deck nodes] - $others) + $others}
+}
 set skipped {}
 
 if {[catch {
@@ -113,13 +126,17 @@ if {[catch {
         foreach file [::proof::geometry_files $family tuning] {
             set geometry [::proof::read_geometry $file]
             set name [dict get $geometry name]
-            foreach variant {base median extent full} {
-                set built [::proof::build $stack $geometry $variant]
-                if {$variant eq "full" && [dict get $built deck nodes] > $full_limit} {
-                    dict set skipped $family/$name [dict get $built deck nodes]
-                    continue
-                }
-                dict set builds tune/$family/$name/$variant $built
+            foreach variant {base median extent} {
+                dict set builds tune/$family/$name/$variant [::proof::build $stack $geometry $variant]
+            }
+
+            # halving every box makes eight of it, so the full deck's size is
+            # known from the base deck before it is built
+            set full [full_nodes [dict get $builds tune/$family/$name/base]]
+            if {$full > $full_limit} {
+                dict set skipped $family/$name $full
+            } else {
+                dict set builds tune/$family/$name/full [::proof::build $stack $geometry full]
             }
             dict lappend inputs $family [list $family/$name $stack $geometry]
         }
