@@ -263,4 +263,10 @@ The revision that added finite chips (the surface-to-bottom and bottom series, H
      - Not done: the uniform slab strips are not in the tuning set of the insulating families.
      - None yet.
 
+   * - 35
+     - high
+     - Found by the tuning run after the review: on the 10 um chip the paper-scale tuning geometry squares10_d40 met the finest division of the open list (56) at 8,214 nodes a mesh, and its mesh estimate was 1.59 % and 1.50 % (1 and 0.05 ohm cm bulks), over the 1 % of the mesh rows. The lateral edge steps carry it.
+     - A finite chip's mesh takes its own list of divisions, starting at 112 (doc/proof.rst, Recipe). The open list and its decks are unchanged.
+     - The tuning run (proof/results/tuning_report.txt) and the rows proof_epi20_7um_t10_mesh, proof_epi20_7um_t300_mesh and proof_epi7_p0p05_backside_mesh.
+
 Checked and found sound in this review, by runs: a backside uniform 10 um chip against exact within 0.02 % on strips_d30 and squares7_d35, which checks the slopes, the off-diagonal blocks of P and the 1/2 of the bottom rows together; the insulating elimination against F^T P^-1 H F formed from the kernel's own P and H with the bottom nodes then eliminated, to 2.5e-10 on 820 elements; the held-out geometries of epi7_p0p05_backside within 0.5 % of the mesh; the Hermite table to about 2e-8; the floating far node of the insulating mesh (doubling the extent moved a pair by 0.02 %). By reading: the three image series.

@@ -133,6 +133,42 @@ The recipe (proof/recipe.tcl) has grading 1.3 and the edge divisions {56 40 28 2
 
 The grading and the list were chosen on two tuning geometries, square10, which has a closed form, and pair_unequal_gap3, the hardest for the tensor grid, by runs of 2026-12-22 and 2026-12-23 with a throw-away script. The grading was held at 1.3, since a finer grading needs about (0.3 / (grading - 1))^3 times the boxes away from the contacts. Division 80 keeps pair_unequal_gap3 within 25,000 nodes, but there the estimate of square10 (0.35 %) falls short of its error against the closed form (-0.75 %). At division 56 the estimate of square10 (0.92 %) exceeds its error (-0.50 %), and the list starts there. The tuning run then made the estimate of every tuning geometry (results page).
 
+A finite chip takes the list {112 80 56 40 28 20 14 10}. On the 10 um chip the paper-scale tuning geometry squares10_d40 keeps within 8,214 nodes a mesh at division 56, far under the budget, and its estimate there was 1.59 % (1 ohm cm bulk) and 1.50 % (0.05 ohm cm) in the tuning run of 2026-12-23, over the 1 % of the mesh rows. Runs of the same day by a scratch script on that geometry gave these changes of the median-refined mesh, on the 1 ohm cm bulk:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant of the base mesh
+     - Nodes of the deck
+     - c1-c2 (ohm)
+     - Median change
+   * - division 56 (open list)
+     - 16,427
+     - 13,266.0
+     - -0.79 %
+   * - interface steps halved (0.0625)
+     - 20,353
+     - 13,262.7
+     - -0.79 %
+   * - grading 1.2
+     - 33,783
+     - 13,312.9
+     - -0.62 %
+   * - division 80
+     - 19,137
+     - 13,212.3
+     - -0.52 %
+   * - division 112
+     - 23,139
+     - 13,182.2
+     - -0.28 %
+   * - division 160
+     - 26,995
+     - 13,141.5
+     - -0.26 %
+
+Halving the boxes under the median along x and y alone gave -0.62 %, and along z alone -0.22 %, so the lateral edge steps carry the error. At division 112 the change on the 0.05 ohm cm bulk was -0.32 %. The list starts at 112, because 160 gains little more for half again the nodes of the median deck. The open list keeps 56 for the reason above.
+
 Accuracy of the mesh against the closed form
 --------------------------------------------
 

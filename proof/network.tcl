@@ -292,7 +292,13 @@ proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
     set budget [expr {[dict get $recipe budget] - [llength $terminals] - $floating}]
     set bounds [mesh_bounds $half [list $cx $cy] $die $extent $depth]
     set chosen ""
-    foreach divisions [dict get $recipe divisions] {
+    # a finite chip's base mesh sits far under the budget at the open list's
+    # finest division, so its list starts finer
+    set list [dict get $recipe divisions]
+    if {$bottom ne "open" && [dict exists $recipe finite_divisions]} {
+        set list [dict get $recipe finite_divisions]
+    }
+    foreach divisions $list {
         set tree [build_tree $contacts $layers $recipe $divisions $bounds $budget]
         if {$tree ne ""} {
             set chosen $divisions

@@ -997,6 +997,25 @@ test kernel-10.18 {the strips on the 10 um chip stay under the element cap} -bod
     list $count [expr {$count <= 6000}]
 } -result {4970 1}
 
+# The same chip as the top layer of an open stack on 1e-9 ohm cm holds a
+# grounded bottom in its images exactly, with no bottom elements, and its
+# reference is the backside. A wrong sign or factor of the slopes or of the 1/2
+# of the bottom rows moves the pairs by far more than the tolerance.
+test kernel-10.21 {a backside uniform chip against its exact series} -body {
+    set contacts {{a -12.5 -2.5 -7.5 2.5} {b 7.5 -2.5 12.5 2.5}}
+    set chip [finite {5} {20} backside $contacts {16 2.0 0.5} 0.8]
+    set values [list [$chip two_terminal 0 1] [$chip two_terminal 0 2]]
+    rename $chip ""
+    set exact [substrate 5 {20 1e-9} {16 2.0 0.5}]
+    foreach contact $contacts {
+        $exact add_contact {*}$contact
+    }
+    $exact extract
+    set references [list [$exact two_terminal 0 1] [$exact two_terminal 0 2]]
+    rename $exact ""
+    lmap value $values reference $references {within $value $reference 0.005}
+} -result {ok ok}
+
 # Beyond the bottom's reach of 3T the semispace carries on below the chip, so
 # current leaks past an insulating bottom (design review). A uniform 5 um chip
 # is compared with the same 5 um as the top layer of an open stack on

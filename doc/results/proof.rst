@@ -215,6 +215,47 @@ Extraction and mesh times
     epi7_p0p05   heldout  squares7_d35             512      0.042     23046       2.39    0.01757
     epi7_p0p05   heldout  strips_d30              1344      0.460     39744      26.34    0.01746
 
+Extraction of every proof geometry
+----------------------------------
+
+``OMP_NUM_THREADS=2 tclsh proof/extraction.tcl`` on commit 9cb288f, 2026-12-23, while a mesh run held one other core, extracted every tuning and held-out geometry of every family. proof/results/extraction_report.txt lists each one. The largest of each family:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Geometries
+     - Elements
+     - Seconds
+     - Peak MB
+   * - uniform15, epi7_p0p05
+     - 11 each
+     - 2,426
+     - 0.75
+     - 102
+   * - epi7_p0p05_backside
+     - 6
+     - 1,994
+     - 2.06
+     - 82
+   * - epi20_7um_bB_open
+     - 6 each
+     - 1,344
+     - 0.36
+     - 38
+   * - epi20_7um_bB_t10
+     - 6 each
+     - 4,970
+     - 7.85
+     - 680
+   * - epi20_7um_bB_t300
+     - 6 each
+     - 1,994
+     - 1.94
+     - 109
+
+Every geometry is within the limits of 10 s and 4 GB, and the report fails a run that is not. The largest are the strips of the 10 um chip, whose 3,626 bottom elements are eliminated by an LU factor of their block.
+
 Planted faults
 --------------
 
