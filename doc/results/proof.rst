@@ -6,23 +6,26 @@ The figures on this page come from runs on commit 476d73c on 2026-12-23 with ngs
 Error histogram
 ---------------
 
-``tclsh proof/histogram.tcl``: every pair of every held-out geometry of both families, error = (extractor - mesh) / mesh.
+``tclsh proof/histogram.tcl`` on commit 0f53366, 2026-12-23: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh.
 
 ::
 
     error % bin        pairs
+    [-3.0, -2.5)       2
     [-2.5, -2.0)       12
     [-2.0, -1.5)       7
     [-1.5, -1.0)       4
-    [-1.0, -0.5)       29
-    [-0.5, +0.0)       21
-    [+0.0, +0.5)       33
-    [+0.5, +1.0)       13
-    [+1.0, +1.5)       3
-    pairs: 122, unreachable: 0
-    worst: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
+    [-1.0, -0.5)       30
+    [-0.5, +0.0)       32
+    [+0.0, +0.5)       57
+    [+0.5, +1.0)       53
+    [+1.0, +1.5)       17
+    [+1.5, +2.0)       3
+    [+2.0, +2.5)       1
+    pairs: 218, unreachable: 0
+    worst: epi20_7um_b1_t10/strips_d30 c1-c2, extractor 2145.68 ohm, mesh 2206.88 ohm, error -2.773%
 
-Every pair is within 5 %, the bound of the rows proof_uniform15 and proof_epi7_p0p05. The pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it.
+Every pair is within 5 %, the bound of the proof rows. The two pairs under -2.5 % are the paper-scale strips on the 10 um chip with bulks of 1 and 100 ohm cm, where the bottom's reach of 3T lets current leak (design review, finding 27). Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it.
 
 Benches
 -------
@@ -53,6 +56,54 @@ Benches
    * - mesh_solve_seconds, committed, all held-out geometries
      - 831.59
      - 854.27
+
+The groups of the finite chips and of the epi20_7um stacks, from ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=2 tclsh proof/bench.tcl GROUP`` on commit 0f53366, 2026-12-23, the four run side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - epi7_p0p05_backside
+     - epi20_7um_open
+     - epi20_7um_t10
+     - epi20_7um_t300
+   * - worst_pair_error_pct (bound 5)
+     - 1.0623 (cell_three c2-c3)
+     - 2.0051 (b100, cell_pair_unequal c2-reference)
+     - 2.7733 (b1, strips_d30 c1-c2)
+     - 1.6592 (b100, strips_d30 c1-c2)
+   * - mesh_refinement_pct (bound 1), on the hardest tuning geometry
+     - 0.6070 (pair_unequal_gap3, 24,550 nodes)
+     - 0.9760 (b0p05, pair_unequal_gap3, 17,321 nodes)
+     - 0.6560 (b0p05, pair_unequal_gap3, 24,206 nodes)
+     - 0.5042 (b100, squares10_d40, 15,321 nodes)
+   * - unreachable_pairs (bound 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - held-out pairs
+     - 15
+     - 45
+     - 18
+     - 18
+   * - reference_leak_pct (a model figure, no bound)
+     - 
+     - 
+     - 99.74 (b0p05, squares7_d35 c1)
+     - 99.97 (b0p05, squares7_d35 c1)
+   * - extraction_seconds, all held-out geometries
+     - 3.955
+     - 1.161
+     - 22.794
+     - 12.400
+   * - mesh_solve_seconds, committed, all held-out geometries
+     - 61.86
+     - 109.93
+     - 126.36
+     - 218.20
+
+The held-out pairs of the insulating groups are contact pairs only, and those of the backside group include every contact to the backside.
 
 Held-out geometries
 -------------------

@@ -22,3 +22,21 @@ Each candidate set (panels across the shortest side, grading ratio, largest pane
     24 1.5 0.5             2112        0.877          0.064
 
 The chosen set, panels_across 16, grading 2.0 and largest_fraction 0.5, is frozen in tcl/ubiety/parameters.tcl.
+
+Bottom panels of finite chips
+-----------------------------
+
+Run: ``tclsh scripts/tune_bottom.tcl`` on commit 0f53366, 2026-12-23, with OMP_NUM_THREADS=2 while four benches shared the machine. It read the tuning geometries of the finite families alone (pair_unequal_gap3 and squares10_d40 on epi7_p0p05_backside and on the six 10 um and 300 um epi20_7um stacks) and their committed meshes (proof/results/FAMILY/tuning).
+
+Each candidate (under_fraction, bottom reach in chip thicknesses) extracts every one of those geometries. The table gives the largest element count of one geometry, the longest extraction, the largest change of a contact pair against the finest candidate (0.5, 3) and the worst error of a pair against the mesh. The run picks, among the candidates that keep the panels over the contacts finer than T/4, the one with the fewest elements whose largest change is under 0.5 % (the rule of scripts/tune_pick.tcl). Panels of T/4 over the contacts (1.0) and a bottom that reaches 6T are shown beside them and not chosen: the first because the specification asks for finer panels under the contacts, the second because its reach is the specification's 3T.
+
+::
+
+    candidate    elements    seconds largest change % worst mesh error %
+    0.5 3.0          3028      1.858            0.000            1.324
+    0.65 3.0         2591      1.505            0.001            1.324
+    0.8 3.0          2078      0.848            0.005            1.324
+    1.0 3.0          1856      0.864            0.006            1.324
+    0.8 6.0          4646      4.675            1.485            1.325
+
+The chosen under_fraction, 0.8, is frozen in tcl/ubiety/parameters.tcl with the reach of 3T. The panels over the contacts barely matter on these geometries (at most 0.006 % between 0.5 and 1.0). Doubling the reach moves a pair by up to 1.5 % and leaves the worst error against the mesh where it is. The effect of the reach on the held-out strips of the 10 um chip is in the Figure 4 comparison and in design review finding 27.

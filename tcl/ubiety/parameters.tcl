@@ -5,9 +5,9 @@ namespace eval ::ubiety::parameters {
     variable panels_across 16
     variable grading 2.0
     variable largest_fraction 0.5
-    # bottom panels over the contacts as a fraction of T / 4; 0.8 is the
-    # finest that keeps the paper-scale strips on the 10 um chip under the
-    # element cap
+    # bottom panels over the contacts as a fraction of T / 4, chosen by
+    # "tclsh scripts/tune_bottom.tcl" of 2026-12-23 on the tuning geometries
+    # of the finite stacks (results/tuning)
     variable under_fraction 0.8
     # the bottom reaches this many chip thicknesses beyond the contacts
     variable bottom_reach 3.0
