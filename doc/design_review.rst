@@ -90,7 +90,7 @@ Cases of the second review
    * - 1
      - A backside written as an internal node floats in every deck, so a grounded die attach cannot be simulated and full and reduced networks float alike.
      - The backside becomes a port of the subcircuit whenever the stack has one, and run_coupling states and records whether it is grounded or floating. Only the potential at infinity stays internal.
-     - not built yet: ubiety:release1:bottom_backside and ubiety:release3:run_coupling.
+     - not built yet: ubiety:release2:backside_port and ubiety:release3:run_coupling. The backside contact itself is built (tests/kernel.test, kernel-10.15 and kernel-10.21).
    * - 2
      - A wrong unit or transform in extract_contacts, or two ports swapped by the writer, moves every resistance of the block while every row still passes, because the proof reads hand-written geometries.
      - One test meshes a hand-written geometry of a few placed contacts (a flipped row among them) and compares its named-port pair resistances with the written subcircuit of the same contacts from extract_contacts, solved in ngspice.
