@@ -22,7 +22,7 @@ For two layers :math:`w_n = 2K^n` and :math:`d_n = 2nh` with :math:`K = (\sigma_
 
 by sums, products and geometric series of truncated exponential series. Each term :math:`c\,e^{-kd}` of F is an image of weight c at depth d.
 
-Images are summed term by term while their depth is under ten times the largest lateral distance of the problem (the diagonal of the contacts' bounding box), and at most NIMAGES of them. The rest of the series is added in closed form. Far out the weights form a geometric sequence :math:`w_n = c r^n` on depths :math:`d_n = nD`, so the tail is
+Images are summed term by term while their depth is under ten times the largest lateral distance of the problem (the diagonal of the contacts' bounding box, or with a die that of the box holding the elements and their wall images), and at most NIMAGES of them. A series whose weights fall under 1e-100 of the largest ends there with no tail, which happens on epi22_bulk3p5 (K = -0.70) once the lateral distance passes a few millimetres. The rest of the series is added in closed form. Far out the weights form a geometric sequence :math:`w_n = c r^n` on depths :math:`d_n = nD`, so the tail is
 
 .. math::
 
@@ -123,9 +123,30 @@ The element budget of the 300 um backside chip is 2,500 elements. Its largest pr
 
 An insulating chip has no reference. Its contact pairs are the figures that count, and the share of each contact's short-circuit current that reaches the virtual reference is reported as a leak, a model error of its own. The leak is no bound on the pair error: strips_d30 on a 0.05 ohm cm bulk of the 10 um chip leaks 97 % and is within 0.03 % of the mesh, while on a uniform 10 um chip the same pair leaks 42 % and is 7 % low, because the semispace carries on below the bottom past its reach of 3T (design review, finding 27). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way.
 
+Die walls
+---------
+
+A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images of section 2.3 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in the nearest wall of each axis, chosen by the panel's centre, and the corner image between those two walls is added (design review, finding 11). The set is then exact for a source in a half space beside one wall and in a quarter space in a corner, and every image uses the full layered Green's function of its own plane. A panel centre midway between two walls takes both at half weight, so that a geometry symmetric in its die extracts symmetric. Images in the far walls are left out, because the full set of a box diverges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source at (x, y), nearest walls X and Y
+     - Weight
+   * - (x, y)
+     - 1
+   * - (2X - x, y) and (x, 2Y - y)
+     - 1 each
+   * - (2X - x, 2Y - y), the corner image
+     - 1
+
+The images follow the source, so P is filled entry by entry where there is a die, and the asymmetry that its mean with P^T removes is larger than with no die. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach of 3T beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
+
+A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. The proof meshes die geometries on finite chips only. On an open bottom the column under a die has no potential at infinity, so the mesh cannot stand for the extractor's images there, and the kernel tests hold those cases against the exact half-space and quarter-space solutions of a uniform stack.
+
 Matrices
 --------
 
-P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
+The kernel refuses more than 12,000 elements. At the cap P and its factor take about 2.3 GB, and one uniform contact of 12,000 elements took 43 s on 8 cores with Eigen's own LLT (2026-12-23). P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
 
 Every resistance that the project reports between two contacts is a two-terminal resistance: one volt between them, every other contact and the reference floating. It is found from the full Laplacian with one terminal grounded, over the part of the network connected to the other, so a terminal that the network does not reach gives inf. Resistance to the reference is found the same way. The direct resistances :math:`-1/Y_{ij}` and the short-circuit resistance :math:`R_{is} = 1/Y_{ii}` of the paper's Table 1 are reported beside them.

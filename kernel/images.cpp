@@ -216,7 +216,7 @@ ImageSet settle_images(const Series& series, double lateral, bool on_origin)
     // terms that have decayed to nothing end the series, since the ratio of
     // two denormal coefficients is no ratio of the sequence
     bool decayed = false;
-    if (!on_origin && !terms.empty()) {
+    if (!terms.empty()) {
         double largest = 0.0;
         for (const Term& term : terms)
             largest = std::max(largest, std::fabs(term.coefficient));

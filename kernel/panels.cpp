@@ -134,4 +134,33 @@ std::vector<double> divide_bottom(double low, double high, double thickness, dou
     return edges;
 }
 
+std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high)
+{
+    if (!std::isfinite(low) || !std::isfinite(high) || !(high > low))
+        throw std::runtime_error("clip_edges: the span needs finite low < high");
+    if (edges.size() < 2)
+        throw std::runtime_error("clip_edges: at least two edges are needed");
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        if (!std::isfinite(edges[i]))
+            throw std::runtime_error("clip_edges: every edge must be a finite number");
+        if (i && !(edges[i] > edges[i - 1]))
+            throw std::runtime_error("clip_edges: the edges must increase");
+    }
+    if (edges.front() > low || edges.back() < high)
+        throw std::runtime_error("clip_edges: the edges do not cover the span");
+
+    std::vector<double> clipped{low};
+    for (double edge : edges)
+        if (edge > low && edge < high)
+            clipped.push_back(edge);
+    clipped.push_back(high);
+
+    if (clipped.size() > 2 && clipped[1] - clipped[0] < 0.25 * (clipped[2] - clipped[1]))
+        clipped.erase(clipped.begin() + 1);
+    std::size_t last = clipped.size() - 1;
+    if (clipped.size() > 2 && clipped[last] - clipped[last - 1] < 0.25 * (clipped[last - 1] - clipped[last - 2]))
+        clipped.erase(clipped.begin() + (last - 1));
+    return clipped;
+}
+
 }

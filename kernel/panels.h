@@ -15,4 +15,8 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
                                   double reach = 3.0);
 
+// edges cut to the span from low to high, which become the first and last
+// edge; an end panel under a quarter of its neighbour joins it
+std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high);
+
 }

@@ -123,18 +123,27 @@ Series geometric(const Series& s, const SeriesLimits& limits)
     if (!std::isfinite(limits.depth))
         throw std::runtime_error("geometric series without a depth limit");
 
-    // powers of s until they all fall past the depth limit, settled once
+    // powers of s until they all fall past the depth limit, settled once. Past
+    // count powers the series stops, exact to the shallowest depth that the next
+    // power can reach, so that a deep limit over a thin layer does not run the
+    // powers out of memory.
     Series result = Series::constant(1.0);
     std::vector<Term> raw = result.terms_;
     Series power = result;
+    double unfinished = std::numeric_limits<double>::infinity();
+    std::size_t powers = 0;
     while (true) {
         power = product(power, s, limits);
         result.exact_to_ = std::min(result.exact_to_, power.exact_to_);
         if (power.empty())
             break;
         raw.insert(raw.end(), power.terms_.begin(), power.terms_.end());
+        if (++powers > limits.count) {
+            unfinished = power.terms_.front().depth + s.terms_.front().depth;
+            break;
+        }
     }
-    result.settle(std::move(raw), std::numeric_limits<double>::infinity(), limits);
+    result.settle(std::move(raw), unfinished, limits);
     return result;
 }
 

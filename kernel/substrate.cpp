@@ -21,8 +21,9 @@ const double pi = 3.14159265358979323846;
 // ohm cm to ohm um
 const double resistivity_scale = 1e4;
 
-// the panel matrix and its factor are held twice in memory
-const std::size_t most_elements = 6000;
+// P and its factor take about 2.3 GB at the cap, an insulating chip's
+// elimination about twice that
+const std::size_t most_elements = 12000;
 
 const double infinity = std::numeric_limits<double>::infinity();
 
@@ -72,6 +73,52 @@ Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep)
     if (!result.allFinite())
         throw std::runtime_error("eliminate: the eliminated block is singular");
     return result;
+}
+
+namespace {
+
+// image sum of one top-surface source at a top-surface observer, the near
+// images integrated over the source and the rest in point form; the closed
+// tail is left to the caller
+class SurfaceKernel {
+public:
+    explicit SurfaceKernel(const ImageSet& images)
+        : images_(images), weights_(images.weights.data(), images.weights.size()),
+          depths_(images.depths.data(), images.depths.size()), depth_squared_(depths_.square())
+    {
+    }
+
+    double operator()(const Source& source, double x, double y, double near_squared, double& rho_squared) const
+    {
+        double dx = x - 0.5 * (source.x1 + source.x2);
+        double dy = y - 0.5 * (source.y1 + source.y2);
+        rho_squared = dx * dx + dy * dy;
+        double area = (source.x2 - source.x1) * (source.y2 - source.y1);
+        std::size_t total_count = images_.weights.size();
+        double total = 0.0;
+        std::size_t n = 0;
+        for (; n < total_count && rho_squared + depth_squared_[n] <= near_squared; ++n)
+            total += weights_[n] * rect_integral_unchecked(source.x1, source.y1, source.x2, source.y2, x, y,
+                                                           depths_[n]) / area;
+        if (n < total_count) {
+            std::size_t rest = total_count - n;
+            total += (weights_.segment(n, rest) / (depth_squared_.segment(n, rest) + rho_squared).sqrt()).sum();
+        }
+        return total;
+    }
+
+    double tail(double rho_squared, double spread) const
+    {
+        return images_.tail.a0 - images_.tail.a2 * (rho_squared + spread);
+    }
+
+private:
+    const ImageSet& images_;
+    Eigen::Map<const Eigen::ArrayXd> weights_;
+    Eigen::Map<const Eigen::ArrayXd> depths_;
+    Eigen::ArrayXd depth_squared_;
+};
+
 }
 
 Substrate::Substrate() = default;
@@ -176,6 +223,114 @@ void Substrate::add_contact(const std::string& name, double x1, double y1, doubl
     extracted_ = false;
 }
 
+void Substrate::set_die(double x1, double y1, double x2, double y2)
+{
+    if (!finite_all({x1, y1, x2, y2}))
+        throw std::runtime_error("die: every coordinate must be a finite number");
+    if (!(x2 > x1) || !(y2 > y1))
+        throw std::runtime_error("die: the box needs x1 < x2 and y1 < y2");
+    die_set_ = true;
+    die_x1_ = x1;
+    die_y1_ = y1;
+    die_x2_ = x2;
+    die_y2_ = y2;
+    extracted_ = false;
+}
+
+std::vector<double> Substrate::die() const
+{
+    if (!die_set_)
+        return {};
+    return {die_x1_, die_y1_, die_x2_, die_y2_};
+}
+
+// a contact may touch a wall but not cross it
+void Substrate::check_die() const
+{
+    if (!die_set_)
+        return;
+    for (const Rectangle& rectangle : rectangles_) {
+        const std::string& name = names_[rectangle.contact];
+        bool apart = rectangle.x2 <= die_x1_ || rectangle.x1 >= die_x2_ || rectangle.y2 <= die_y1_ ||
+                     rectangle.y1 >= die_y2_;
+        if (apart)
+            throw std::runtime_error("contact " + name + " lies outside the die");
+        if (rectangle.x1 < die_x1_ || rectangle.x2 > die_x2_)
+            throw std::runtime_error("contact " + name + " crosses a die wall in x");
+        if (rectangle.y1 < die_y1_ || rectangle.y2 > die_y2_)
+            throw std::runtime_error("contact " + name + " crosses a die wall in y");
+    }
+}
+
+// The nearest wall of each axis is taken by the rectangle's centre. A centre
+// midway between two walls takes both at half weight, so that a symmetric
+// geometry stays symmetric.
+std::vector<Source> Substrate::sources_of(double x1, double y1, double x2, double y2) const
+{
+    std::vector<Source> sources{{x1, y1, x2, y2, 1.0}};
+    if (!die_set_)
+        return sources;
+
+    auto walls = [](double centre, double low, double high) {
+        double below = centre - low;
+        double above = high - centre;
+        std::vector<std::pair<double, double>> chosen;
+        if (std::fabs(below - above) <= 1e-9 * (high - low))
+            chosen = {{low, 0.5}, {high, 0.5}};
+        else if (below < above)
+            chosen = {{low, 1.0}};
+        else
+            chosen = {{high, 1.0}};
+        return chosen;
+    };
+    auto along_x = walls(0.5 * (x1 + x2), die_x1_, die_x2_);
+    auto along_y = walls(0.5 * (y1 + y2), die_y1_, die_y2_);
+
+    for (const auto& [wall, weight] : along_x)
+        sources.push_back({2.0 * wall - x2, y1, 2.0 * wall - x1, y2, weight});
+    for (const auto& [wall, weight] : along_y)
+        sources.push_back({x1, 2.0 * wall - y2, x2, 2.0 * wall - y1, weight});
+
+    // corner image, which makes the set exact for a quarter space
+    for (const auto& [wall_x, weight_x] : along_x)
+        for (const auto& [wall_y, weight_y] : along_y)
+            sources.push_back({2.0 * wall_x - x2, 2.0 * wall_y - y2, 2.0 * wall_x - x1, 2.0 * wall_y - y1,
+                               weight_x * weight_y});
+    return sources;
+}
+
+std::vector<double> Substrate::wall_images(double x1, double y1, double x2, double y2) const
+{
+    if (!finite_all({x1, y1, x2, y2}) || !(x2 > x1) || !(y2 > y1))
+        throw std::runtime_error("wall_images: the rectangle needs finite x1 < x2 and y1 < y2");
+    std::vector<double> values;
+    for (const Source& source : sources_of(x1, y1, x2, y2)) {
+        values.push_back(source.x1);
+        values.push_back(source.y1);
+        values.push_back(source.x2);
+        values.push_back(source.y2);
+        values.push_back(source.weight);
+    }
+    return values;
+}
+
+// diagonal of the box that holds the elements from first to last and every
+// image of theirs, which bounds every distance between them and their sources
+double Substrate::source_reach(std::size_t first, std::size_t last) const
+{
+    double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
+    for (std::size_t i = first; i < last; ++i) {
+        const Element& element = elements_[i];
+        for (const Source& source : sources_of(element.x1, element.y1, element.x2, element.y2)) {
+            x1 = std::min(x1, source.x1);
+            y1 = std::min(y1, source.y1);
+            x2 = std::max(x2, source.x2);
+            y2 = std::max(y2, source.y2);
+        }
+    }
+    return std::hypot(x2 - x1, y2 - y1);
+}
+
 void Substrate::require_stack() const
 {
     if (!stack_set_)
@@ -268,59 +423,84 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
 {
     std::size_t count = top_count_;
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
-    std::size_t image_total = images.weights.size();
-    Eigen::Map<const Eigen::ArrayXd> weights(images.weights.data(), image_total);
-    Eigen::Map<const Eigen::ArrayXd> depths(images.depths.data(), image_total);
-    Eigen::ArrayXd depth_squared = depths.square();
+    SurfaceKernel kernel(images);
 
     std::vector<double> centre_x(count), centre_y(count);
+    std::vector<std::vector<Source>> sources(count);
     for (std::size_t i = 0; i < count; ++i) {
-        centre_x[i] = 0.5 * (elements_[i].x1 + elements_[i].x2);
-        centre_y[i] = 0.5 * (elements_[i].y1 + elements_[i].y2);
+        const Element& element = elements_[i];
+        centre_x[i] = 0.5 * (element.x1 + element.x2);
+        centre_y[i] = 0.5 * (element.y1 + element.y2);
+        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2);
     }
 
-    std::vector<double> near_squared(count), spread(count), area(count);
+    std::vector<double> near_squared(count), spread(count);
     for (std::size_t i = 0; i < count; ++i) {
         double width = elements_[i].x2 - elements_[i].x1;
         double height = elements_[i].y2 - elements_[i].y1;
         double near = 10.0 * std::max(width, height);
         near_squared[i] = near * near;
         spread[i] = (width * width + height * height) / 12.0;
-        area[i] = width * height;
     }
 
-    // a pair far from both panels takes the point form both ways, so its
-    // image sum is found once and written to both halves; column j writes
-    // row j only left of the diagonal, so columns fill in parallel
+    // With no die a pair far from both panels takes the point form both ways,
+    // so its image sum is found once and written to both halves; column j
+    // writes row j only left of the diagonal, so columns fill in parallel. Wall
+    // images follow the source, so a die fills every entry.
+    bool shared = !die_set_;
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t j = 0; j < count; ++j) {
-        const Element& source = elements_[j];
-
         for (std::size_t i = 0; i < count; ++i) {
             double dx = centre_x[i] - centre_x[j];
             double dy = centre_y[i] - centre_y[j];
             double rho_squared = dx * dx + dy * dy;
-            bool far_both = rho_squared > near_squared[i] && rho_squared > near_squared[j];
+            bool far_both = shared && rho_squared > near_squared[i] && rho_squared > near_squared[j];
             if (far_both && i > j)
                 continue;
 
-            double total = 0.0;
-            std::size_t n = 0;
-            for (; n < image_total && rho_squared + depth_squared[n] <= near_squared[j]; ++n)
-                total += weights[n] *
-                         rect_integral_unchecked(source.x1, source.y1, source.x2, source.y2,
-                                                 centre_x[i], centre_y[i], depths[n]) / area[j];
-            if (n < image_total) {
-                std::size_t rest = image_total - n;
-                total += (weights.segment(n, rest) /
-                          (depth_squared.segment(n, rest) + rho_squared).sqrt()).sum();
+            double value = 0.0;
+            for (const Source& source : sources[j]) {
+                double distance_squared = 0.0;
+                double total = kernel(source, centre_x[i], centre_y[i], near_squared[j], distance_squared);
+                value += source.weight * (total + kernel.tail(distance_squared, spread[j]));
+                if (far_both)
+                    panel_matrix_(j, i) = scale * (total + kernel.tail(distance_squared, spread[i]));
             }
-
-            panel_matrix_(i, j) = scale * (total + images.tail.a0 - images.tail.a2 * (rho_squared + spread[j]));
-            if (far_both)
-                panel_matrix_(j, i) = scale * (total + images.tail.a0 - images.tail.a2 * (rho_squared + spread[i]));
+            panel_matrix_(i, j) = scale * value;
         }
     }
+}
+
+double Substrate::surface_potential(double x1, double y1, double x2, double y2, double x, double y) const
+{
+    require_stack();
+    if (!finite_all({x1, y1, x2, y2, x, y}) || !(x2 > x1) || !(y2 > y1))
+        throw std::runtime_error("surface_potential: needs finite numbers and a rectangle with x1 < x2 and y1 < y2");
+    if (die_set_ && (x1 < die_x1_ || x2 > die_x2_ || y1 < die_y1_ || y2 > die_y2_ || x < die_x1_ ||
+                     x > die_x2_ || y < die_y1_ || y > die_y2_))
+        throw std::runtime_error("surface_potential: the source and the point must lie in the die");
+    std::vector<Source> sources = sources_of(x1, y1, x2, y2);
+    double left = x, right = x, front = y, back = y;
+    for (const Source& source : sources) {
+        left = std::min(left, source.x1);
+        right = std::max(right, source.x2);
+        front = std::min(front, source.y1);
+        back = std::max(back, source.y2);
+    }
+    ImageSet images = build_images(thicknesses_, resistivities_, std::hypot(right - left, back - front));
+    SurfaceKernel kernel(images);
+
+    double width = x2 - x1;
+    double height = y2 - y1;
+    double near = 10.0 * std::max(width, height);
+    double spread = (width * width + height * height) / 12.0;
+    double value = 0.0;
+    for (const Source& source : sources) {
+        double distance_squared = 0.0;
+        double total = kernel(source, x, y, near * near, distance_squared);
+        value += source.weight * (total + kernel.tail(distance_squared, spread));
+    }
+    return resistivities_[0] * resistivity_scale / (2.0 * pi) * value;
 }
 
 void Substrate::build_bottom()
@@ -334,6 +514,12 @@ void Substrate::build_bottom()
     }
     std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_, reach_);
     std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_, reach_);
+
+    // a die ends the bottom at its walls, where the bottom's own images carry on
+    if (die_set_) {
+        edges_x = clip_edges(edges_x, std::max(edges_x.front(), die_x1_), std::min(edges_x.back(), die_x2_));
+        edges_y = clip_edges(edges_y, std::max(edges_y.front(), die_y1_), std::min(edges_y.back(), die_y2_));
+    }
     std::size_t count = (edges_x.size() - 1) * (edges_y.size() - 1);
     if (elements_.size() + count > most_elements)
         throw std::runtime_error("more than " + std::to_string(most_elements) + " elements (" +
@@ -423,7 +609,7 @@ public:
     }
 
     // mean potential over the panel per unit of its current, without the prefactor
-    double potential(const Element& panel, double x, double y, double near_squared, double spread) const
+    double potential(const Source& panel, double x, double y, double near_squared, double spread) const
     {
         double cx = 0.5 * (panel.x1 + panel.x2);
         double cy = 0.5 * (panel.y1 + panel.y2);
@@ -447,7 +633,7 @@ public:
     }
 
     // integral over the panel of the depth slope of every image below the plane
-    double slope(const Element& panel, double x, double y, double near_squared, double spread) const
+    double slope(const Source& panel, double x, double y, double near_squared, double spread) const
     {
         double cx = 0.5 * (panel.x1 + panel.x2);
         double cy = 0.5 * (panel.y1 + panel.y2);
@@ -492,15 +678,7 @@ void Substrate::fill_bottom_blocks()
     std::size_t top = top_count_;
     std::size_t bottoms = count - top;
 
-    // the bottom covers every top element, so its diagonal bounds every distance
-    double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
-    for (std::size_t i = top; i < count; ++i) {
-        x1 = std::min(x1, elements_[i].x1);
-        y1 = std::min(y1, elements_[i].y1);
-        x2 = std::max(x2, elements_[i].x2);
-        y2 = std::max(y2, elements_[i].y2);
-    }
-    double reach = std::hypot(x2 - x1, y2 - y1);
+    double reach = source_reach(0, count);
     ImageSet transfer = build_images(thicknesses_, resistivities_, reach, Path::transfer, chip_thickness_);
     ImageSet below = build_images(thicknesses_, resistivities_, reach, Path::bottom, chip_thickness_);
     PlaneKernel across(transfer, reach);
@@ -512,6 +690,7 @@ void Substrate::fill_bottom_blocks()
     double within_slope = 1.0 / (4.0 * pi);
 
     std::vector<double> centre_x(count), centre_y(count), near_squared(count), spread(count);
+    std::vector<std::vector<Source>> sources(count);
     for (std::size_t i = 0; i < count; ++i) {
         const Element& element = elements_[i];
         centre_x[i] = 0.5 * (element.x1 + element.x2);
@@ -521,29 +700,49 @@ void Substrate::fill_bottom_blocks()
         double near = 10.0 * std::max(width, height);
         near_squared[i] = near * near;
         spread[i] = (width * width + height * height) / 12.0;
+        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2);
     }
 
     flux_ = Eigen::MatrixXd::Zero(count, bottoms);
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t k = top; k < count; ++k) {
-        const Element& bottom = elements_[k];
         for (std::size_t i = 0; i < top; ++i) {
-            const Element& surface = elements_[i];
-            panel_matrix_(i, k) = top_scale * across.potential(bottom, centre_x[i], centre_y[i],
-                                                               near_squared[k], spread[k]);
-            panel_matrix_(k, i) = top_scale * across.potential(surface, centre_x[k], centre_y[k],
-                                                               near_squared[i], spread[i]);
-            flux_(i, k - top) = across_slope * across.slope(bottom, centre_x[i], centre_y[i],
-                                                            near_squared[k], spread[k]);
+            double down = 0.0, up = 0.0, slope = 0.0;
+            for (const Source& source : sources[k]) {
+                down += source.weight * across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                slope += source.weight * across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+            }
+            for (const Source& source : sources[i])
+                up += source.weight * across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
+            panel_matrix_(i, k) = top_scale * down;
+            panel_matrix_(k, i) = top_scale * up;
+            flux_(i, k - top) = across_slope * slope;
         }
         for (std::size_t i = top; i < count; ++i) {
-            panel_matrix_(i, k) = bottom_scale * within.potential(bottom, centre_x[i], centre_y[i],
-                                                                  near_squared[k], spread[k]);
-            flux_(i, k - top) = within_slope * within.slope(bottom, centre_x[i], centre_y[i],
-                                                            near_squared[k], spread[k]);
+            double value = 0.0, slope = 0.0;
+            for (const Source& source : sources[k]) {
+                value += source.weight * within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                slope += source.weight * within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+            }
+            panel_matrix_(i, k) = bottom_scale * value;
+            flux_(i, k - top) = within_slope * slope;
         }
     }
     image_count_ = std::max(image_count_, int(std::max(transfer.weights.size(), below.weights.size())));
+}
+
+int Substrate::planned_elements()
+{
+    extracted_ = false;
+    require_stack();
+    if (rectangles_.empty())
+        throw std::runtime_error("no contact to extract");
+    check_die();
+    build_elements();
+    top_count_ = elements_.size();
+    if (bottom_ != "open")
+        build_bottom();
+    return int(elements_.size());
 }
 
 void Substrate::extract()
@@ -553,11 +752,12 @@ void Substrate::extract()
     if (rectangles_.empty())
         throw std::runtime_error("no contact to extract");
 
-    ImageSet images = image_set(0.0);
+    check_die();
     build_elements();
     top_count_ = elements_.size();
     if (bottom_ != "open")
         build_bottom();
+    ImageSet images = image_set(die_set_ ? source_reach(0, top_count_) : 0.0);
 
     std::size_t count = elements_.size();
     panel_matrix_.resize(count, count);

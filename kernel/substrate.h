@@ -21,6 +21,12 @@ struct Element {
     bool bottom = false;
 };
 
+// an element or one of its images in the die walls, with its share of the current
+struct Source {
+    double x1, y1, x2, y2;
+    double weight;
+};
+
 // Gaussian elimination of every row and column past keep: the Schur complement
 // A_kk - A_ke A_ee^-1 A_ek, by an LU factor of A_ee with partial pivoting
 Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep);
@@ -34,7 +40,17 @@ public:
     void set_discretisation(int panels_across, double grading, double largest_fraction);
     void set_bottom_discretisation(double under_fraction, double reach = 3.0);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
+
+    // a finite die: every source is mirrored in its nearest wall of each axis,
+    // and in the corner between them
+    void set_die(double x1, double y1, double x2, double y2);
+    bool has_die() const { return die_set_; }
+    std::vector<double> die() const;
+
     void extract();
+
+    // the element count that extract would build, with the same refusals
+    int planned_elements();
 
     int contact_count() const;
     std::string contact_name(int index) const;
@@ -71,6 +87,14 @@ public:
     std::vector<double> tail(double lateral = 0.0) const;
     double green(double rho, double lateral = 0.0, bool with_tail = true) const;
 
+    // potential in ohm at (x, y) on the top surface due to a unit current spread
+    // over the top-surface rectangle, with the images of the die walls, by the
+    // same sums as the panel matrix
+    double surface_potential(double x1, double y1, double x2, double y2, double x, double y) const;
+
+    // the rectangle and its images in the die walls, as x1 y1 x2 y2 weight
+    std::vector<double> wall_images(double x1, double y1, double x2, double y2) const;
+
     void write_matrices(const std::string& prefix) const;
 
 private:
@@ -78,6 +102,9 @@ private:
     void require_extracted() const;
     void check_node(int node, const char* what) const;
     double contacts_lateral() const;
+    void check_die() const;
+    std::vector<Source> sources_of(double x1, double y1, double x2, double y2) const;
+    double source_reach(std::size_t first, std::size_t last) const;
     ImageSet image_set(double lateral) const;
     double largest_panel(const Rectangle& rectangle) const;
     void build_elements();
@@ -101,6 +128,9 @@ private:
     int panels_across_ = 8;
     double grading_ = 1.5;
     double largest_fraction_ = 0.25;
+
+    bool die_set_ = false;
+    double die_x1_ = 0.0, die_y1_ = 0.0, die_x2_ = 0.0, die_y2_ = 0.0;
 
     std::vector<std::string> names_;
     std::vector<Rectangle> rectangles_;

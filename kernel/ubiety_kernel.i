@@ -70,7 +70,11 @@ public:
     void set_discretisation(int panels_across, double grading, double largest_fraction);
     void set_bottom_discretisation(double under_fraction, double reach = 3.0);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
+    void set_die(double x1, double y1, double x2, double y2);
+    bool has_die() const;
+    std::vector<double> die() const;
     void extract();
+    int planned_elements();
     int contact_count() const;
     std::string contact_name(int index) const;
     int element_count() const;
@@ -88,6 +92,8 @@ public:
     std::vector<double> images(double lateral = 0.0) const;
     std::vector<double> tail(double lateral = 0.0) const;
     double green(double rho, double lateral = 0.0, bool with_tail = true) const;
+    double surface_potential(double x1, double y1, double x2, double y2, double x, double y) const;
+    std::vector<double> wall_images(double x1, double y1, double x2, double y2) const;
     void write_matrices(const std::string& prefix) const;
     std::vector<double> panel_matrix() const;
     std::vector<double> flux_matrix() const;
@@ -99,6 +105,7 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);
 std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
                                   double reach = 3.0);
+std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high);
 
 }
 

@@ -78,10 +78,27 @@ test extract-3.4 {finite bottoms name the last node and report the leak} -body {
         [lmap pair [dict get $backside pairs] {lrange $pair 0 1}] [expr {[dict get $backside bottom_elements] > 0}]
 } -result {{{a b} {a reference} {b reference}} 2 {{a b} {a backside} {b backside}} 1}
 
-test extract-3.6 {a geometry with a die line is refused} -body {
-    set file [scratch_file walled.geom "geometry walled\ncontact a -box {0 0 2 2}\ndie -box {-10 -10 10 10}\n"]
-    ::ubiety::extract_substrate -stack uniform15 -geometry $file
-} -returnCodes error -result {extract_substrate: geometry walled has a die line, and the images in the die walls are not built}
+# a contact in a die corner sees a quarter space, so its resistance to the
+# reference is about twice that of the same contact with no die
+test extract-3.6 {a geometry with a die line takes the images of the die walls} -body {
+    set walled [scratch_file walled.geom "geometry walled\ncontact a -box {0 0 2 2}\ndie -box {0 0 1000 1000}\n"]
+    set open [scratch_file open.geom "geometry open\ncontact a -box {0 0 2 2}\n"]
+    set inside [::ubiety::extract_substrate -stack uniform15 -geometry $walled]
+    set outside [::ubiety::extract_substrate -stack uniform15 -geometry $open]
+    set ratio [expr {[lindex [dict get [::ubiety::result $inside] pairs] 0 2] / [lindex [dict get [::ubiety::result $outside] pairs] 0 2]}]
+    list [dict get [::ubiety::result $inside] die] [dict get [::ubiety::result $outside] die] \
+        [expr {$ratio > 1.8 && $ratio < 2.2}] \
+        [regexp -line {^die 0 0 1000 1000: images in the nearest wall of each axis and their corner$} [::ubiety::report_substrate $inside]]
+} -result {{0.0 0.0 1000.0 1000.0} {} 1 1}
+
+test extract-3.7 {contacts outside the die or across a wall are refused} -body {
+    set outside [scratch_file outside.geom "geometry outside\ncontact a -box {20 0 22 2}\ndie -box {0 0 10 10}\n"]
+    set across [scratch_file across.geom "geometry across\ncontact a -box {9 0 11 2}\ndie -box {0 0 10 10}\n"]
+    lmap file [list $outside $across] {
+        catch {::ubiety::extract_substrate -stack uniform15 -geometry $file} message
+        string map [list $file FILE] $message
+    }
+} -result {{FILE: contact a lies outside the die} {FILE: contact a crosses a die wall}}
 
 test extract-3.5 {unknown stack refused} -body {
     ::ubiety::extract_substrate -stack nokit -contacts {{a 0 0 2 2}}

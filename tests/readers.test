@@ -129,8 +129,14 @@ test geometry-2.4 {inverted box refused} -body {
 } -result {FILE:2: contact a: -box must have x1 < x2 and y1 < y2}
 
 test geometry-2.5 {die that does not enclose a contact refused} -body {
-    geometry_error "geometry g\ncontact a -box {0 0 2 2}\ndie -box {0.5 -10 10 10}\n"
-} -result {FILE: contact a lies outside the die}
+    geometry_error "geometry g\ncontact a -box {0 0 2 2}\ncontact b -box {20 0 22 2}\ndie -box {-10 -10 10 10}\n"
+} -result {FILE: contact b lies outside the die}
+
+test geometry-2.5.1 {contact across a die wall refused, one touching it accepted} -body {
+    list [geometry_error "geometry g\ncontact a -box {0 0 2 2}\ndie -box {0.5 -10 10 10}\n"] \
+        [geometry_error "geometry g\ncontact a -box {0 0 2 2}\ndie -box {-10 -10 10 1.5}\n"] \
+        [::ubiety::check_contacts {{a 0 0 2 2}} {0 0 10 10}]
+} -result {{FILE: contact a crosses a die wall} {FILE: contact a crosses a die wall} {}}
 
 test geometry-2.6 {repeated contact name refused} -body {
     geometry_error "geometry g\ncontact a -box {0 0 2 2}\ncontact a -box {5 0 6 2}\n"

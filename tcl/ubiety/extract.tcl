@@ -43,9 +43,7 @@ proc ::ubiety::extract_substrate {args} {
         set geometry [read_geometry [dict get $options -geometry]]
         set name [dict get $geometry name]
         set contacts [dict get $geometry contacts]
-        if {[dict get $geometry die] ne ""} {
-            error "extract_substrate: geometry $name has a die line, and the images in the die walls are not built"
-        }
+        set die [dict get $geometry die]
     } else {
         set contacts [dict get $options -contacts]
         set name block
@@ -56,6 +54,7 @@ proc ::ubiety::extract_substrate {args} {
             box "contact [lindex $contact 0]" [lrange $contact 1 end]
         }
         check_contacts $contacts ""
+        set die ""
     }
     if {[dict exists $options -name]} {
         set name [dict get $options -name]
@@ -83,6 +82,9 @@ proc ::ubiety::extract_substrate {args} {
         $substrate set_bottom_discretisation $parameters::under_fraction $parameters::bottom_reach
         foreach contact $contacts {
             $substrate add_contact {*}$contact
+        }
+        if {$die ne ""} {
+            $substrate set_die {*}$die
         }
         set start [clock microseconds]
         $substrate extract
@@ -116,7 +118,7 @@ proc ::ubiety::extract_substrate {args} {
         $substrate write_matrices [file join $out substrate_$stack_name]
 
         set result [dict create \
-            geometry $name stack $stack_name contacts $names bottom $bottom reference $reference \
+            geometry $name stack $stack_name contacts $names bottom $bottom reference $reference die $die \
             elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
             leak [$substrate reference_leak] images [$substrate image_count] \
             nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \

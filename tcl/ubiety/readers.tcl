@@ -283,8 +283,11 @@ proc ::ubiety::check_contacts {contacts die} {
         }
         if {$die ne ""} {
             lassign $die dx1 dy1 dx2 dy2
-            if {$ax1 < $dx1 || $ay1 < $dy1 || $ax2 > $dx2 || $ay2 > $dy2} {
+            if {$ax2 <= $dx1 || $ax1 >= $dx2 || $ay2 <= $dy1 || $ay1 >= $dy2} {
                 error "contact $name lies outside the die"
+            }
+            if {$ax1 < $dx1 || $ay1 < $dy1 || $ax2 > $dx2 || $ay2 > $dy2} {
+                error "contact $name crosses a die wall"
             }
         }
     }

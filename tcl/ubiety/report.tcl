@@ -51,6 +51,10 @@ proc ::ubiety::report_substrate {args} {
                 lappend lines [format "%s bottom: %d of the elements on the chip bottom" [dict get $result bottom] \
                     [dict get $result bottom_elements]]
             }
+            if {[dict get $result die] ne ""} {
+                lappend lines [format "die %g %g %g %g: images in the nearest wall of each axis and their corner" \
+                    {*}[dict get $result die]]
+            }
             lappend lines ""
             lappend lines [format "%-12s %-12s %16s %16s" from to "two-terminal" "direct"]
             foreach pair [dict get $result pairs] {
