@@ -126,21 +126,21 @@ An insulating chip has no reference. Its contact pairs are the figures that coun
 Die walls
 ---------
 
-A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images of section 2.3 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in the nearest wall of each axis, chosen by the panel's centre, and the corner image between those two walls is added (design review, finding 11). The set is then exact for a source in a half space beside one wall and in a quarter space in a corner, and every image uses the full layered Green's function of its own plane. A panel centre midway between two walls takes both at half weight, so that a geometry symmetric in its die extracts symmetric. Images in the far walls are left out, because the full set of a box diverges.
+A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images of section 2.3 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in each of the four walls and in each of the four corners, which is the first ring of the images of a box, and every image uses the full layered Green's function of its own plane. The full set of a box diverges, so the images of images are left out. Near one wall, or in a corner, of a die whose other walls are far, the set holds the exact half-space or quarter-space solution (the corner image is design review finding 11).
 
 .. list-table::
    :header-rows: 1
 
-   * - Source at (x, y), nearest walls X and Y
-     - Weight
-   * - (x, y)
-     - 1
-   * - (2X - x, y) and (x, 2Y - y)
-     - 1 each
-   * - (2X - x, 2Y - y), the corner image
-     - 1
+   * - Source at (x, y) in the die from X1 to X2 and Y1 to Y2
+     - Images
+   * - walls
+     - (2X1 - x, y), (2X2 - x, y), (x, 2Y1 - y), (x, 2Y2 - y)
+   * - corners
+     - (2X - x, 2Y - y) for X of X1 and X2 and Y of Y1 and Y2
 
-The images follow the source, so P is filled entry by entry where there is a die, and the asymmetry that its mean with P^T removes is larger than with no die. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach of 3T beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
+The paper mirrors a source in the one or two walls nearest to it. With the corner image added, that set is exact where one corner is near, but it leaves out the image that an observer across the die sees nearest, and on the paper's Figure 5 structure with the walls touching the strips it came out 6.5 % high against the mesh (design review, finding 36).
+
+Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach of 3T beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
 
 A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. The proof meshes die geometries on finite chips only. On an open bottom the column under a die has no potential at infinity, so the mesh cannot stand for the extractor's images there, and the kernel tests hold those cases against the exact half-space and quarter-space solutions of a uniform stack.
 

@@ -262,40 +262,23 @@ void Substrate::check_die() const
     }
 }
 
-// The nearest wall of each axis is taken by the rectangle's centre. A centre
-// midway between two walls takes both at half weight, so that a symmetric
-// geometry stays symmetric.
+// Every source is mirrored in each of the four walls and in each of the four
+// corners, the first ring of the images of a box. The nearest walls alone are
+// exact for a half space and a quarter space, but leave out the images that
+// an observer across the die sees nearest (design review, finding 36).
 std::vector<Source> Substrate::sources_of(double x1, double y1, double x2, double y2) const
 {
-    std::vector<Source> sources{{x1, y1, x2, y2, 1.0}};
+    std::vector<Source> sources{{x1, y1, x2, y2}};
     if (!die_set_)
         return sources;
 
-    auto walls = [](double centre, double low, double high) {
-        double below = centre - low;
-        double above = high - centre;
-        std::vector<std::pair<double, double>> chosen;
-        if (std::fabs(below - above) <= 1e-9 * (high - low))
-            chosen = {{low, 0.5}, {high, 0.5}};
-        else if (below < above)
-            chosen = {{low, 1.0}};
-        else
-            chosen = {{high, 1.0}};
-        return chosen;
-    };
-    auto along_x = walls(0.5 * (x1 + x2), die_x1_, die_x2_);
-    auto along_y = walls(0.5 * (y1 + y2), die_y1_, die_y2_);
-
-    for (const auto& [wall, weight] : along_x)
-        sources.push_back({2.0 * wall - x2, y1, 2.0 * wall - x1, y2, weight});
-    for (const auto& [wall, weight] : along_y)
-        sources.push_back({x1, 2.0 * wall - y2, x2, 2.0 * wall - y1, weight});
-
-    // corner image, which makes the set exact for a quarter space
-    for (const auto& [wall_x, weight_x] : along_x)
-        for (const auto& [wall_y, weight_y] : along_y)
-            sources.push_back({2.0 * wall_x - x2, 2.0 * wall_y - y2, 2.0 * wall_x - x1, 2.0 * wall_y - y1,
-                               weight_x * weight_y});
+    for (double wall : {die_x1_, die_x2_})
+        sources.push_back({2.0 * wall - x2, y1, 2.0 * wall - x1, y2});
+    for (double wall : {die_y1_, die_y2_})
+        sources.push_back({x1, 2.0 * wall - y2, x2, 2.0 * wall - y1});
+    for (double wall_x : {die_x1_, die_x2_})
+        for (double wall_y : {die_y1_, die_y2_})
+            sources.push_back({2.0 * wall_x - x2, 2.0 * wall_y - y2, 2.0 * wall_x - x1, 2.0 * wall_y - y1});
     return sources;
 }
 
@@ -309,7 +292,6 @@ std::vector<double> Substrate::wall_images(double x1, double y1, double x2, doub
         values.push_back(source.y1);
         values.push_back(source.x2);
         values.push_back(source.y2);
-        values.push_back(source.weight);
     }
     return values;
 }
@@ -445,8 +427,8 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
 
     // With no die a pair far from both panels takes the point form both ways,
     // so its image sum is found once and written to both halves; column j
-    // writes row j only left of the diagonal, so columns fill in parallel. Wall
-    // images follow the source, so a die fills every entry.
+    // writes row j only left of the diagonal, so columns fill in parallel. The
+    // image of a far panel can lie near the observer, so a die fills every entry.
     bool shared = !die_set_;
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t j = 0; j < count; ++j) {
@@ -462,7 +444,7 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
             for (const Source& source : sources[j]) {
                 double distance_squared = 0.0;
                 double total = kernel(source, centre_x[i], centre_y[i], near_squared[j], distance_squared);
-                value += source.weight * (total + kernel.tail(distance_squared, spread[j]));
+                value += total + kernel.tail(distance_squared, spread[j]);
                 if (far_both)
                     panel_matrix_(j, i) = scale * (total + kernel.tail(distance_squared, spread[i]));
             }
@@ -498,7 +480,7 @@ double Substrate::surface_potential(double x1, double y1, double x2, double y2, 
     for (const Source& source : sources) {
         double distance_squared = 0.0;
         double total = kernel(source, x, y, near * near, distance_squared);
-        value += source.weight * (total + kernel.tail(distance_squared, spread));
+        value += total + kernel.tail(distance_squared, spread);
     }
     return resistivities_[0] * resistivity_scale / (2.0 * pi) * value;
 }
@@ -709,11 +691,11 @@ void Substrate::fill_bottom_blocks()
         for (std::size_t i = 0; i < top; ++i) {
             double down = 0.0, up = 0.0, slope = 0.0;
             for (const Source& source : sources[k]) {
-                down += source.weight * across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                slope += source.weight * across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                down += across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                slope += across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
             }
             for (const Source& source : sources[i])
-                up += source.weight * across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
+                up += across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
             panel_matrix_(i, k) = top_scale * down;
             panel_matrix_(k, i) = top_scale * up;
             flux_(i, k - top) = across_slope * slope;
@@ -721,8 +703,8 @@ void Substrate::fill_bottom_blocks()
         for (std::size_t i = top; i < count; ++i) {
             double value = 0.0, slope = 0.0;
             for (const Source& source : sources[k]) {
-                value += source.weight * within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                slope += source.weight * within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                value += within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                slope += within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
             }
             panel_matrix_(i, k) = bottom_scale * value;
             flux_(i, k - top) = within_slope * slope;

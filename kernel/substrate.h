@@ -21,10 +21,9 @@ struct Element {
     bool bottom = false;
 };
 
-// an element or one of its images in the die walls, with its share of the current
+// an element or one of its images in the die walls
 struct Source {
     double x1, y1, x2, y2;
-    double weight;
 };
 
 // Gaussian elimination of every row and column past keep: the Schur complement
@@ -41,8 +40,7 @@ public:
     void set_bottom_discretisation(double under_fraction, double reach = 3.0);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
 
-    // a finite die: every source is mirrored in its nearest wall of each axis,
-    // and in the corner between them
+    // a finite die: every source is mirrored in the four walls and the four corners
     void set_die(double x1, double y1, double x2, double y2);
     bool has_die() const { return die_set_; }
     std::vector<double> die() const;
@@ -92,7 +90,7 @@ public:
     // same sums as the panel matrix
     double surface_potential(double x1, double y1, double x2, double y2, double x, double y) const;
 
-    // the rectangle and its images in the die walls, as x1 y1 x2 y2 weight
+    // the rectangle and its images in the die walls, four numbers each
     std::vector<double> wall_images(double x1, double y1, double x2, double y2) const;
 
     void write_matrices(const std::string& prefix) const;
