@@ -22,7 +22,7 @@ Commands
    the extraction time of every proof geometry beside the committed solve time of its mesh, and their ratio.
 
 ``tclsh proof/histogram.tcl``
-   the error histogram of the held-out sets in 0.5 % bins, from the committed mesh results and fresh extractions.
+   the error histogram of the held-out sets in 0.5 % bins, from the committed mesh results and fresh extractions, followed by the worst pair of each family and the worst pair over all, each with its geometry.
 
 ``tclsh proof/extraction.tcl ?-group G?``
    element count, extraction time and peak memory of every tuning and held-out geometry, written to proof/results/extraction_report.txt. It fails when a geometry takes more than 10 s or 4 GB.
@@ -69,8 +69,14 @@ A family is one stack with its geometry folders and its CI sample. A group is on
      - epi20_7um_b0p05_t300, epi20_7um_b1_t300, epi20_7um_b100_t300
      - tests/cases/proof/{tuning,heldout}/epi20_7um
      - strips_d30, cell_pair_unequal
+   * - epi22_bulk3p5
+     - epi22_bulk3p5
+     - tests/cases/proof/{tuning,heldout}/epi22_bulk3p5
+     - fig5_d10 (the paper's Figure 5 structure, walls 10 um away), cell_pair_wall
 
 The finite and epi20_7um families have the tuning geometries pair_unequal_gap3 (cell scale) and squares10_d40 (paper scale), and the held-out geometries strips_d30, squares7_d35 (paper scale), cell_pair_unequal and cell_three (cell scale).
+
+Every geometry of epi22_bulk3p5 but one has a die line. Its tuning geometries are squares10_d40_wall15 (paper scale, walls 15 um from the squares) and pair_unequal_gap3_wall2 (cell scale, 2 um from one wall). The held-out geometries fig5_d0 to fig5_d80 are the two strips of the paper's Figure 5 in a die whose walls stand 0, 5, 10, 20, 40 or 80 um from the strips on every side, and fig5_nodie is the same pair without a die, the reference of an unbounded chip. corner_2um holds a 2 um square in a die corner, cell_pair_wall a cell-scale pair with one contact on a wall, and cell_three_corner three cell-scale contacts near a corner. These held-out geometries were meshed for their node counts before the family's tuning run and solved after it, with no mesh rule or parameter changed in between.
 
 The refinement geometry of each group in CI is its hardest tuning geometry, the one with the largest mesh error estimate of any of its families in the committed tuning run (proof/results/tuning_estimates.txt). The held-out sets hold three placed-contact geometries as well (placed_four, placed_five and placed_six): four to six cell-scale contacts in two cell rows, one row flipped as a cell row is, with a tap-sized contact among them and gaps from 0.3 um. They were written before the recipe below was chosen, and they are outside the CI sample.
 
@@ -100,7 +106,7 @@ A geometry that is mirror-symmetric about x = 0 or y = 0 is meshed on one side o
 Finite chips and die walls
 --------------------------
 
-A stack with an insulating or backside bottom is meshed down to the chip bottom at z = T, and the side ends lie at least T from the centre as well as at the open rule's extent. The extent check doubles the lateral extent only. A geometry with a die line ends at the die box, and its walls have no resistor.
+A stack with an insulating or backside bottom is meshed down to the chip bottom at z = T, and the side ends lie at least T from the centre as well as at the open rule's extent. The extent check doubles the lateral extent only. A geometry with a die line ends at the die box, and its walls have no resistor. A die line on an open bottom is refused, because the column under a die has no potential at infinity. A contact may touch a wall, and its edge is then the wall's key line. The boxes beside such an edge are still refined for it, although an edge on a wall carries no singularity. On an insulating chip with a die line the extent check moves no boundary, so its deck repeats the base deck and estimate b is zero.
 
 .. list-table::
    :header-rows: 1

@@ -148,6 +148,29 @@ proc ::proof::worst {rows} {
     return $best
 }
 
+# worst row of each family, in the order the families first appear; rows carry
+# a FAMILY/GEOMETRY label, and a family whose rows have no error is left out
+proc ::proof::worst_by_family {rows} {
+    set grouped {}
+    foreach row $rows {
+        dict lappend grouped [lindex [split [lindex $row 0] /] 0] $row
+    }
+    set result {}
+    dict for {family members} $grouped {
+        set chosen [worst $members]
+        if {$chosen ne ""} {
+            dict set result $family $chosen
+        }
+    }
+    return $result
+}
+
+proc ::proof::format_worst {row} {
+    lassign $row label pair extractor value error
+    format "%s %s, extractor %s ohm, mesh %s ohm, error %+.3f%%" $label [join $pair -] \
+        [format_ohms $extractor] [format_ohms $value] $error
+}
+
 proc ::proof::format_ohms {value} {
     if {$value eq "Inf" || $value eq "missing"} {
         return $value

@@ -55,6 +55,12 @@ set missing [::proof::uncommitted_families]
 if {[llength $missing]} {
     puts "no committed held-out results: [join $missing {, }]"
 }
-lassign $worst name pair extractor value error
-puts [format "worst: %s %s, extractor %s ohm, mesh %s ohm, error %+.3f%%" $name [join $pair -] \
-    [::proof::format_ohms $extractor] [::proof::format_ohms $value] $error]
+set worsts [::proof::worst_by_family $rows]
+foreach family $families {
+    if {[dict exists $worsts $family]} {
+        puts "worst of $family: [::proof::format_worst [dict get $worsts $family]]"
+    } else {
+        puts "worst of $family: no pair finite on both sides"
+    }
+}
+puts "worst: [::proof::format_worst $worst]"

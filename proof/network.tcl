@@ -204,6 +204,9 @@ proc ::proof::plan {stack geometry recipe {variant base} {extent_scale 1.0}} {
     if {$bottom eq "insulating" && [dict size $contacts] < 2} {
         error "mesh: [dict get $geometry name] has no contact pair: an insulating chip has no reference"
     }
+    if {$bottom eq "open" && [dict get $geometry die] ne ""} {
+        error "mesh: [dict get $geometry name] has a die line on an open bottom: the column under a die has no potential at infinity, so the mesh cannot stand for it"
+    }
     if {$variant ni {base median full}} {
         error "unknown mesh variant $variant"
     }

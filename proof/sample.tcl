@@ -26,6 +26,11 @@ namespace eval ::proof {
     }
     unset bulk bottom
 
+    dict set families epi22_bulk3p5 [dict create \
+        stack stacks/epi22_bulk3p5.stack \
+        folder epi22_bulk3p5 \
+        sample {fig5_d10 cell_pair_wall}]
+
     # group -> families; each group is one bench and one set of spec rows
     variable groups [dict create \
         uniform15 {uniform15} \
@@ -33,13 +38,16 @@ namespace eval ::proof {
         epi7_p0p05_backside {epi7_p0p05_backside} \
         epi20_7um_open {epi20_7um_b0p05_open epi20_7um_b1_open epi20_7um_b100_open} \
         epi20_7um_t10 {epi20_7um_b0p05_t10 epi20_7um_b1_t10 epi20_7um_b100_t10} \
-        epi20_7um_t300 {epi20_7um_b0p05_t300 epi20_7um_b1_t300 epi20_7um_b100_t300}]
+        epi20_7um_t300 {epi20_7um_b0p05_t300 epi20_7um_b1_t300 epi20_7um_b100_t300} \
+        epi22_bulk3p5 {epi22_bulk3p5}]
 
     # why each sample geometry is there
     variable reasons [dict create \
         squares10_d30 "paper-scale pair that catches the planted faults on uniform15" \
         strips_d30 "paper-scale pair that catches the planted faults on epi7_p0p05, and the structure of the paper's Figure 4 on the finite and epi20 stacks" \
-        cell_pair_unequal "cell-scale pair of unequal contacts, the cheapest cell-scale deck"]
+        cell_pair_unequal "cell-scale pair of unequal contacts, the cheapest cell-scale deck" \
+        fig5_d10 "the strips of the paper's Figure 5 with die walls 10 um away, a paper-scale pair whose walls still bear on it" \
+        cell_pair_wall "cell-scale pair with one contact on a die wall, where the images of the wall touch the contact"]
 }
 
 proc ::proof::family {name} {

@@ -129,6 +129,16 @@ test proof-worst-3 {a negative error counts by its magnitude} -body {
     lindex [::proof::worst {{g {a b} 1 1 4.0 ok} {g {b reference} 1 1 -4.5 ok} {g {a reference} 1 1 "" unreachable}}] 1
 } -result {b reference}
 
+test proof-worst-4 {worst pair of each family, larger first and larger last} -body {
+    ::proof::worst_by_family {
+        {f/g1 {a b} 1 1 2.0 ok} {e/g1 {a b} 1 1 0.5 ok} {f/g2 {a b} 1 1 1.5 ok}
+        {e/g2 {a b} 1 1 -0.8 ok} {d/g1 {a b} Inf Inf "" ok}}
+} -result {f {f/g1 {a b} 1 1 2.0 ok} e {e/g2 {a b} 1 1 -0.8 ok}}
+
+test proof-worst-5 {the line of a worst pair names its family, geometry and pair} -body {
+    ::proof::format_worst {f/g1 {a reference} 1234.5 1200.0 2.875 ok}
+} -result {f/g1 a-reference, extractor 1234.5 ohm, mesh 1200 ohm, error +2.875%}
+
 test proof-flag-1 {5.01 is flagged, 4.99 and -4.99 are not, -5.01 is} -body {
     list [::proof::flagged 5.01] [::proof::flagged 4.99] [::proof::flagged -4.99] [::proof::flagged -5.01]
 } -result {1 0 0 1}
@@ -392,7 +402,7 @@ test proof-budget-2 {the edge division steps down just past the node budget} -bo
 
 test proof-group-1 {an unknown group is refused} -body {
     message {::proof::group epi20}
-} -result {unknown group epi20 (known: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300)}
+} -result {unknown group epi20 (known: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300, epi22_bulk3p5)}
 
 test proof-group-2 {every family is in exactly one group, and every member of a group is a family} -body {
     set seen {}

@@ -229,21 +229,40 @@ test bottom-die-2 {the die walls carry no resistor, so only the bottom reaches t
     list [expr {[llength $bottom] > 0}] [expr {$bottom eq [boxes_to [dict get $built deck text] m 0]}]
 } -result {1 1}
 
-test bottom-die-3 {a die over an open bottom keeps the open bottom's depth and far resistors} -body {
+test bottom-die-3 {a die over an open bottom is refused before meshing} -body {
     lassign [inputs two.stack trio_offset_die.geom] stack geometry
-    set built [::proof::build $stack $geometry base $tiny]
-    set plan [dict get $built plan]
-    ::proof::tree::restore [dict get [lindex [dict get $plan meshes] 0] tree]
-    set bottom [boxes_on 5]
-    list [near_relative [dict get $plan depth] [expr {3.0 * hypot(4.0, 1.0)}] 1e-12] \
-        [expr {[lindex $::proof::tree::lines(2) end] == [dict get $plan depth]}] \
-        [expr {$bottom eq [boxes_to [dict get $built deck text] m 0]}]
-} -result {1 1 1}
+    message {::proof::plan $stack $geometry $tiny}
+} -result {mesh: trio_offset has a die line on an open bottom: the column under a die has no potential at infinity, so the mesh cannot stand for it}
 
 test bottom-die-4 {a mirrored die on an insulating chip equals its whole mesh} -body {
     lassign [inputs thin_insulating.stack trio_die.geom] stack geometry
     mirror_mismatch trio_die_insulating $stack $geometry $tiny
 } -result {{{a b} {a m} {b m}} {}}
+
+# top area of the boxes joined to each terminal of a deck, by terminal index
+proc covered_area {text prefix} {
+    set area {}
+    foreach pair [resistor_ends $text] {
+        lassign $pair box terminal
+        if {[regexp "^$prefix\\d+\$" $box] && [regexp "^${prefix}t(\\d+)\$" $terminal -> index]} {
+            lassign [::proof::tree::corners [string range $box [string length $prefix] end]] x0 y0 z0 x1 y1 z1
+            if {![dict exists $area $index]} {
+                dict set area $index 0.0
+            }
+            dict set area $index [expr {[dict get $area $index] + ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+    lsort -stride 2 -integer $area
+}
+
+test bottom-die-5 {a contact on two die walls ends on the mesh boundary and its boxes cover exactly its area} -body {
+    lassign [inputs thin_insulating.stack wall_die.geom] stack geometry
+    set built [::proof::build $stack $geometry base $tiny]
+    set plan [dict get $built plan]
+    ::proof::tree::restore [dict get [lindex [dict get $plan meshes] 0] tree]
+    list [dict get $plan reduce] [lrange $::proof::tree::lines(0) 0 1] [lrange $::proof::tree::lines(1) 0 1] \
+        [lmap {index area} [covered_area [dict get $built deck text] m] {list $index [format %.9g $area]}]
+} -result {{x 0 y 0} {-5.0 -3.0} {-4.0 -2.0} {{1 4} {2 4}}}
 
 # result files
 
