@@ -68,8 +68,8 @@ Findings of the first review
    * - 11
      - high
      - A 2 um contact in a die corner on epi22_bulk3p5 comes out 11 % low with images in two walls only.
-     - The corner image is added whenever two walls are used, and a corner geometry joins the held-out set.
-     - not built yet: sidewall images and epi22_bulk3p5 (ubiety:release1:sidewall_images, ubiety:release1:stack_epi22_bulk3p5).
+     - The corner image is added whenever two walls are used, and a corner geometry joins the held-out set. The die walls were then built with every wall and every corner (finding 36), which holds the corner image.
+     - tests/kernel.test, kernel-11.3 (a corner source against the exact quarter space) and kernel-11.5 (a corner contact against the square plate); held-out corner_2um and squares3_corner of proof_epi22_bulk3p5. In the scratch run of finding 36 the nearest walls without the corner image put corner_2um at -9.0 % against the mesh.
    * - 12
      - medium
      - A fault that drops the reference row and column leaves no reference resistance or reads past the matrix, so the proof fails on a missing figure or a crash, which is no catch.
@@ -240,8 +240,8 @@ The revision that added finite chips (the surface-to-bottom and bottom series, H
    * - 30
      - medium
      - The 6,000-element cap refuses paper-scale geometries on thin chips: strips 60 um apart on the 10 um chip need 6,080 elements and the paper's 7.1 um chip with strips_d30 needs 7,044. strips_d30 on the 10 um chip has 4,970.
-     - The cap stays until the exact path of the next release raises it to 16,000. A test holds the 10 um strips under it.
-     - tests/kernel.test, kernel-10.18; ubiety:release2:exact_path.
+     - The cap stays until the exact path of the next release raises it to 16,000. A test holds the 10 um strips under it. The die-wall release raised it to 12,000 for the 1.04 um epi of the paper's Figure 6 (finding 37).
+     - tests/kernel.test, kernel-10.18 and kernel-6.12; ubiety:release2:exact_path.
    * - 31
      - medium
      - The 10 s limit on 2 cores has little margin: strips_d30 on the 10 um chip takes 6.6 to 7.5 s to extract, and 5,600 elements took 8.6 to 9.8 s. The kernel factors with Eigen's own unthreaded LLT and LU.
@@ -255,8 +255,8 @@ The revision that added finite chips (the surface-to-bottom and bottom series, H
    * - 33
      - low
      - The extractor ignored a die line, while the mesh now ends at Neumann die walls, so a die geometry would compare a walled mesh with an unwalled extraction.
-     - extract_substrate refuses a geometry with a die line until the wall images are built.
-     - tests/extract.test, extract-3.6.
+     - extract_substrate refused a geometry with a die line until the wall images were built. It now takes the die's images (finding 36).
+     - tests/extract.test, extract-3.6 and extract-3.7.
    * - 34
      - low
      - The mesh itself reads low on the insulating slab: strips_d30 on a uniform 10 um chip is -1.15 % against exact, squares7_d35 -0.42 %, on the side where the extractor errs too.
@@ -270,3 +270,49 @@ The revision that added finite chips (the surface-to-bottom and bottom series, H
      - The tuning run (proof/results/tuning_report.txt) and the rows proof_epi20_7um_t10_mesh, proof_epi20_7um_t300_mesh and proof_epi7_p0p05_backside_mesh.
 
 Checked and found sound in this review, by runs: a backside uniform 10 um chip against exact within 0.02 % on strips_d30 and squares7_d35, which checks the slopes, the off-diagonal blocks of P and the 1/2 of the bottom rows together; the insulating elimination against F^T P^-1 H F formed from the kernel's own P and H with the bottom nodes then eliminated, to 2.5e-10 on 820 elements; the held-out geometries of epi7_p0p05_backside within 0.5 % of the mesh; the Hermite table to about 2e-8; the floating far node of the insulating mesh (doubling the extent moved a pair by 0.02 %). By reading: the three image series.
+
+Die walls
+---------
+
+Findings made while the die walls, epi22_bulk3p5 and the paper's observations were built. The design review of that revision by a reviewer with no part in it follows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 36
+     - high
+     - Images in the nearest wall of each axis with their corner image, as specified, put the Figure 5 strips against the mesh at +6.51 % with the walls touching them (fig5_d0), +5.24 % at 5 um, +4.21 % at 10 um and +1.27 % at 80 um, and the tuning geometry squares10_d40_wall15 at -1.30 %. The set leaves out the image that an observer across the die sees nearest: the image of c2 in the wall behind c1 lies 40 um from c1 while c2 itself is 30 um away.
+     - Every source is mirrored in the four walls and the four corners. A scratch build of the kernel compared three sets on every epi22_bulk3p5 geometry, the held-out ones included (run of 2026-12-23): the nearest walls with the corner (above), the nearest walls alone as in the paper (fig5_d0 +2.02 %, corner_2um -9.00 %, squares10_d40_wall15 -2.35 %) and all four walls with the four corners (fig5_d0 +2.31 %, corner_2um +0.96 %, squares10_d40_wall15 +0.17 %, every pair within +2.31 %). The last was chosen. Because held-out results were read for this choice, those ten geometries are not held out for the image set. Seven more held-out geometries were written and solved after it (fig5_d2p5, fig5_d15, fig5_d30, fig5_d60, fig5_left0, squares3_corner, cell_pair_narrow), and two tuning geometries whose walls touch their contacts were added (strips_d40_wall0, squares10_corner). On the four tuning geometries alone the three sets give worst pairs of +3.27 %, -3.53 % and +1.88 % (strips_d40_wall0 in each), so the tuning set makes the same choice.
+     - tests/kernel.test, kernel-11.1 to kernel-11.6; proof_epi22_bulk3p5; doc/method.rst, Die walls.
+   * - 37
+     - medium
+     - The paper's Figure 6 strips on a 1.04 um epi need 10,800 elements at the frozen discretisation, over the 6,000-element cap.
+     - The cap is 12,000 elements. At the cap P and its factor take about 2.3 GB, and one uniform contact of 12,000 elements took 43 s on 8 cores.
+     - tests/kernel.test, kernel-6.10 and kernel-6.12 (12,000 planned and 12,001 refused).
+   * - 38
+     - medium
+     - A geometric series of the image algebra took powers until all of them passed the depth limit, so an image set for a lateral distance of 1e9 um over a 7 um layer ran the process out of memory and was killed.
+     - Past the term count of powers the series stops, exact to the shallowest depth the next power can reach, and the set is then refused by its term count.
+     - tests/kernel.test, kernel-11.12.
+   * - 39
+     - medium
+     - The surface series of 22 um of 20 ohm cm on 3.5 ohm cm (K = -0.70) underflows before ten lateral distances of a 10 mm die, and the ratio of two denormal weights was taken for the tail, so the set was refused.
+     - A surface series whose weights fall under 1e-100 of the largest ends there with no tail, as the bottom series already did.
+     - tests/kernel.test, kernel-11.13.
+   * - 40
+     - low
+     - On an open bottom the column under a die has no potential at infinity, and a mesh that ends the column in far resistors does not stand for the extractor's images.
+     - The mesh refuses a die line on an open bottom. The extractor takes it, and the kernel tests hold it against the exact half-space and quarter-space solutions of a uniform stack.
+     - tests/proof_bottom.test; tests/kernel.test, kernel-11.2, kernel-11.3 and kernel-11.5.
+   * - 41
+     - low
+     - The proof mesh of fig5_d0 is about 0.9 % low against a two-dimensional finite-volume solve of the same cross-section in ngspice at four refinements (4,272.8 to 4,276.0 ohm against 4,234.2), while its own median estimate is 0.12 %. The estimate does not see the whole grading error, as the listed miss proof-closed-2 records.
+     - Not fixed. The two-dimensional solve was a scratch check and is not in the project.
+     - signoff/pending, ubiety:tests:proof-closed-2.
+

@@ -1,0 +1,5 @@
+# held-out geometry: the strips of the paper's Figure 5 with die walls 60 um from them
+geometry fig5_d60
+contact c1 -box {-25 -50 -15 50}
+contact c2 -box {15 -50 25 50}
+die -box {-85 -110 85 110}
