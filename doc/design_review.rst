@@ -288,7 +288,7 @@ Findings made while the die walls, epi22_bulk3p5 and the paper's observations we
    * - 36
      - high
      - Images in the nearest wall of each axis with their corner image, as specified, put the Figure 5 strips against the mesh at +6.51 % with the walls touching them (fig5_d0), +5.24 % at 5 um, +4.21 % at 10 um and +1.27 % at 80 um, and the tuning geometry squares10_d40_wall15 at -1.30 %. The set leaves out the image that an observer across the die sees nearest: the image of c2 in the wall behind c1 lies 40 um from c1 while c2 itself is 30 um away.
-     - Every source is mirrored in the four walls and the four corners. A scratch build of the kernel compared three sets on every epi22_bulk3p5 geometry, the held-out ones included (run of 2026-12-23): the nearest walls with the corner (above), the nearest walls alone as in the paper (fig5_d0 +2.02 %, corner_2um -9.00 %, squares10_d40_wall15 -2.35 %) and all four walls with the four corners (fig5_d0 +2.31 %, corner_2um +0.96 %, squares10_d40_wall15 +0.17 %, every pair within +2.31 %). The last was chosen. Because held-out results were read for this choice, those ten geometries are not held out for the image set. Seven more held-out geometries were written and solved after it (fig5_d2p5, fig5_d15, fig5_d30, fig5_d60, fig5_left0, squares3_corner, cell_pair_narrow), and two tuning geometries whose walls touch their contacts were added (strips_d40_wall0, squares10_corner). On the four tuning geometries alone the three sets give worst pairs of +3.27 %, -3.53 % and +1.88 % (strips_d40_wall0 in each), so the tuning set makes the same choice.
+     - Every source is mirrored in the four walls and the four corners. A scratch build of the kernel compared three sets on every epi22_bulk3p5 geometry, the held-out ones included (run of 2026-12-23): the nearest walls with the corner (above), the nearest walls alone as in the paper (fig5_d0 +2.02 %, corner_2um -9.00 %, squares10_d40_wall15 -2.35 %) and all four walls with the four corners (fig5_d0 +2.31 %, corner_2um +0.96 %, squares10_d40_wall15 +0.17 %, every pair within +2.31 %). The last was chosen. Because held-out results were read for this choice, those ten geometries are not held out for the image set. Seven more held-out geometries were written and solved after it (fig5_d2p5, fig5_d15, fig5_d30, fig5_d60, fig5_left0, squares3_corner, cell_pair_narrow), and two tuning geometries whose walls touch their contacts were added (strips_d40_wall0, squares10_corner). On the four tuning geometries alone the three sets give worst pairs of +3.27 % (strips_d40_wall0), -3.53 % (squares10_corner) and +1.88 % (strips_d40_wall0), so the tuning set makes the same choice.
      - tests/kernel.test, kernel-11.1 to kernel-11.6; proof_epi22_bulk3p5; doc/method.rst, Die walls.
    * - 37
      - medium
