@@ -126,7 +126,7 @@ An insulating chip has no reference. Its contact pairs are the figures that coun
 Die walls
 ---------
 
-A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images of section 2.3 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in each of the four walls and in each of the four corners, which is the first ring of the images of a box, and every image uses the full layered Green's function of its own plane. The full set of a box diverges, so the images of images are left out. Near one wall, or in a corner, of a die whose other walls are far, the set holds the exact half-space or quarter-space solution (the corner image is design review finding 11).
+A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images that closes section 2.2 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in each of the four walls and in each of the four corners, which is the first ring of the images of a box, and every image uses the full layered Green's function of its own plane. The full set of a box diverges, so the images of images are left out. Near one wall, or in a corner, of a die whose other walls are far, the set holds the exact half-space or quarter-space solution (the corner image is design review finding 11).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The paper mirrors a source in the one or two walls nearest to it. With the corne
 
 Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach of 3T beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
 
-A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. The proof meshes die geometries on finite chips only. On an open bottom the column under a die has no potential at infinity, so the mesh cannot stand for the extractor's images there, and the kernel tests hold those cases against the exact half-space and quarter-space solutions of a uniform stack.
+A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. A die line on an open bottom is refused too, because the column under a die has no potential at infinity. The kernel itself takes a die on an open bottom, and its tests hold a source near one wall or two walls of a uniform stack, the other walls 1e9 um away, against the exact half-space and quarter-space solutions.
 
 Matrices
 --------

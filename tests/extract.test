@@ -78,18 +78,22 @@ test extract-3.4 {finite bottoms name the last node and report the leak} -body {
         [lmap pair [dict get $backside pairs] {lrange $pair 0 1}] [expr {[dict get $backside bottom_elements] > 0}]
 } -result {{{a b} {a reference} {b reference}} 2 {{a b} {a backside} {b backside}} 1}
 
-# a contact in a die corner sees a quarter space, so its resistance to the
-# reference is about twice that of the same contact with no die
+# a contact pair in a die corner of a finite chip reads higher than the same
+# pair with no die, and a die on an open bottom is refused
 test extract-3.6 {a geometry with a die line takes the images of the die walls} -body {
-    set walled [scratch_file walled.geom "geometry walled\ncontact a -box {0 0 2 2}\ndie -box {0 0 1000 1000}\n"]
-    set open [scratch_file open.geom "geometry open\ncontact a -box {0 0 2 2}\n"]
-    set inside [::ubiety::extract_substrate -stack uniform15 -geometry $walled]
-    set outside [::ubiety::extract_substrate -stack uniform15 -geometry $open]
+    set file [scratch_file chip300.stack "stack chip300\nlayer a -thickness 22 -resistivity 20\nlayer b -thickness 278 -resistivity 3.5\nbottom insulating\n"]
+    ::ubiety::define_stack $file
+    set walled [scratch_file walled.geom "geometry walled\ncontact a -box {0 0 2 2}\ncontact b -box {20 0 22 2}\ndie -box {0 0 100 100}\n"]
+    set open [scratch_file open.geom "geometry open\ncontact a -box {0 0 2 2}\ncontact b -box {20 0 22 2}\n"]
+    set inside [::ubiety::extract_substrate -stack chip300 -geometry $walled]
+    set outside [::ubiety::extract_substrate -stack chip300 -geometry $open]
     set ratio [expr {[lindex [dict get [::ubiety::result $inside] pairs] 0 2] / [lindex [dict get [::ubiety::result $outside] pairs] 0 2]}]
+    catch {::ubiety::extract_substrate -stack uniform15 -geometry $walled} refused
     list [dict get [::ubiety::result $inside] die] [dict get [::ubiety::result $outside] die] \
-        [expr {$ratio > 1.8 && $ratio < 2.2}] \
-        [regexp -line {^die 0 0 1000 1000: images in the nearest wall of each axis and their corner$} [::ubiety::report_substrate $inside]]
-} -result {{0.0 0.0 1000.0 1000.0} {} 1 1}
+        [expr {$ratio > 1.2 && $ratio < 2.0}] \
+        [regexp -line {^die 0 0 100 100: images in the four walls and the four corners$} [::ubiety::report_substrate $inside]] \
+        $refused
+} -result {{0.0 0.0 100.0 100.0} {} 1 1 {extract_substrate: geometry walled has a die line on the open bottom of stack uniform15: the column under a die has no potential at infinity}}
 
 test extract-3.7 {contacts outside the die or across a wall are refused} -body {
     set outside [scratch_file outside.geom "geometry outside\ncontact a -box {20 0 22 2}\ndie -box {0 0 10 10}\n"]

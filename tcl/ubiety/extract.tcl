@@ -62,6 +62,9 @@ proc ::ubiety::extract_substrate {args} {
     if {[llength $contacts] == 0} {
         error "extract_substrate: no contact"
     }
+    if {$die ne "" && [dict get $stack bottom] eq "open"} {
+        error "extract_substrate: geometry $name has a die line on the open bottom of stack $stack_name: the column under a die has no potential at infinity"
+    }
 
     # stack into the kernel
     set bottom [dict get $stack bottom]

@@ -52,7 +52,7 @@ proc ::ubiety::report_substrate {args} {
                     [dict get $result bottom_elements]]
             }
             if {[dict get $result die] ne ""} {
-                lappend lines [format "die %g %g %g %g: images in the nearest wall of each axis and their corner" \
+                lappend lines [format "die %g %g %g %g: images in the four walls and the four corners" \
                     {*}[dict get $result die]]
             }
             lappend lines ""
