@@ -316,3 +316,60 @@ Findings made while the die walls, epi22_bulk3p5 and the paper's observations we
      - Not fixed. The two-dimensional solve was a scratch check and is not in the project.
      - signoff/pending, ubiety:tests:proof-closed-2.
 
+Review of the die walls
+-----------------------
+
+The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap had a design review by a reviewer with no part in it, who had the requirements, the paper and the issue. It worked by reading and by runs of the built kernel, of scratch kernels with planted mutations and more image rings, and of proof meshes of new geometries, two cores at a time, and it did not run signoff or CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 42
+     - high
+     - The images in the far walls size the image series, to ten times about three die widths. Two 5 um squares 15 um apart on epi7_p0p05 take 0.04 s with no die, 1.1 s in a 225 um die, 9.5 s in a 1.825 mm die, and a 2.025 mm die is refused by the term count, as on the backside chip and a 0.05 ohm cm insulating chip. The pair is 21,411.9 ohm in every run, so the far walls carry nothing. epi20_7um_b1_t10 in a 10 mm die takes 16.1 s against 0.33 s.
+     - Not fixed in this release. A far form of the Green's function for images past the contacts' own lateral distance, or a cut distance for the walls chosen on tuning geometries, would lift it.
+     - tests/kernel.test, kernel-11.17 (listed miss); signoff/pending, ubiety:tests:kernel-11.17.
+   * - 43
+     - high
+     - One ring of images fails in dies narrow against the contact separation (epi22_bulk3p5, against the mesh): a 20 um wide die with 10 x 20 um contacts 210 um apart is -16.1 %, a 60 um wide one -3.5 %, the Figure 5 strips across a 100 um wide die 390 um apart -3.6 % and 990 um apart -14.5 %. Square dies pass (+0.6 to +0.8 % in 200 and 600 um dies). More rings along the narrow axis converge slowly: -8.8, -5.4, -3.6 and -1.6 % at 2, 3, 4 and 6 rings on the 20 um die.
+     - Not fixed in this release. A ring count per axis chosen on narrow-die tuning geometries, or a refusal of dies outside the range that the tuning set covers, with a narrow-die held-out geometry.
+     - tests/extract.test, extract-3.8 (listed miss, the 20 um die against its mesh); signoff/pending, ubiety:tests:extract-3.8.
+   * - 44
+     - medium
+     - Nothing checked the images of the bottom panels: kernels with no images of the bottom panels, with no corner images of them, or with no images in the slopes passed every kernel and extract test and moved the epi22_bulk3p5 pairs by at most 0.001 %, because the bottom of that chip is far.
+     - Pairs at a wall and in a corner of a 10 um uniform insulating chip, and in a corner of a 10 um backside chip, against the same pairs mirrored with no die. The three mutated kernels fail them by 1.0 to 6.1 % (runs of 2026-12-23).
+     - tests/kernel.test, kernel-11.14 to kernel-11.16.
+   * - 45
+     - medium
+     - Ten held-out geometries read for the choice of the image set (finding 36) stayed in the held-out gate, the CI sample among them, and the held-out 2 um corner contact was one of them. doc/proof.rst said that nothing changed between their meshing and their solving.
+     - Nine moved to the tuning set. cell_three_corner left the proof, since at the tuning budget its mesh takes edge division 20. Five new held-out geometries were written and solved after the choice (fig5_ends0, fig5_sides0, corner2_pair with the 2 um corner contact, cell_pair_corner, cell_three_wall), and the CI sample is fig5_d2p5 and cell_pair_narrow. doc/proof.rst says which geometries were read.
+     - proof_epi22_bulk3p5 and its mesh row; doc/proof.rst, Geometries.
+   * - 46
+     - low
+     - The bottom of a die stops 3T past the contacts where the die is wider, while the specification has it cover the die. Two 10 um squares 20 um apart in a die 10T past them read -0.94 % against a bottom reaching the walls on a 10 um uniform chip, and -0.61 % on 7 um of 20 on 3 um of 100 ohm cm. epi22_bulk3p5 does not move.
+     - Not changed. A bottom over the whole die of a thin chip passes the element cap: a 10 um chip in a 500 um die would need 40,000 panels of T/4. The effect is that of finding 27.
+     - doc/method.rst, Die walls.
+   * - 47
+     - low
+     - The list report's die line still named the nearest walls.
+     - It names the four walls and the four corners.
+     - tests/extract.test, extract-3.6.
+   * - 48
+     - low
+     - doc/method.rst cited section 2.3 of the paper for the wall images, which close section 2.2.
+     - Corrected.
+     - doc/method.rst.
+   * - 49
+     - low
+     - extract_substrate took a die on an open bottom and reported a reference resistance (5,282.54 ohm on epi7_p0p05 in a 200 um die) that stands for nothing, since the column has no potential at infinity.
+     - extract_substrate refuses a die line on an open bottom, as the mesh does. The kernel still takes one for its tests of the half space and the quarter space.
+     - tests/extract.test, extract-3.6.
+
+Checked and found sound in this review, by runs: finding 36 reproduced on rebuilt kernels; every held-out and tuning pair of epi22_bulk3p5 against the committed meshes as documented; a contact 0 to 1 um from a wall against the mirrored contact within 0.0002 %; a transposed, mirrored and shifted geometry giving identical resistances; the refusals of contacts outside or across a wall by the extractor and the proof reader; the point form for every image moving the proof pairs by at most 0.05 %; 4,361 elements in a die in 14.9 s on 2 cores. By reading: the radial tables stay within their reach, the stop rule of the geometric series, the mirror planes of the mesh, and the bottom blocks, slopes and 1/2 term with images.
+

@@ -72,11 +72,11 @@ A family is one stack with its geometry folders and its CI sample. A group is on
    * - epi22_bulk3p5
      - epi22_bulk3p5
      - tests/cases/proof/{tuning,heldout}/epi22_bulk3p5
-     - fig5_d10 (the paper's Figure 5 structure, walls 10 um away), cell_pair_wall
+     - fig5_d2p5 (the paper's Figure 5 structure, walls 2.5 um away), cell_pair_narrow
 
 The finite and epi20_7um families have the tuning geometries pair_unequal_gap3 (cell scale) and squares10_d40 (paper scale), and the held-out geometries strips_d30, squares7_d35 (paper scale), cell_pair_unequal and cell_three (cell scale).
 
-Every geometry of epi22_bulk3p5 but one has a die line. Its tuning geometries are squares10_d40_wall15 (paper scale, walls 15 um from the squares) and pair_unequal_gap3_wall2 (cell scale, 2 um from one wall). The held-out geometries fig5_d0 to fig5_d80 are the two strips of the paper's Figure 5 in a die whose walls stand 0, 5, 10, 20, 40 or 80 um from the strips on every side, and fig5_nodie is the same pair without a die, the reference of an unbounded chip. corner_2um holds a 2 um square in a die corner, cell_pair_wall a cell-scale pair with one contact on a wall, and cell_three_corner three cell-scale contacts near a corner. These held-out geometries were meshed for their node counts before the family's tuning run and solved after it, with no mesh rule or parameter changed in between.
+Every geometry of epi22_bulk3p5 but one has a die line. Its tuning geometries are squares10_d40_wall15, strips_d40_wall0 and squares10_corner (paper scale, walls 15 um from two squares, touching two strips, and a square in a corner), pair_unequal_gap3_wall2 and cell_pair_wall (cell scale, by a wall and on it), and the structure of the paper's Figure 5, two 10 x 100 um strips 30 um apart, in a die whose walls stand 0, 5, 10, 20, 40 or 80 um from the strips on every side (fig5_d0 to fig5_d80), with no die (fig5_nodie), and a 2 um square in a die corner with a 10 um square away from the walls (corner_2um). fig5_d0 to fig5_nodie, corner_2um and cell_pair_wall were held out at first, and their results were read when the set of wall images was chosen (design review, findings 36 and 45), so they moved to the tuning set. The held-out geometries were written and solved after that choice: the strips with walls 2.5, 15, 30 and 60 um away (fig5_d2p5 to fig5_d60), with walls on their ends only (fig5_ends0), on their outer edges only (fig5_sides0) and on the outer edge of c1 alone (fig5_left0), three 10 um squares in a corner (squares3_corner), a 2 um square in a corner with a 5 um square away from the walls (corner2_pair), and the cell-scale pairs and triple cell_pair_narrow (a die 8 um wide), cell_pair_corner and cell_three_wall.
 
 The refinement geometry of each group in CI is its hardest tuning geometry, the one with the largest mesh error estimate of any of its families in the committed tuning run (proof/results/tuning_estimates.txt). The held-out sets hold three placed-contact geometries as well (placed_four, placed_five and placed_six): four to six cell-scale contacts in two cell rows, one row flipped as a cell row is, with a tap-sized contact among them and gaps from 0.3 um. They were written before the recipe below was chosen, and they are outside the CI sample.
 

@@ -29,7 +29,7 @@ namespace eval ::proof {
     dict set families epi22_bulk3p5 [dict create \
         stack stacks/epi22_bulk3p5.stack \
         folder epi22_bulk3p5 \
-        sample {fig5_d10 cell_pair_wall}]
+        sample {fig5_d2p5 cell_pair_narrow}]
 
     # group -> families; each group is one bench and one set of spec rows
     variable groups [dict create \
@@ -46,8 +46,8 @@ namespace eval ::proof {
         squares10_d30 "paper-scale pair that catches the planted faults on uniform15" \
         strips_d30 "paper-scale pair that catches the planted faults on epi7_p0p05, and the structure of the paper's Figure 4 on the finite and epi20 stacks" \
         cell_pair_unequal "cell-scale pair of unequal contacts, the cheapest cell-scale deck" \
-        fig5_d10 "the strips of the paper's Figure 5 with die walls 10 um away, a paper-scale pair whose walls still bear on it" \
-        cell_pair_wall "cell-scale pair with one contact on a die wall, where the images of the wall touch the contact"]
+        fig5_d2p5 "the strips of the paper's Figure 5 with die walls 2.5 um away, a paper-scale pair whose walls bear on it most" \
+        cell_pair_narrow "cell-scale pair in a die 8 um wide, where the images of all four walls bear on it"]
 }
 
 proc ::proof::family {name} {

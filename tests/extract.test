@@ -104,6 +104,22 @@ test extract-3.7 {contacts outside the die or across a wall are refused} -body {
     }
 } -result {{FILE: contact a lies outside the die} {FILE: contact a crosses a die wall}}
 
+# One ring of wall images leaves out the images that a die narrow against the
+# contact separation needs (design review, finding 43). The mesh value is from
+# tclsh proof/prove.tcl -stack stacks/epi22_bulk3p5.stack -geometry
+# tests/cases/die/channel20.geom on 2026-12-23 (14,488 nodes, deck sha256
+# c86841f3...), and the bound is that of the proof rows.
+test extract-3.8 {a pair far apart in a narrow die against its mesh} -constraints knownMiss -body {
+    ::ubiety::define_stack [file join $::root stacks epi22_bulk3p5.stack]
+    set handle [::ubiety::extract_substrate -stack epi22_bulk3p5 -geometry [file join $::root tests cases die channel20.geom]]
+    set value [lindex [dict get [::ubiety::result $handle] pairs] 0 2]
+    set error [expr {($value - 20269.4) / 20269.4 * 100.0}]
+    if {abs($error) <= 5.0} {
+        return ok
+    }
+    format "%.6g ohm against the mesh's 20269.4, %+.2f %%" $value $error
+} -result ok
+
 test extract-3.5 {unknown stack refused} -body {
     ::ubiety::extract_substrate -stack nokit -contacts {{a 0 0 2 2}}
 } -returnCodes error -result {no stack named nokit, load it with define_stack}
