@@ -15,3 +15,4 @@ ubiety-substrate extracts the resistive network of the substrate under a block o
    results/proof
    results/tuning
    results/thickness
+   results/observations
