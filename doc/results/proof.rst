@@ -6,7 +6,7 @@ The figures on this page come from runs on commit 476d73c on 2026-12-23 with ngs
 Error histogram
 ---------------
 
-``OMP_NUM_THREADS=2 tclsh proof/histogram.tcl`` on commit 1dd92e4, 2026-12-23: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
+``OMP_NUM_THREADS=2 tclsh proof/histogram.tcl`` on commit e1ce03f, 2026-12-23: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
 
 ::
 
@@ -18,11 +18,11 @@ Error histogram
     [-1.0, -0.5)       30
     [-0.5, +0.0)       32
     [+0.0, +0.5)       57
-    [+0.5, +1.0)       67
+    [+0.5, +1.0)       63
     [+1.0, +1.5)       20
-    [+1.5, +2.0)       6
+    [+1.5, +2.0)       5
     [+2.0, +2.5)       2
-    pairs: 239, unreachable: 0
+    pairs: 234, unreachable: 0
     families: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_b0p05_open, epi20_7um_b0p05_t10, epi20_7um_b0p05_t300, epi20_7um_b1_open, epi20_7um_b1_t10, epi20_7um_b1_t300, epi20_7um_b100_open, epi20_7um_b100_t10, epi20_7um_b100_t300, epi22_bulk3p5
     worst of uniform15: uniform15/strips_d30 c1-c2, extractor 2267.47 ohm, mesh 2243.62 ohm, error +1.063%
     worst of epi7_p0p05: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
@@ -36,10 +36,10 @@ Error histogram
     worst of epi20_7um_b100_open: epi20_7um_b100_open/cell_pair_unequal c2-reference, extractor 83695.1 ohm, mesh 82049.9 ohm, error +2.005%
     worst of epi20_7um_b100_t10: epi20_7um_b100_t10/strips_d30 c1-c2, extractor 6277.51 ohm, mesh 6454.68 ohm, error -2.745%
     worst of epi20_7um_b100_t300: epi20_7um_b100_t300/strips_d30 c1-c2, extractor 4909.17 ohm, mesh 4829.05 ohm, error +1.659%
-    worst of epi22_bulk3p5: epi22_bulk3p5/fig5_d0 c1-c2, extractor 4331.82 ohm, mesh 4234.23 ohm, error +2.305%
+    worst of epi22_bulk3p5: epi22_bulk3p5/fig5_sides0 c1-c2, extractor 3859.72 ohm, mesh 3781.07 ohm, error +2.080%
     worst: epi20_7um_b1_t10/strips_d30 c1-c2, extractor 2145.68 ohm, mesh 2206.88 ohm, error -2.773%
 
-Every pair is within 5 %, the bound of the proof rows. The two pairs under -2.5 % are the paper-scale strips on the 10 um chip with bulks of 1 and 100 ohm cm, where the bottom's reach of 3T lets current leak (design review, finding 27). Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. Of epi22_bulk3p5, the pairs over +1.5 % are the strips with walls within 5 um of them (fig5_d0 +2.30 %, fig5_d2p5 +1.99 %, fig5_d5 +1.71 %) and cell_pair_narrow (+1.53 %), in a die 8 um wide.
+Every pair is within 5 %, the bound of the proof rows. The two pairs under -2.5 % are the paper-scale strips on the 10 um chip with bulks of 1 and 100 ohm cm, where the bottom's reach of 3T lets current leak (design review, finding 27). Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. Of epi22_bulk3p5, the pairs over +1.5 % are the strips with walls on their outer edges (fig5_sides0, +2.08 %) or 2.5 um away (fig5_d2p5, +1.99 %) and cell_pair_narrow (+1.53 %), in a die 8 um wide.
 
 Benches
 -------
@@ -119,7 +119,7 @@ The groups of the finite chips and of the epi20_7um stacks, from ``env UBIETY_WO
 
 The held-out pairs of the insulating groups are contact pairs only, and those of the backside group include every contact to the backside.
 
-epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=2 tclsh proof/bench.tcl epi22_bulk3p5`` on commit 1dd92e4, 2026-12-23:
+epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=2 tclsh proof/bench.tcl epi22_bulk3p5`` on commit e1ce03f, 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -127,21 +127,21 @@ epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKE
    * - Figure
      - epi22_bulk3p5
    * - worst_pair_error_pct (bound 5)
-     - 2.3047 (fig5_d0 c1-c2)
+     - 2.0801 (fig5_sides0 c1-c2)
    * - mesh_refinement_pct (bound 1), on the hardest tuning geometry
      - 0.6012 (squares10_corner, 20,608 nodes)
    * - unreachable_pairs (bound 0)
      - 0
    * - held-out pairs
-     - 21
+     - 16
    * - reference_leak_pct (a model figure, no bound)
-     - 99.20 (corner_2um c2)
+     - 98.47 (corner2_pair c2)
    * - extraction_seconds, all held-out geometries
-     - 20.266
+     - 11.550
    * - mesh_solve_seconds, committed, all held-out geometries
-     - 261.72
+     - 173.89
 
-Its held-out geometries, each pair c1-c2 unless named. The mesh nodes are those of one mesh. fig5_d0 to fig5_d80, fig5_nodie, corner_2um, cell_pair_wall and cell_three_corner were read for the choice of the image set (design review, finding 36), and the other seven were written and solved after it.
+Its held-out geometries, each pair c1-c2 unless named, were written and solved after the set of wall images was chosen (design review, findings 36 and 45). The mesh nodes are those of one mesh. The geometries read for that choice are tuning geometries now, and the sidewall report (doc/results/observations.rst) shows their pairs beside these.
 
 .. list-table::
    :header-rows: 1
@@ -151,91 +151,66 @@ Its held-out geometries, each pair c1-c2 unless named. The mesh nodes are those 
      - Mesh nodes
      - Edge division
      - Worst pair, error
-   * - fig5_d0
-     - paper, walls touching the strips
-     - 9,192
-     - 112
-     - +2.30 %
    * - fig5_d2p5
-     - paper, walls 2.5 um away
+     - paper, walls 2.5 um away (CI sample)
      - 13,948
      - 112
      - +1.99 %
-   * - fig5_d5
-     - paper, walls 5 um away
-     - 14,977
-     - 112
-     - +1.71 %
-   * - fig5_d10
-     - paper, walls 10 um away (CI sample)
-     - 15,870
-     - 112
-     - +1.40 %
    * - fig5_d15
      - paper, walls 15 um away
      - 16,243
      - 112
      - +1.18 %
-   * - fig5_d20
-     - paper, walls 20 um away
-     - 16,681
-     - 112
-     - +1.09 %
    * - fig5_d30
      - paper, walls 30 um away
      - 16,996
      - 112
      - +0.95 %
-   * - fig5_d40
-     - paper, walls 40 um away
-     - 17,461
-     - 112
-     - +0.93 %
    * - fig5_d60
      - paper, walls 60 um away
      - 17,866
      - 112
      - +0.84 %
-   * - fig5_d80
-     - paper, walls 80 um away
-     - 18,398
+   * - fig5_ends0
+     - paper, walls on the strips' ends, 10 um beside them
+     - 12,158
      - 112
-     - +0.87 %
-   * - fig5_nodie
-     - paper, no die
-     - 21,112
+     - +1.43 %
+   * - fig5_sides0
+     - paper, walls on the strips' outer edges, 20 um past their ends
+     - 12,364
      - 112
-     - +0.84 %
+     - +2.08 %
    * - fig5_left0
      - paper, one wall on c1, the others 100 um away
      - 31,219
      - 112
      - +0.89 %
    * - squares3_corner
-     - paper, three squares in a corner
+     - paper, three 10 um squares in a corner
      - 41,083
      - 112
      - c1-c3, +0.98 %
-   * - corner_2um
-     - a 2 um square in a corner
-     - 32,892
+   * - corner2_pair
+     - a 2 um square in a corner, a 5 um square away from the walls
+     - 33,019
      - 112
-     - +0.96 %
-   * - cell_pair_wall
-     - cell, one contact on a wall (CI sample)
-     - 22,530
-     - 112
-     - +0.87 %
+     - +0.86 %
    * - cell_pair_narrow
-     - cell, in a die 8 um wide
+     - cell, in a die 8 um wide (CI sample)
      - 23,376
      - 112
      - +1.53 %
-   * - cell_three_corner
-     - cell, three contacts near a corner
-     - 55,201
-     - 80
-     - c1-c3, +0.87 %
+   * - cell_pair_corner
+     - cell, one contact in a corner
+     - 33,263
+     - 112
+     - +0.92 %
+   * - cell_three_wall
+     - cell, three contacts along a wall
+     - 32,515
+     - 112
+     - c1-c3, +1.06 %
 
 Held-out geometries
 -------------------
