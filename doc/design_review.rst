@@ -69,7 +69,7 @@ Findings of the first review
      - high
      - A 2 um contact in a die corner on epi22_bulk3p5 comes out 11 % low with images in two walls only.
      - The corner image is added whenever two walls are used, and a corner geometry joins the held-out set. The die walls were then built with every wall and every corner (finding 36), which holds the corner image.
-     - tests/kernel.test, kernel-11.3 (a corner source against the exact quarter space) and kernel-11.5 (a corner contact against the square plate); held-out corner_2um and squares3_corner of proof_epi22_bulk3p5. In the scratch run of finding 36 the nearest walls without the corner image put corner_2um at -9.0 % against the mesh.
+     - tests/kernel.test, kernel-11.3 (a corner source against the exact quarter space) and kernel-11.5 (a corner contact against the square plate); held-out corner2_pair and squares3_corner of proof_epi22_bulk3p5, and the tuning geometry corner_2um. In the scratch run of finding 36 the nearest walls without the corner image put corner_2um at -9.0 % against the mesh.
    * - 12
      - medium
      - A fault that drops the reference row and column leaves no reference resistance or reads past the matrix, so the proof fails on a missing figure or a crash, which is no catch.

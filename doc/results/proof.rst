@@ -376,7 +376,7 @@ Extraction and mesh times
 Extraction of every proof geometry
 ----------------------------------
 
-``OMP_NUM_THREADS=2 taskset -c 6,7 tclsh proof/extraction.tcl`` on commit e834224, 2026-12-23, while three extractions of the observation run held other cores, extracted every tuning and held-out geometry of every family. proof/results/extraction_report.txt lists each one. The largest of each family:
+``OMP_NUM_THREADS=2 taskset -c 6,7 tclsh proof/extraction.tcl`` on commit 56092ef, 2026-12-23, while a CI run held two other cores, extracted every tuning and held-out geometry of every family. proof/results/extraction_report.txt lists each one. The largest of each family:
 
 .. list-table::
    :header-rows: 1
@@ -389,32 +389,32 @@ Extraction of every proof geometry
    * - uniform15, epi7_p0p05
      - 11 each
      - 2,426
-     - 0.72
+     - 0.56
      - 102
    * - epi7_p0p05_backside
      - 6
      - 1,994
-     - 1.55
+     - 1.51
      - 82
    * - epi20_7um_bB_open
      - 6 each
      - 1,344
-     - 0.31
+     - 0.26
      - 38
    * - epi20_7um_bB_t10
      - 6 each
      - 4,970
-     - 6.62
+     - 5.58
      - 680
    * - epi20_7um_bB_t300
      - 6 each
      - 1,994
-     - 1.81
+     - 1.62
      - 109
    * - epi22_bulk3p5
-     - 21
+     - 25
      - 1,738 (fig5_nodie); the die geometries 1,106 at most
-     - 2.53 (fig5_d20)
+     - 2.27 (fig5_d80)
      - 85
 
 Every geometry is within the limits of 10 s and 4 GB, and the report fails a run that is not. The largest are the strips of the 10 um chip, whose 3,626 bottom elements are eliminated by an LU factor of their block.
