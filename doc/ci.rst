@@ -12,23 +12,23 @@ CI fails when a test fails, when signoff fails or when the pending list names an
 Sign-off
 --------
 
-signoff runs the six command benches (proof/bench.tcl uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10 and epi20_7um_t300, each with UBIETY_WORKERS=1 so that the benches run side by side one ngspice each), judges the rows of signoff/substrate.toml and its locked limits, and plants the three faults of tests/faults in copies of the project. Each copy builds the kernel with ``make kernel`` before its benches run. Only SIGNOFF PASS is signed off. The rows of signoff/pending under the project's own keys (ubiety:...) are not checks of signoff, so signoff can pass while they stand; no release is cut while the list holds a row.
+signoff runs the seven command benches (proof/bench.tcl uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300 and epi22_bulk3p5, each with UBIETY_WORKERS=1 so that the benches run side by side one ngspice each), judges the rows of signoff/substrate.toml and its locked limits, and plants the three faults of tests/faults in copies of the project. Each copy builds the kernel with ``make kernel`` before its benches run. Only SIGNOFF PASS is signed off. The rows of signoff/pending under the project's own keys (ubiety:...) are not checks of signoff, so signoff can pass while they stand; no release is cut while the list holds a row.
 
 Time
 ----
 
-A clean clone of commit 6cd9fa6, run on 2026-12-23 as ``HOME=<empty folder> taskset -c 0,1 bash .ci/run`` (two cores, every package already installed, so scripts/setup installed nothing), took 1,731 s and ended with SIGNOFF PASS and exit status 0:
+A clean clone of commit 56092ef, run on 2026-12-23 as ``HOME=<empty folder> taskset -c 0,1 bash .ci/run`` (two cores, every package already installed, so scripts/setup installed nothing), took 1,664 s and ended with SIGNOFF PASS and exit status 0:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - scripts/setup, kernel build and tcltest suite (255 passed, 0 failed, four listed misses): the rest of the 1,731 s
-     - 70
-   * - signoff spec: the six benches side by side with an empty mesh cache, each rebuilding the decks of the held-out geometries of its families and solving their CI samples and the three decks of its hardest tuning geometry
-     - 1,281
+   * - scripts/setup, kernel build and tcltest suite (302 passed, 0 failed, six listed misses): the rest of the 1,664 s
+     - 68
+   * - signoff spec: the seven benches side by side with an empty mesh cache, each rebuilding the decks of the held-out geometries of its families and solving their CI samples and the three decks of its hardest tuning geometry
+     - 1,302
    * - signoff faults: three copies, each building the kernel and running one bench with the mesh cache of the run
-     - 380
+     - 294
 
-The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample; this release uses about 29 minutes of it. Most of the time of a bench is Tcl building the decks of the held-out geometries for their hash check. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
+The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample; this release uses about 28 minutes of it. Most of the time of a bench is Tcl building the decks of the held-out geometries for their hash check. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
