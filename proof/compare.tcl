@@ -153,7 +153,11 @@ proc ::proof::worst {rows} {
 proc ::proof::worst_by_family {rows} {
     set grouped {}
     foreach row $rows {
-        dict lappend grouped [lindex [split [lindex $row 0] /] 0] $row
+        set parts [split [lindex $row 0] /]
+        if {[llength $parts] != 2 || "" in $parts} {
+            error "worst by family: row label \"[lindex $row 0]\" is not FAMILY/GEOMETRY"
+        }
+        dict lappend grouped [lindex $parts 0] $row
     }
     set result {}
     dict for {family members} $grouped {

@@ -78,28 +78,28 @@ proc write_file {path text} {
     return $path
 }
 
-# every extraction runs in its own tclsh through ::proof::run_extractor, at
-# most workers at a time; jobs are {label stackfile geometryfile}
+# every extraction runs bin/extract.tcl in its own tclsh, at most workers at a
+# time; jobs are {label stackfile geometryfile}
 proc extract_all {jobs workers} {
     global pool
     array unset pool
     set pool(running) 0
     set pool(results) {}
     set pool(failures) {}
-    set library [file join $::proof::root proof lib.tcl]
+    set script [file join $::proof::root bin extract.tcl]
+    if {![file isfile $script]} {
+        error "extractor $script: no such file"
+    }
     set waiting $jobs
     while {[llength $waiting] || $pool(running)} {
         while {[llength $waiting] && $pool(running) < $workers} {
             set waiting [lassign $waiting job]
             lassign $job label stackfile geometryfile
-            set script [join [list [list source $library] \
-                [list set result [list ::proof::run_extractor $stackfile $geometryfile]] \
-                {if {[catch $result result]} {puts [list failed $result]; exit 1}} \
-                {puts [list extracted $result]}] \n]
-            set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+            set channel [open |[list [info nameofexecutable] $script -stack $stackfile -geometry $geometryfile \
+                -format list 2>@1] r]
             fconfigure $channel -blocking 0
             set pool(output,$label) ""
-            fileevent $channel readable [list extract_done $channel $label]
+            fileevent $channel readable [list extract_done $channel $label $geometryfile]
             incr pool(running)
         }
         vwait pool(running)
@@ -110,7 +110,7 @@ proc extract_all {jobs workers} {
     return $pool(results)
 }
 
-proc extract_done {channel label} {
+proc extract_done {channel label geometryfile} {
     global pool
     append pool(output,$label) [read $channel]
     if {![eof $channel]} {
@@ -118,14 +118,14 @@ proc extract_done {channel label} {
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
-    set output $pool(output,$label)
+    set output [string trimright $pool(output,$label) \n]
     unset pool(output,$label)
-    if {[catch {lassign $output word value; llength $output} count] || $count != 2 || $word ni {failed extracted}} {
-        lappend pool(failures) "$label: [string trim $output]"
-    } elseif {$status || $word eq "failed"} {
-        lappend pool(failures) "$label: $value"
+    if {$status} {
+        lappend pool(failures) "$label: extractor failed on $geometryfile: $output"
+    } elseif {[catch {::proof::parse_extractor $output} result]} {
+        lappend pool(failures) "$label: $result (geometry $geometryfile)"
     } else {
-        dict set pool(results) $label $value
+        dict set pool(results) $label $result
     }
     incr pool(running) -1
 }

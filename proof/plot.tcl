@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] saturation.tcl]
+
 namespace eval ::proof::plot {
     variable width 960
     variable height 600
@@ -9,10 +11,7 @@ namespace eval ::proof::plot {
 }
 
 proc ::proof::plot::number {what value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number] || !(abs($number) < Inf)} {
-        error "plot: $what \"$value\" is not a finite number"
-    }
-    return $number
+    ::proof::finite_number "plot: $what" $value
 }
 
 proc ::proof::plot::escape {text} {

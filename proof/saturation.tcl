@@ -45,6 +45,18 @@ proc ::proof::checked_curve {what name abscissae resistances {positive 1}} {
     return [list $xs $rs]
 }
 
+# index from which every later pass is true, or empty when the last is false
+proc ::proof::settled_from {passes} {
+    set first ""
+    for {set i [expr {[llength $passes] - 1}]} {$i >= 0} {incr i -1} {
+        if {![lindex $passes $i]} {
+            break
+        }
+        set first $i
+    }
+    return $first
+}
+
 # least sampled separation from which every later step changes R by less than
 # the limit per epi thickness of added separation
 proc ::proof::saturation {separations resistances thickness} {
@@ -52,15 +64,13 @@ proc ::proof::saturation {separations resistances thickness} {
     set thickness [positive_number "saturation: epi thickness" $thickness]
     lassign [checked_curve saturation separation $separations $resistances] xs rs
 
-    set first ""
-    for {set i [expr {[llength $xs] - 2}]} {$i >= 0} {incr i -1} {
+    set passes {}
+    for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
         set r [lindex $rs $i]
         set change [expr {abs([lindex $rs $i+1] - $r) / $r * $thickness / ([lindex $xs $i+1] - [lindex $xs $i])}]
-        if {!($change < $observation_limit)} {
-            break
-        }
-        set first $i
+        lappend passes [expr {$change < $observation_limit}]
     }
+    set first [settled_from $passes]
     if {$first eq ""} {
         return [dict create status never]
     }
@@ -76,13 +86,8 @@ proc ::proof::negligible_distance {distances resistances reference thickness} {
     set reference [positive_number "negligible distance: reference resistance" $reference]
     lassign [checked_curve "negligible distance" distance $distances $resistances 0] xs rs
 
-    set first ""
-    for {set i [expr {[llength $xs] - 1}]} {$i >= 0} {incr i -1} {
-        if {!(abs([lindex $rs $i] - $reference) / $reference < $observation_limit)} {
-            break
-        }
-        set first $i
-    }
+    set passes [lmap r $rs {expr {abs($r - $reference) / $reference < $observation_limit}}]
+    set first [settled_from $passes]
     if {$first eq ""} {
         return [dict create status never]
     }

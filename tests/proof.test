@@ -139,6 +139,12 @@ test proof-worst-5 {the line of a worst pair names its family, geometry and pair
     ::proof::format_worst {f/g1 {a reference} 1234.5 1200.0 2.875 ok}
 } -result {f/g1 a-reference, extractor 1234.5 ohm, mesh 1200 ohm, error +2.875%}
 
+test proof-worst-6 {no rows give no family, a label without its family fails} -body {
+    list [::proof::worst_by_family {}] \
+        [catch {::proof::worst_by_family {{g1 {a b} 1 1 2.0 ok}}} message] $message \
+        [catch {::proof::worst_by_family {{f/ {a b} 1 1 2.0 ok}}}]
+} -result {{} 1 {worst by family: row label "g1" is not FAMILY/GEOMETRY} 1}
+
 test proof-flag-1 {5.01 is flagged, 4.99 and -4.99 are not, -5.01 is} -body {
     list [::proof::flagged 5.01] [::proof::flagged 4.99] [::proof::flagged -4.99] [::proof::flagged -5.01]
 } -result {1 0 0 1}
