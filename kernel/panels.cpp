@@ -134,6 +134,60 @@ std::vector<double> divide_bottom(double low, double high, double thickness, dou
     return edges;
 }
 
+std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
+                                  double growth)
+{
+    if (!std::isfinite(x1) || !std::isfinite(y1) || !std::isfinite(x2) || !std::isfinite(y2) ||
+        !std::isfinite(near) || !std::isfinite(far) || !std::isfinite(growth))
+        throw std::runtime_error("bottom_frames: every argument must be a finite number");
+    if (!(x2 > x1) || !(y2 > y1))
+        throw std::runtime_error("bottom_frames: the box needs x1 < x2 and y1 < y2");
+    if (!(near > 0.0))
+        throw std::runtime_error("bottom_frames: the near reach must be positive");
+    if (!(growth > 0.0) || growth > 4.0)
+        throw std::runtime_error("bottom_frames: the growth must lie in (0, 4]");
+
+    std::vector<double> panels;
+    if (!(far > near * (1.0 + slack)))
+        return panels;
+
+    // frame distances from the box grow by one ratio, evened out to end at far
+    double steps = std::ceil(std::log(far / near) / std::log1p(growth) * (1.0 - slack));
+    if (steps > most_panels)
+        throw std::runtime_error("bottom_frames: more than a million frames");
+    double ratio = std::pow(far / near, 1.0 / steps);
+
+    auto cut = [&panels](double a1, double b1, double a2, double b2, bool along_x, double size) {
+        double length = along_x ? a2 - a1 : b2 - b1;
+        double count = std::ceil(length / size * (1.0 - slack));
+        if (count > most_panels)
+            throw std::runtime_error("bottom_frames: more than a million panels on one side");
+        double from = along_x ? a1 : b1;
+        for (double i = 0; i < count; ++i) {
+            double start = from + length * i / count;
+            double end = i + 1 == count ? from + length : from + length * (i + 1) / count;
+            if (along_x)
+                panels.insert(panels.end(), {start, b1, end, b2});
+            else
+                panels.insert(panels.end(), {a1, start, a2, end});
+        }
+    };
+
+    double inner = near;
+    for (double i = 1; i <= steps; ++i) {
+        double outer = i == steps ? far : near * std::pow(ratio, i);
+        double width = outer - inner;
+
+        // front and back strips span the frame's whole width, the sides fit between them
+        cut(x1 - outer, y1 - outer, x2 + outer, y1 - inner, true, width);
+        cut(x1 - outer, y2 + inner, x2 + outer, y2 + outer, true, width);
+        cut(x1 - outer, y1 - inner, x1 - inner, y2 + inner, false, width);
+        cut(x2 + inner, y1 - inner, x2 + outer, y2 + inner, false, width);
+        inner = outer;
+    }
+    return panels;
+}
+
 std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high)
 {
     if (!std::isfinite(low) || !std::isfinite(high) || !(high > low))

@@ -15,6 +15,12 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
                                   double reach = 3.0);
 
+// bottom panels beyond the box grown by near, out to the box grown by far: a
+// frame of panels about as long as the frame is wide at each distance, which
+// grows by at most growth times itself from frame to frame; four numbers each
+std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
+                                  double growth);
+
 // edges cut to the span from low to high, which become the first and last
 // edge; an end panel under a quarter of its neighbour joins it
 std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high);

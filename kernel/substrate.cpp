@@ -49,6 +49,8 @@ double gap(const Rectangle& a, const Rectangle& b)
     return std::hypot(dx, dy);
 }
 
+double resistance_between(const Eigen::MatrixXd& admittance, int from, int to);
+
 bool overlap(const Rectangle& a, const Rectangle& b)
 {
     return std::min(a.x2, b.x2) > std::max(a.x1, b.x1) && std::min(a.y2, b.y2) > std::max(a.y1, b.y1);
@@ -186,14 +188,21 @@ void Substrate::set_discretisation(int panels_across, double grading, double lar
     extracted_ = false;
 }
 
-void Substrate::set_bottom_discretisation(double under_fraction, double reach)
+void Substrate::set_bottom_discretisation(double under_fraction, double reach, double span_reach, double growth)
 {
     if (!std::isfinite(under_fraction) || !(under_fraction > 0.0) || under_fraction > 1.0)
         throw std::runtime_error("under_fraction must lie in (0, 1], got " + describe(under_fraction));
     if (!std::isfinite(reach) || !(reach > 0.0) || reach > 100.0)
         throw std::runtime_error("the bottom reach must lie in (0, 100] chip thicknesses, got " + describe(reach));
+    if (!std::isfinite(span_reach) || span_reach < 0.0 || span_reach > 1000.0)
+        throw std::runtime_error("the bottom's span reach must lie in [0, 1000] contact spans, got " +
+                                 describe(span_reach));
+    if (!std::isfinite(growth) || !(growth > 0.0) || growth > 4.0)
+        throw std::runtime_error("the growth of the far bottom panels must lie in (0, 4], got " + describe(growth));
     under_fraction_ = under_fraction;
     reach_ = reach;
+    span_reach_ = span_reach;
+    growth_ = growth;
     extracted_ = false;
 }
 
@@ -485,7 +494,7 @@ double Substrate::surface_potential(double x1, double y1, double x2, double y2, 
     return resistivities_[0] * resistivity_scale / (2.0 * pi) * value;
 }
 
-void Substrate::build_bottom()
+std::vector<double> Substrate::contacts_box() const
 {
     double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
     for (const Rectangle& rectangle : rectangles_) {
@@ -494,15 +503,46 @@ void Substrate::build_bottom()
         x2 = std::max(x2, rectangle.x2);
         y2 = std::max(y2, rectangle.y2);
     }
+    return {x1, y1, x2, y2};
+}
+
+double Substrate::bottom_reach() const
+{
+    std::vector<double> box = contacts_box();
+    return std::max(reach_ * chip_thickness_, span_reach_ * std::hypot(box[2] - box[0], box[3] - box[1]));
+}
+
+void Substrate::build_bottom()
+{
+    std::vector<double> box = contacts_box();
+    double x1 = box[0], y1 = box[1], x2 = box[2], y2 = box[3];
     std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_, reach_);
     std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_, reach_);
+
+    // frames of growing panels carry the bottom on to its far reach
+    double near = reach_ * chip_thickness_;
+    double far = span_reach_ * std::hypot(x2 - x1, y2 - y1);
+    std::vector<double> frames = bottom_frames(x1, y1, x2, y2, near, far, growth_);
 
     // a die ends the bottom at its walls, where the bottom's own images carry on
     if (die_set_) {
         edges_x = clip_edges(edges_x, std::max(edges_x.front(), die_x1_), std::min(edges_x.back(), die_x2_));
         edges_y = clip_edges(edges_y, std::max(edges_y.front(), die_y1_), std::min(edges_y.back(), die_y2_));
     }
-    std::size_t count = (edges_x.size() - 1) * (edges_y.size() - 1);
+    std::vector<Element> framed;
+    for (std::size_t i = 0; i < frames.size(); i += 4) {
+        Element panel{frames[i], frames[i + 1], frames[i + 2], frames[i + 3], 0, true};
+        if (die_set_) {
+            panel.x1 = std::max(panel.x1, die_x1_);
+            panel.y1 = std::max(panel.y1, die_y1_);
+            panel.x2 = std::min(panel.x2, die_x2_);
+            panel.y2 = std::min(panel.y2, die_y2_);
+            if (!(panel.x2 > panel.x1) || !(panel.y2 > panel.y1))
+                continue;
+        }
+        framed.push_back(panel);
+    }
+    std::size_t count = (edges_x.size() - 1) * (edges_y.size() - 1) + framed.size();
     if (elements_.size() + count > most_elements)
         throw std::runtime_error("more than " + std::to_string(most_elements) + " elements (" +
                                  std::to_string(elements_.size()) + " on the contacts and " +
@@ -512,6 +552,10 @@ void Substrate::build_bottom()
     for (std::size_t iy = 0; iy + 1 < edges_y.size(); ++iy)
         for (std::size_t ix = 0; ix + 1 < edges_x.size(); ++ix)
             elements_.push_back({edges_x[ix], edges_y[iy], edges_x[ix + 1], edges_y[iy + 1], owner, true});
+    for (Element& panel : framed) {
+        panel.contact = owner;
+        elements_.push_back(panel);
+    }
 }
 
 namespace {
@@ -813,20 +857,29 @@ void Substrate::solve_open()
 // over the bottom, M = I / 2 + D_bb. Gaussian elimination of the bottom
 // potentials leaves P_tt - D_tb M^-1 P_bt, whose inverse grouped by contacts is
 // what eliminating the bottom nodes from F^T P^-1 H F gives.
-void Substrate::solve_insulating()
+Eigen::MatrixXd Substrate::insulating_admittance(const std::vector<std::size_t>& bottoms, bool record) const
 {
-    std::size_t count = elements_.size();
     std::size_t top = top_count_;
-    std::size_t bottoms = count - top;
+    std::size_t count = top + bottoms.size();
+    std::vector<std::size_t> rows(top);
+    for (std::size_t i = 0; i < top; ++i)
+        rows[i] = i;
+    rows.insert(rows.end(), bottoms.begin(), bottoms.end());
+
     Eigen::MatrixXd equations(count, count);
-    equations.leftCols(top) = panel_matrix_.leftCols(top);
-    equations.rightCols(bottoms) = -flux_;
-    equations.bottomRightCorner(bottoms, bottoms).diagonal().array() -= 0.5;
+    for (std::size_t i = 0; i < count; ++i) {
+        for (std::size_t j = 0; j < top; ++j)
+            equations(i, j) = panel_matrix_(rows[i], j);
+        for (std::size_t k = 0; k < bottoms.size(); ++k)
+            equations(i, top + k) = -flux_(rows[i], bottoms[k] - top);
+    }
+    equations.bottomRightCorner(bottoms.size(), bottoms.size()).diagonal().array() -= 0.5;
     Eigen::MatrixXd effective = eliminate(equations, top);
 
     double largest = effective.cwiseAbs().maxCoeff();
     double skew = (effective - effective.transpose()).cwiseAbs().maxCoeff();
-    asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
+    if (record)
+        asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
     effective = 0.5 * (effective + effective.transpose()).eval();
 
     Eigen::LLT<Eigen::MatrixXd> factor(effective);
@@ -838,12 +891,58 @@ void Substrate::solve_insulating()
     for (std::size_t i = 0; i < top; ++i)
         incidence(i, elements_[i].contact) = 1.0;
     Eigen::MatrixXd grouped = incidence.transpose() * factor.solve(incidence);
-    grouped = 0.5 * (grouped + grouped.transpose()).eval();
-    set_admittance(grouped);
+    return 0.5 * (grouped + grouped.transpose()).eval();
+}
 
+// With no current through an insulating bottom the element equations H phi = P I
+// are P_tt I_t - D_tb phi_b = phi_t over the surface and P_bt I_t - M phi_b = 0
+// over the bottom, M = I / 2 + D_bb. Gaussian elimination of the bottom
+// potentials leaves P_tt - D_tb M^-1 P_bt, whose inverse grouped by contacts is
+// what eliminating the bottom nodes from F^T P^-1 H F gives. Past the bottom's
+// reach the semispace carries on, so the network is solved again with the bottom
+// ending at half its reach, and the change of each pair's resistance is its leak.
+void Substrate::solve_insulating()
+{
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::vector<std::size_t> every, near;
+    std::vector<double> box = contacts_box();
+    double half = 0.5 * bottom_reach();
+    for (std::size_t k = top; k < count; ++k) {
+        every.push_back(k);
+        const Element& panel = elements_[k];
+        if (panel.x2 > box[0] - half && panel.x1 < box[2] + half && panel.y2 > box[1] - half &&
+            panel.y1 < box[3] + half)
+            near.push_back(k);
+    }
+    set_admittance(insulating_admittance(every, true));
+
+    std::size_t contacts = names_.size();
     leak_.clear();
     for (std::size_t i = 0; i < contacts; ++i)
         leak_.push_back(-100.0 * admittance_(i, contacts) / admittance_(i, i));
+
+    pair_leak_.assign(contacts * contacts, 0.0);
+    if (near.size() == every.size())
+        return;
+    Eigen::MatrixXd shorter = insulating_admittance(near, false);
+    Eigen::MatrixXd nodes = Eigen::MatrixXd::Zero(contacts + 1, contacts + 1);
+    nodes.topLeftCorner(contacts, contacts) = shorter;
+    for (std::size_t i = 0; i < contacts; ++i) {
+        double row = shorter.row(i).sum();
+        nodes(i, contacts) = -row;
+        nodes(contacts, i) = -row;
+    }
+    nodes(contacts, contacts) = shorter.sum();
+    for (std::size_t i = 0; i < contacts; ++i) {
+        for (std::size_t j = 0; j < contacts; ++j) {
+            if (i == j)
+                continue;
+            double full = resistance_between(admittance_, int(i), int(j));
+            double cut = resistance_between(nodes, int(i), int(j));
+            pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut / full - 1.0);
+        }
+    }
 }
 
 // The backside is one more contact of every bottom element: Y = F^T P^-1 H F
@@ -953,13 +1052,11 @@ std::vector<double> Substrate::admittance() const
     return values;
 }
 
-double Substrate::two_terminal(int from, int to) const
+namespace {
+
+// two-terminal resistance of an admittance matrix, every other node floating
+double resistance_between(const Eigen::MatrixXd& admittance_, int from, int to)
 {
-    require_extracted();
-    check_node(from, "two_terminal");
-    check_node(to, "two_terminal");
-    if (from == to)
-        throw std::runtime_error("two_terminal: the two nodes must differ");
 
     // nodes that reach the source through nonzero conductances
     int nodes = int(admittance_.rows());
@@ -1003,6 +1100,29 @@ double Substrate::two_terminal(int from, int to) const
     if (!std::isfinite(resistance))
         throw std::runtime_error("two_terminal: the reduced admittance matrix is singular");
     return resistance;
+}
+
+}
+
+double Substrate::two_terminal(int from, int to) const
+{
+    require_extracted();
+    check_node(from, "two_terminal");
+    check_node(to, "two_terminal");
+    if (from == to)
+        throw std::runtime_error("two_terminal: the two nodes must differ");
+    return resistance_between(admittance_, from, to);
+}
+
+double Substrate::pair_leak(int from, int to) const
+{
+    require_extracted();
+    if (bottom_ != "insulating")
+        throw std::runtime_error("pair_leak: only an insulating chip has a leak past its bottom");
+    int contacts = int(names_.size());
+    if (from < 0 || from >= contacts || to < 0 || to >= contacts || from == to)
+        throw std::runtime_error("pair_leak: needs two different contacts of 0 to " + std::to_string(contacts - 1));
+    return pair_leak_[from * contacts + to];
 }
 
 double Substrate::direct(int from, int to) const

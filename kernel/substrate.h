@@ -37,7 +37,11 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
-    void set_bottom_discretisation(double under_fraction, double reach = 3.0);
+    // the bottom of a finite chip reaches reach chip thicknesses beyond the
+    // contacts, and span_reach times the diagonal of their box where that is
+    // farther, with panels growing by growth times their distance out there
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 8.0,
+                                   double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
 
     // a finite die: every source is mirrored in the four walls and the four corners
@@ -70,6 +74,10 @@ public:
     std::vector<double> admittance() const;
     double two_terminal(int from, int to) const;
     double direct(int from, int to) const;
+
+    // percent change of the pair's resistance on an insulating chip when the
+    // bottom ends at half its reach, which bounds what the semispace past it adds
+    double pair_leak(int from, int to) const;
     double short_circuit(int node) const;
 
     const std::vector<Element>& element_list() const;
@@ -111,6 +119,9 @@ private:
     void fill_bottom_blocks();
     void solve_open();
     void solve_insulating();
+    Eigen::MatrixXd insulating_admittance(const std::vector<std::size_t>& bottoms, bool record) const;
+    std::vector<double> contacts_box() const;
+    double bottom_reach() const;
     void solve_backside();
     void set_admittance(const Eigen::MatrixXd& grouped);
 
@@ -122,6 +133,8 @@ private:
     bool stack_set_ = false;
     double under_fraction_ = 0.8;
     double reach_ = 3.0;
+    double span_reach_ = 8.0;
+    double growth_ = 0.5;
 
     int panels_across_ = 8;
     double grading_ = 1.5;
@@ -137,11 +150,12 @@ private:
     std::vector<Element> elements_;
     std::size_t top_count_ = 0;
     int image_count_ = 0;
-    double asymmetry_ = 0.0;
+    mutable double asymmetry_ = 0.0;
     Eigen::MatrixXd panel_matrix_;
     Eigen::MatrixXd flux_;
     Eigen::MatrixXd admittance_;
     std::vector<double> leak_;
+    std::vector<double> pair_leak_;
 };
 
 }

@@ -68,7 +68,8 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
-    void set_bottom_discretisation(double under_fraction, double reach = 3.0);
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 8.0,
+                                   double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void set_die(double x1, double y1, double x2, double y2);
     bool has_die() const;
@@ -88,6 +89,7 @@ public:
     std::vector<double> admittance() const;
     double two_terminal(int from, int to) const;
     double direct(int from, int to) const;
+    double pair_leak(int from, int to) const;
     double short_circuit(int node) const;
     std::vector<double> images(double lateral = 0.0) const;
     std::vector<double> tail(double lateral = 0.0) const;
@@ -105,6 +107,8 @@ std::vector<double> divide_side(double length, double shortest, int panels_acros
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);
 std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
                                   double reach = 3.0);
+std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
+                                  double growth);
 std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high);
 
 }

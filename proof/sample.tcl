@@ -15,15 +15,21 @@ namespace eval ::proof {
             folder epi7_p0p05_backside \
             sample {strips_d30 cell_pair_unequal}]]
 
-    # the nine epi20 stacks share one geometry folder
+    # the nine epi20 stacks share one geometry folder; the 10 um chips have a
+    # second one of pairs far apart against the chip thickness
     foreach bulk {b0p05 b1 b100} {
         foreach bottom {open t10 t300} {
+            set folders epi20_7um
+            if {$bottom eq "t10"} {
+                lappend folders epi20_7um_t10
+            }
             dict set families epi20_7um_${bulk}_$bottom [dict create \
                 stack stacks/epi20_7um_${bulk}_$bottom.stack \
-                folder epi20_7um \
+                folder $folders \
                 sample {strips_d30 cell_pair_unequal}]
         }
     }
+    unset folders
     unset bulk bottom
 
     dict set families epi22_bulk3p5 [dict create \
@@ -93,12 +99,19 @@ proc ::proof::geometry_files {name set} {
     if {$set ni {heldout tuning}} {
         error "unknown set $set (known: heldout, tuning)"
     }
-    set folder [file join $::proof::root tests cases proof $set [dict get [family $name] folder]]
-    set files [lsort [glob -nocomplain -directory $folder *.geom]]
-    if {![llength $files]} {
-        error "no geometry in $folder"
+    set files {}
+    foreach folder [dict get [family $name] folder] {
+        set path [file join $::proof::root tests cases proof $set $folder]
+        lappend files {*}[glob -nocomplain -directory $path *.geom]
     }
-    return $files
+    if {![llength $files]} {
+        error "no geometry in [join [dict get [family $name] folder] {, }] of the $set set"
+    }
+    set names [lmap file $files {file tail $file}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "two geometries of one name in the $set folders of $name"
+    }
+    return [lsort $files]
 }
 
 proc ::proof::result_file {name set geometry} {

@@ -1,25 +1,37 @@
 # tuning run of the bottom panels of finite chips: extracts every tuning
-# geometry of every finite stack with each candidate under_fraction, compares
-# it with the finest candidate and with the committed mesh of the geometry, and
-# measures the effect of a bottom reaching 6 chip thicknesses instead of 3;
-# only files under tests/cases/proof/tuning and proof/results/*/tuning are read
+# geometry of every finite stack with each candidate set {under_fraction,
+# reach in chip thicknesses, span reach, growth}, compares it with the finest
+# set and with the committed mesh of the geometry; only files under
+# tests/cases/proof/tuning and proof/results/*/tuning are read
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ubiety
 source [file join [file dirname [file normalize [info script]]] .. proof lib.tcl]
 source [file join [file dirname [file normalize [info script]]] tune_pick.tcl]
 
 set root $::ubiety::root
-# candidates keep the bottom panels over the contacts finer than T / 4; one
-# set without finer panels and one with the bottom reaching 6 thicknesses
-# instead of 3 are shown beside them and not chosen
-set finest {0.5 3.0}
-set candidates {{0.5 3.0} {0.65 3.0} {0.8 3.0}}
-set shown {{1.0 3.0} {0.8 6.0}}
+# under_fraction 0.8 and the near reach of 3T were chosen by the first run of
+# this script; the candidates now differ in how far the bottom reaches past
+# the contacts' box and how fast its panels grow out there. A set with no far
+# reach, as before, is shown and not chosen.
+set finest {0.65 3.0 16 0.25}
+set candidates {{0.8 3.0 4 0.5} {0.8 3.0 8 0.5} {0.8 3.0 8 0.25} {0.8 3.0 16 0.5}}
+set shown {{0.8 3.0 0 0.5}}
 set limit_pct 0.5
 
+# a candidate whose pair leaks past the limit is refused by extract_substrate,
+# and is scored as refused rather than left out
 proc extract_with {stack file parameters} {
-    lassign $parameters ::ubiety::parameters::under_fraction ::ubiety::parameters::bottom_reach
-    set handle [::ubiety::extract_substrate -stack $stack -geometry $file -out [file join $::root build tuning]]
+    lassign $parameters ::ubiety::parameters::under_fraction ::ubiety::parameters::bottom_reach \
+        ::ubiety::parameters::span_reach ::ubiety::parameters::growth
+    set leak_limit $::ubiety::parameters::leak_limit
+    if {[lindex $parameters 2] == 0} {
+        set ::ubiety::parameters::leak_limit 100.0
+    }
+    try {
+        set handle [::ubiety::extract_substrate -stack $stack -geometry $file -out [file join $::root build tuning]]
+    } finally {
+        set ::ubiety::parameters::leak_limit $leak_limit
+    }
     return [::ubiety::result $handle]
 }
 
@@ -75,7 +87,7 @@ foreach {stack file mesh} $files {
 }
 
 puts ""
-puts [format "%-10s %10s %10s %16s %16s" "candidate" "elements" "seconds" "largest change %" "worst mesh error %"]
+puts [format "%-18s %10s %10s %16s %16s" "candidate" "elements" "seconds" "largest change %" "worst mesh error %"]
 set rows {}
 foreach parameters [concat $candidates $shown] {
     set largest 0.0
@@ -83,14 +95,18 @@ foreach parameters [concat $candidates $shown] {
     set elements 0
     set seconds 0.0
     foreach {stack file mesh} $files {
-        set result [extract_with $stack $file $parameters]
+        if {[catch {extract_with $stack $file $parameters} result]} {
+            puts [format "%-10s refused on %s %s: %s" $parameters $stack [file tail $file] $result]
+            set largest Inf
+            continue
+        }
         set elements [expr {max($elements, [dict get $result elements])}]
         set seconds [expr {max($seconds, [dict get $result seconds])}]
         set largest [expr {max($largest, [pair_change [dict get $result pairs] [dict get $reference $stack $file]])}]
         set worst [expr {max($worst, [mesh_error $result $mesh])}]
     }
-    puts [format "%-10s %10d %10.3f %16.3f %16.3f" $parameters $elements $seconds $largest $worst]
-    if {$parameters in $candidates} {
+    puts [format "%-18s %10d %10.3f %16.3f %16.3f" $parameters $elements $seconds $largest $worst]
+    if {$parameters in $candidates && $largest != Inf} {
         lappend rows [list $parameters $elements $largest]
     }
 }
@@ -101,5 +117,5 @@ if {$chosen eq ""} {
     puts "no candidate is within $limit_pct % of $finest"
     exit 1
 }
-puts "chosen: under_fraction [lindex $chosen 0], bottom reach [lindex $chosen 1]"
+puts "chosen: under_fraction [lindex $chosen 0], bottom reach [lindex $chosen 1], span reach [lindex $chosen 2], growth [lindex $chosen 3]"
 puts "fewest elements among the candidates within $limit_pct % of the finest $finest on every contact pair; $shown are shown, not chosen"

@@ -82,7 +82,8 @@ proc ::ubiety::extract_substrate {args} {
     try {
         $substrate set_stack $thicknesses $resistivities $bottom
         $substrate set_discretisation $parameters::panels_across $parameters::grading $parameters::largest_fraction
-        $substrate set_bottom_discretisation $parameters::under_fraction $parameters::bottom_reach
+        $substrate set_bottom_discretisation $parameters::under_fraction $parameters::bottom_reach \
+            $parameters::span_reach $parameters::growth
         foreach contact $contacts {
             $substrate add_contact {*}$contact
         }
@@ -113,6 +114,21 @@ proc ::ubiety::extract_substrate {args} {
             lappend short_circuit [$substrate short_circuit $i]
         }
 
+        # a pair that the semispace past the bottom still moves is refused
+        set pair_leak {}
+        if {$bottom eq "insulating"} {
+            for {set i 0} {$i < $count} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                    set pct [expr {max([$substrate pair_leak $i $j], [$substrate pair_leak $j $i])}]
+                    lappend pair_leak [list [lindex $names $i] [lindex $names $j] $pct]
+                    if {$pct > $parameters::leak_limit} {
+                        error [format "extract_substrate: pair %s-%s of %s leaks %.4g %%, over the limit of %s %%: its resistance moves that much when the bottom ends at half its reach" \
+                            [lindex $names $i] [lindex $names $j] $name $pct $parameters::leak_limit]
+                    }
+                }
+            }
+        }
+
         set out [file join $root build $name]
         if {[dict exists $options -out]} {
             set out [dict get $options -out]
@@ -123,12 +139,12 @@ proc ::ubiety::extract_substrate {args} {
         set result [dict create \
             geometry $name stack $stack_name contacts $names bottom $bottom reference $reference die $die \
             elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
-            leak [$substrate reference_leak] images [$substrate image_count] \
+            leak [$substrate reference_leak] pair_leak $pair_leak images [$substrate image_count] \
             nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
             seconds $seconds pairs $pairs short_circuit $short_circuit \
             admittance [$substrate admittance] out $out \
             parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction \
-                $parameters::under_fraction]]
+                $parameters::under_fraction $parameters::bottom_reach $parameters::span_reach $parameters::growth]]
     } finally {
         rename $substrate ""
     }

@@ -9,7 +9,14 @@ namespace eval ::ubiety::parameters {
     # "tclsh scripts/tune_bottom.tcl" of 2026-12-23 on the tuning geometries
     # of the finite stacks (results/tuning)
     variable under_fraction 0.8
-    # the bottom reaches this many chip thicknesses beyond the contacts
+    # the bottom reaches this many chip thicknesses beyond the contacts, and
+    # span_reach times the diagonal of their box where that is farther, with
+    # panels there of growth times their distance from the box
     variable bottom_reach 3.0
+    variable span_reach 8.0
+    variable growth 0.5
+    # percent change of a pair's resistance, when the bottom of an insulating
+    # chip ends at half its reach, past which extract_substrate refuses the pair
+    variable leak_limit 1.0
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"
 }

@@ -45,7 +45,7 @@ proc ::ubiety::report_substrate {args} {
             lappend lines [format "%d elements, %d explicit images (NIMAGES %d), asymmetry %.2e, %.3f s" \
                 [dict get $result elements] [dict get $result images] [dict get $result nimages] \
                 [dict get $result asymmetry] [dict get $result seconds]]
-            lappend lines [format "parameters: panels across %s, grading %s, largest fraction %s, bottom under fraction %s" \
+            lappend lines [format "parameters: panels across %s, grading %s, largest fraction %s, bottom under fraction %s, reach %s T, span reach %s, growth %s" \
                 {*}[dict get $result parameters]]
             if {[dict get $result bottom] ne "open"} {
                 lappend lines [format "%s bottom: %d of the elements on the chip bottom" [dict get $result bottom] \
@@ -60,6 +60,15 @@ proc ::ubiety::report_substrate {args} {
             foreach pair [dict get $result pairs] {
                 lassign $pair from to resistance direct
                 lappend lines [format "%-12s %-12s %16s %16s" $from $to [format_ohms $resistance] [format_ohms $direct]]
+            }
+            if {[llength [dict get $result pair_leak]]} {
+                # change of the pair's resistance when the bottom ends at half its reach
+                lappend lines ""
+                lappend lines [format "%-12s %-12s %16s" from to "pair leak %"]
+                foreach row [dict get $result pair_leak] {
+                    lassign $row from to pct
+                    lappend lines [format "%-12s %-12s %16.4g" $from $to $pct]
+                }
             }
             lappend lines ""
             if {[dict get $result bottom] eq "open"} {
