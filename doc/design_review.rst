@@ -225,13 +225,13 @@ The revision that added finite chips (the surface-to-bottom and bottom series, H
    * - 27
      - high
      - Past the bottom's reach of 3T the semispace carries on below an insulating chip, so current leaks there. On the 10 um chip the strips_d30 pair is -6.2 % against the mesh with a 20 ohm cm bulk, -5.0 % with 5, -2.8 % with 100 and -2.5 % with 1 ohm cm, and a uniform chip is -7.3 % against exact. The error falls only about as 1/(reach + 1.5T), and the T/4 panels are not its cause.
-     - Not fixed: the reach of 3T and the largest panel of T/4 are the specification's (finding 4), and a reach of 30T within T/4 panels passes the element cap. The proof stacks (bulks of 0.05, 1 and 100 ohm cm) pass, and the sweep of the Figure 4 report shows the others.
-     - tests/kernel.test, kernel-10.19 (listed miss, a uniform 5 um chip against exact); signoff/pending, ubiety:tests:kernel-10.19; doc/results/thickness.rst.
+     - The tensor grid still reaches 3T with panels of at most T/4 (finding 4). Past it, frames of panels that grow with their distance from the contacts carry the bottom out to span_reach (8) times the diagonal of the contacts' box, so the element count grows with the logarithm of the reach. Each pair's leak, the change of its resistance when the bottom ends at half its reach, is reported, and a pair that leaks more than 1 % is refused. The uniform 5 um chip is now -0.60 % against exact with a pair leak of 0.05 % (probe of 2026-12-23).
+     - tests/kernel.test, kernel-10.19 (a uniform 5 um chip against exact, within 2 %); tests/bottom.test (frames, the pair leak against a rebuild of both networks in Tcl, the limit just under and just over); doc/results/thickness.rst.
    * - 28
      - high
      - Three-layer stacks of incommensurate thicknesses do not extract, open or finite: the image weights oscillate under several roots of the same size and never settle into one ratio, so the tail is not summed ({2 5} on {10 20 0.05}, {7 3} on {20 100 10}). kernel-4.6 passes only because its stack has one ratio.
-     - Not fixed in this release: no stack of the specification has three layers. The fix is a tail summed per root of the denominator.
-     - tests/kernel.test, kernel-10.20 (listed miss); signoff/pending, ubiety:tests:kernel-10.20.
+     - Where the weights do not settle into one ratio, the tail is a sum of geometric sequences, one per root of the stack's common denominator (a companion-matrix eigensolve), with amplitudes fitted on the deepest complete terms and each sequence summed term by term to a bound on its remainder. Two count limits refuse with the count: 1,000,000 terms of a sequence and a recurrence over 256 depth steps. Stacks whose roots lie very near the unit circle (a bulk under about 0.0025 ohm cm under {2 5} um) pass the first and are refused.
+     - tests/kernel.test, kernel-10.20 (the pair extracts), kernel-10.22 (Green's function against a Hankel transform of the image function at 1, 5 and 20 um, within 1e-5), kernel-10.23 to kernel-10.31 (largest root, finite-chip paths, bounds of the pair, both limits just inside and just past).
    * - 29
      - medium
      - The leak does not measure the model error of an insulating chip: strips_d30 on 0.05 ohm cm leaks 96.8 % with a pair error of -0.03 %, the uniform chip 41.7 % with -7.3 %.

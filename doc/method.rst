@@ -30,6 +30,26 @@ Images are summed term by term while their depth is under ten times the largest 
 
 This matters on epi7_p0p05_open, where K = -0.9934 and the weights are still 0.27 at n = 300. A constant tail leaves every resistance between two contacts unchanged, because their net current is zero, but it moves every resistance to the reference.
 
+Under two or more strongly reflecting interfaces the weights oscillate under several roots of nearly the same size and never settle into one ratio, as on {2 5} um of {10 20 0.05} ohm cm. The tail is then a sum of geometric sequences. The image function of every path through the stack is a ratio N/D of finite exponential series, and the denominator D is the same for all of them. D is built by the upward recursion of the reflection without any geometric series. Its depths are whole multiples of one step, the common step of twice the layer thicknesses, so past the degree of N the weights on that lattice obey the linear recurrence of D, of order m. Each root :math:`r_i` of its characteristic polynomial, real or complex, gives a sequence :math:`c_i r_i^n`. The amplitudes are fitted by least squares on the deepest 2m complete lattice terms, and the fit must reproduce those terms to 1e-9 of the largest. The complete terms past the explicit ones enter the tail as they are. Each sequence is summed term by term past them into a0 to a3 until the bound on its remainder,
+
+.. math::
+
+   \Big|\sum_{n \ge M} c_i r_i^n / d_n\Big| \le rac{|c_i|\,|r_i|^M}{(1-|r_i|)\,d_M}
+
+falls under 1e-12 / (mL), L the lateral distance of the image set. Two limits apply, and past either the build is refused with the count in its message.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+   * - order m of the recurrence
+     - 256 depth steps
+   * - terms of one sequence
+     - 1,000,000
+
+Thicknesses without a common step, such as 2 um and :math:`5\sqrt{2}` um, recur over far more than 256 steps and are refused by the first limit. The second binds where a root comes close to the unit circle. On {2 5} um of {10 20} ohm cm it is reached at L = 20 um with a bulk of 0.00249 ohm cm, while a bulk of 0.05 ohm cm needs about 50,000 terms.
+
 Panels
 ------
 
@@ -95,7 +115,7 @@ The normal derivative of an image at depth d is its depth derivative. Its integr
 
 between the corners. Between a surface observer and a bottom panel the slope carries :math:`\rho_1 / 2\pi\rho_N`, and between two bottom panels :math:`1 / 4\pi`. The direct term contributes only the 1/2 of the bottom's own row. A bottom panel far from its observer takes the point form, and the sum over the images at a lateral distance is read from a table of the image sum and its slope in the lateral distance (cubic Hermite, with a step of 1/32 of the shallowest image).
 
-The bottom covers the contacts' bounding box and 3T beyond it. Over the box its panels are at most under_fraction times T/4, and beyond it they grow by half each step to at most T/4 (design review, finding 4). With P over every element and
+The bottom covers the contacts' bounding box and 3T beyond it on a tensor grid. Over the box its panels are at most under_fraction times T/4, and beyond it they grow by half each step to at most T/4 (design review, finding 4). Past 3T the bottom carries on in frames around the box out to span_reach times the diagonal of the box, where that is farther. The frames' distances from the box grow by one ratio of at most 1 + growth, evened out so that the last frame ends exactly at the far reach, and each side of a frame is cut into panels about as long as the frame is wide. The element count of the frames therefore grows with the logarithm of the reach. tcl/ubiety/parameters.tcl holds span_reach and growth with the tuning run that chose them. Where there is a die, frame panels are cut at its walls and those outside it are dropped. With P over every element and
 
 .. math::
 
@@ -116,12 +136,14 @@ The element budget of the 300 um backside chip is 2,500 elements. Its largest pr
      - reference, the potential at infinity
    * - insulating
      - no current through the bottom: Gaussian elimination of the bottom potentials from the element equations leaves :math:`P_{tt} - D_{tb} M^{-1} P_{bt}`, :math:`M = I/2 + D_{bb}`, which is inverted over the contacts. This is the contact admittance that eliminating the bottom nodes from :math:`F^T P^{-1} H F` gives.
-     - reference, the virtual reference of the semispace below the bottom's reach
+     - reference, the virtual reference of the semispace past the bottom's reach
    * - backside
      - every bottom element belongs to the contact named backside: :math:`Y = F^T P^{-1} H F` over the contacts and the backside
      - backside, with the virtual reference joined to it
 
-An insulating chip has no reference. Its contact pairs are the figures that count, and the share of each contact's short-circuit current that reaches the virtual reference is reported as a leak, a model error of its own. The leak is no bound on the pair error: strips_d30 on a 0.05 ohm cm bulk of the 10 um chip leaks 97 % and is within 0.03 % of the mesh, while on a uniform 10 um chip the same pair leaks 42 % and is 7 % low, because the semispace carries on below the bottom past its reach of 3T (design review, finding 27). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way.
+An insulating chip has no reference. Its contact pairs are the figures that count. Past the bottom's reach the semispace carries on below the chip, so a pair's current can pass below the bottom, and the pair comes out low (design review, finding 27). In a thin slab the region past a reach R acts as a short around the contacts, whose effect on a pair a distance d apart falls about as (d/R)^2. That is why the reach grows with the contacts' span and not with T alone. The network of an insulating chip is solved twice, once with every bottom panel and once with only those that reach inside the box grown by half the bottom's reach. The change of each pair's two-terminal resistance between the two is the pair's leak. Since the reach effect falls as the square of the reach, the leak is about three times what is left at the full reach. extract_substrate refuses an insulating geometry in which any pair leaks more than leak_limit (1 %), with the pair and its figure, and writes nothing. The second solve roughly doubles the solve time of an insulating chip.
+
+The share of each contact's short-circuit current that reaches the virtual reference is reported as well. It is no bound on the pair error, because in a slab it falls only as the inverse logarithm of the reach: a uniform 5 um chip with two 5 um squares 40 um apart has a short-circuit leak of 58 % and a pair within 0.6 % of the exact series of the same slab at a span reach of 8, where its pair leak is 0.05 % (tests/kernel.test, kernel-10.19, and the probe of 2026-12-23 that preceded it). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way. The frames apply to a backside chip too, although on the 300 um backside chip the 3T of the tensor grid is the farther reach for every proof geometry.
 
 Die walls
 ---------
@@ -140,7 +162,7 @@ A geometry's die line gives a die with insulating side walls. The walls are take
 
 The paper mirrors a source in the one or two walls nearest to it. With the corner image added, that set is exact where one corner is near, but it leaves out the image that an observer across the die sees nearest, and on the paper's Figure 5 structure with the walls touching the strips it came out 6.5 % high against the mesh (design review, finding 36).
 
-Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach of 3T beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
+Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
 
 A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. A die line on an open bottom is refused too, because the column under a die has no potential at infinity. The kernel itself takes a die on an open bottom, and its tests hold a source near one wall or two walls of a uniform stack, the other walls 1e9 um away, against the exact half-space and quarter-space solutions.
 

@@ -1,8 +1,12 @@
 #include "images.h"
 #include "series.h"
 
+#include <Eigen/Dense>
+
 #include <algorithm>
 #include <cmath>
+#include <complex>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -16,6 +20,14 @@ const std::size_t settled_run = 8;
 const double ratio_tolerance = 1e-6;
 const double spacing_tolerance = 1e-7;
 
+// a tail of several sequences: the longest recurrence taken, the terms of one
+// sequence summed at most, the bound on the remainder of them all against 1 / L,
+// and the misfit allowed of the fitted amplitudes against the largest term
+const std::size_t most_order = 256;
+const long most_tail_terms = 1000000;
+const double tail_tolerance = 1e-12;
+const double fit_tolerance = 1e-9;
+
 std::vector<double> reflections(const std::vector<double>& resistivities)
 {
     std::size_t layers = resistivities.size();
@@ -26,6 +38,23 @@ std::vector<double> reflections(const std::vector<double>& resistivities)
         reflection[i] = (upper - lower) / (upper + lower);
     }
     return reflection;
+}
+
+// denominator D of every image function of the stack, a finite series: the
+// reflection seen from the last layer looking up, built as numerator over D
+Series resonance(const std::vector<double>& thicknesses, const std::vector<double>& resistivities)
+{
+    SeriesLimits whole{std::numeric_limits<double>::infinity(), std::numeric_limits<std::size_t>::max()};
+    std::vector<double> reflection = reflections(resistivities);
+    Series numerator = Series::constant(1.0);
+    Series denominator = Series::constant(1.0);
+    for (std::size_t j = 0; j < reflection.size(); ++j) {
+        double upward = -reflection[j];
+        Series seen = product(numerator, Series::monomial(2.0 * thicknesses[j], 1.0), whole);
+        numerator = sum(denominator.scaled(upward), seen, whole);
+        denominator = sum(denominator, seen.scaled(upward), whole);
+    }
+    return denominator;
 }
 
 // image function F(k) of the stack as a series in exp(-k depth)
@@ -202,7 +231,231 @@ void sum_tail_moments(Tail& tail, bool closed_form)
     tail.a3 = sums[3];
 }
 
-ImageSet settle_images(const Series& series, double lateral, bool on_origin)
+// the deepest complete terms as one geometric sequence c r^n on a depth
+// lattice, walked back while they follow it; false where they never settle
+// into one ratio
+bool settle_one(const std::vector<Term>& terms, bool on_origin, std::size_t& explicit_count, Tail& tail)
+{
+    std::size_t size = terms.size();
+    const Term& last = terms[size - 1];
+    const Term& before = terms[size - 2];
+    double step = last.depth - before.depth;
+    double r = last.coefficient / before.coefficient;
+    if (!(step > 0.0) || !(std::fabs(r) < 1.0))
+        return false;
+
+    // a series through the chip bottom lies on a lattice shifted off the origin
+    double offset = 0.0;
+    if (!on_origin) {
+        offset = last.depth - std::floor(last.depth / step + 1e-9) * step;
+        if (offset < 1e-9 * step)
+            offset = 0.0;
+    }
+    double last_index = (last.depth - offset) / step;
+    if (std::fabs(last_index - std::round(last_index)) > 1e-6 * last_index)
+        return false;
+
+    std::size_t start = size - 1;
+    while (start > 0) {
+        const Term& upper = terms[start - 1];
+        const Term& lower = terms[start];
+        double index = (upper.depth - offset) / step;
+        if (std::fabs(index - std::round(index)) > 1e-6 * std::max(1.0, index))
+            break;
+        if (!near(lower.depth - upper.depth, step, spacing_tolerance))
+            break;
+        if (!near(lower.coefficient / upper.coefficient, r, ratio_tolerance))
+            break;
+        --start;
+    }
+    if (size - start < settled_run)
+        return false;
+
+    explicit_count = std::max(explicit_count, start);
+    tail.step = step;
+    tail.r = r;
+    tail.offset = offset;
+    if (explicit_count < size)
+        tail.last_index = std::lround((terms[explicit_count].depth - offset) / step) - 1;
+    else
+        tail.last_index = std::lround(last_index);
+
+    double reference = std::pow(std::fabs(r), std::round(last_index));
+    if (reference > 1e-200) {
+        tail.c = last.coefficient / std::pow(r, std::round(last_index));
+        if (on_origin)
+            sum_tail(tail);
+        sum_tail_moments(tail, on_origin);
+    }
+    return true;
+}
+
+// Euclid's algorithm on two depths, where a remainder within the tolerance of
+// zero or of the divisor counts as none
+double common_step(double a, double b, double tolerance)
+{
+    if (a < b)
+        std::swap(a, b);
+    while (b > tolerance) {
+        double rest = std::fmod(a, b);
+        if (b - rest <= tolerance)
+            rest = 0.0;
+        a = b;
+        b = rest;
+    }
+    return a;
+}
+
+// The weights of F = N / D on the lattice of D obey the recurrence of D once
+// past the degree of N, so far out they are a sum of geometric sequences, one
+// for each root of D's characteristic polynomial. Their amplitudes are fitted
+// on the deepest complete terms, which stay in the tail as they are, and every
+// sequence is summed term by term past them until a bound on its remainder
+// falls under its share of the tolerance.
+void settle_several(const std::vector<Term>& terms, const Series& resonance, double lateral, bool on_origin,
+                    std::size_t explicit_count, Tail& tail)
+{
+    // lattice and recurrence of the layers
+    const std::vector<Term>& polynomial = resonance.terms();
+    double deepest = polynomial.back().depth;
+    double tolerance = 1e-9 * deepest;
+    double step = 0.0;
+    for (const Term& term : polynomial)
+        if (term.depth > tolerance)
+            step = step == 0.0 ? term.depth : common_step(step, term.depth, tolerance);
+    double steps = deepest / step;
+    if (!(steps <= double(most_order) + 0.5))
+        throw std::runtime_error("the image weights of the stack recur over " + describe(std::round(steps)) +
+                                 " depth steps of " + describe(step) + " um, more than " +
+                                 std::to_string(most_order) + ", so the tail is not summed");
+    std::size_t order = std::size_t(std::lround(steps));
+    std::vector<double> recurrence(order + 1, 0.0);
+    for (const Term& term : polynomial) {
+        double index = term.depth / step;
+        if (std::fabs(index - std::round(index)) > 1e-6 * std::max(1.0, index))
+            throw std::runtime_error("the layer thicknesses share no depth step, so the tail is not summed");
+        recurrence[std::size_t(std::lround(index))] += term.coefficient;
+    }
+
+    // the deepest complete terms on that lattice
+    const Term& last = terms.back();
+    double offset = 0.0;
+    if (!on_origin) {
+        offset = last.depth - std::floor(last.depth / step + 1e-9) * step;
+        if (offset < 1e-9 * step)
+            offset = 0.0;
+    }
+    long last_index = std::lround((last.depth - offset) / step);
+    long window = 2 * long(order);
+    long first = last_index - window + 1;
+    if (first < long(order))
+        throw std::runtime_error("the image series has " + std::to_string(last_index + 1) +
+                                 " complete lattice terms, under three times the " + std::to_string(order) +
+                                 " steps of its recurrence, so its tail is not summed");
+    Eigen::VectorXcd known = Eigen::VectorXcd::Zero(window);
+    for (std::size_t i = terms.size(); i-- > 0;) {
+        double index = (terms[i].depth - offset) / step;
+        if (index < double(first) - 0.5)
+            break;
+        if (std::fabs(index - std::round(index)) > 1e-6 * index)
+            throw std::runtime_error("the deepest image terms do not lie on the depth lattice of the layers, "
+                                     "so the tail is not summed");
+        known(std::lround(index) - first) = terms[i].coefficient;
+    }
+
+    // roots of lambda^m + D_1 lambda^(m-1) + ... + D_m from the companion matrix
+    Eigen::MatrixXd companion = Eigen::MatrixXd::Zero(order, order);
+    for (std::size_t j = 0; j < order; ++j)
+        companion(0, j) = -recurrence[j + 1] / recurrence[0];
+    for (std::size_t i = 1; i < order; ++i)
+        companion(i, i - 1) = 1.0;
+    Eigen::EigenSolver<Eigen::MatrixXd> solver(companion, false);
+    if (solver.info() != Eigen::Success)
+        throw std::runtime_error("the roots of the image recurrence were not found, so the tail is not summed");
+    Eigen::VectorXcd ratios = solver.eigenvalues();
+    double largest = 0.0;
+    for (Eigen::Index i = 0; i < ratios.size(); ++i)
+        largest = std::max(largest, std::abs(ratios(i)));
+    if (!(largest < 1.0))
+        throw std::runtime_error("the image recurrence has a root of size " + describe(largest) +
+                                 ", so the image series does not converge");
+
+    // amplitudes at the first term of the window, checked against all of it
+    Eigen::MatrixXcd powers(window, order);
+    for (std::size_t i = 0; i < order; ++i) {
+        std::complex<double> power = 1.0;
+        for (long k = 0; k < window; ++k) {
+            powers(k, i) = power;
+            power *= ratios(i);
+        }
+    }
+    Eigen::VectorXcd amplitudes = powers.colPivHouseholderQr().solve(known);
+    double misfit = (powers * amplitudes - known).cwiseAbs().maxCoeff();
+    double scale = known.cwiseAbs().maxCoeff();
+    if (!(misfit <= fit_tolerance * scale))
+        throw std::runtime_error("the deepest image terms do not follow the " + std::to_string(order) +
+                                 " roots of the image recurrence (misfit " + describe(misfit / scale) +
+                                 " of the largest), so the tail is not summed");
+
+    // complete terms past the explicit ones, as they are
+    double sums[4] = {0.0, 0.0, 0.0, 0.0};
+    for (std::size_t i = explicit_count; i < terms.size(); ++i) {
+        double depth = terms[i].depth;
+        double term = terms[i].coefficient / depth;
+        sums[0] += term;
+        sums[1] += term / depth;
+        sums[2] += term / (2.0 * depth * depth);
+        sums[3] += 1.5 * term / (depth * depth * depth);
+    }
+
+    // each sequence past the window, the remainder from term n at most
+    // |c| |r|^n / ((1 - |r|) d_n) as every deeper term is further down
+    double share = tail_tolerance / (lateral * double(order));
+    tail.ratios.clear();
+    tail.amplitudes.clear();
+    for (std::size_t i = 0; i < order; ++i) {
+        std::complex<double> ratio = ratios(i);
+        std::complex<double> amplitude = amplitudes(i) * std::pow(ratio, double(window - 1));
+        tail.ratios.push_back(ratio);
+        tail.amplitudes.push_back(amplitude);
+
+        double size = std::abs(ratio);
+        double magnitude = std::abs(amplitude);
+        std::complex<double> power = amplitude;
+        std::complex<double> partial[4];
+        for (long n = 1;; ++n) {
+            double depth = offset + double(last_index + n) * step;
+            magnitude *= size;
+            if (magnitude <= share * (1.0 - size) * depth)
+                break;
+            if (n > most_tail_terms)
+                throw std::runtime_error("the image tail needs more than " + std::to_string(most_tail_terms) +
+                                         " terms of a sequence of ratio size " + describe(size) +
+                                         " to fall under " + describe(tail_tolerance) + " / L at L = " +
+                                         describe(lateral) + " um, so it is not summed");
+            power *= ratio;
+            std::complex<double> term = power / depth;
+            partial[0] += term;
+            partial[1] += term / depth;
+            partial[2] += term / (2.0 * depth * depth);
+            partial[3] += 1.5 * term / (depth * depth * depth);
+        }
+        for (int p = 0; p < 4; ++p)
+            sums[p] += partial[p].real();
+    }
+
+    tail.c = 0.0;
+    tail.r = largest;
+    tail.step = step;
+    tail.offset = offset;
+    tail.last_index = last_index;
+    tail.a0 = sums[0];
+    tail.a1 = sums[1];
+    tail.a2 = sums[2];
+    tail.a3 = sums[3];
+}
+
+ImageSet settle_images(const Series& series, const Series& resonance, double lateral, bool on_origin)
 {
     ImageSet images;
     images.lateral = lateral;
@@ -238,64 +491,10 @@ ImageSet settle_images(const Series& series, double lateral, bool on_origin)
     if (finite) {
         explicit_count = terms.size();
     } else {
-        // fit on the deepest complete terms and walk back while they follow it
-        std::size_t size = terms.size();
-        if (size < settled_run)
+        if (terms.size() < settled_run)
             throw std::runtime_error("the image series has too few terms to fit its tail");
-        const Term& last = terms[size - 1];
-        const Term& before = terms[size - 2];
-        double step = last.depth - before.depth;
-        double r = last.coefficient / before.coefficient;
-        if (!(step > 0.0) || !(std::fabs(r) < 1.0))
-            throw std::runtime_error("the image series does not settle into a converging "
-                                     "geometric sequence (ratio " + describe(r) + ")");
-
-        // a series through the chip bottom lies on a lattice shifted off the origin
-        double offset = 0.0;
-        if (!on_origin) {
-            offset = last.depth - std::floor(last.depth / step + 1e-9) * step;
-            if (offset < 1e-9 * step)
-                offset = 0.0;
-        }
-        double last_index = (last.depth - offset) / step;
-        if (std::fabs(last_index - std::round(last_index)) > 1e-6 * last_index)
-            throw std::runtime_error("the deepest image terms do not lie on a depth lattice, "
-                                     "so the tail is not summed");
-
-        std::size_t start = size - 1;
-        while (start > 0) {
-            const Term& upper = terms[start - 1];
-            const Term& lower = terms[start];
-            double index = (upper.depth - offset) / step;
-            if (std::fabs(index - std::round(index)) > 1e-6 * std::max(1.0, index))
-                break;
-            if (!near(lower.depth - upper.depth, step, spacing_tolerance))
-                break;
-            if (!near(lower.coefficient / upper.coefficient, r, ratio_tolerance))
-                break;
-            --start;
-        }
-        if (size - start < settled_run)
-            throw std::runtime_error("the image series does not settle into a geometric sequence "
-                                     "on a depth lattice, so its tail is not summed");
-
-        explicit_count = std::max(explicit_count, start);
-        Tail& tail = images.tail;
-        tail.step = step;
-        tail.r = r;
-        tail.offset = offset;
-        if (explicit_count < size)
-            tail.last_index = std::lround((terms[explicit_count].depth - offset) / step) - 1;
-        else
-            tail.last_index = std::lround(last_index);
-
-        double reference = std::pow(std::fabs(r), std::round(last_index));
-        if (reference > 1e-200) {
-            tail.c = last.coefficient / std::pow(r, std::round(last_index));
-            if (on_origin)
-                sum_tail(tail);
-            sum_tail_moments(tail, on_origin);
-        }
+        if (!settle_one(terms, on_origin, explicit_count, images.tail))
+            settle_several(terms, resonance, lateral, on_origin, explicit_count, images.tail);
     }
 
     if (explicit_count > NIMAGES)
@@ -337,13 +536,16 @@ ImageSet build_images(const std::vector<double>& thicknesses,
 {
     if (path == Path::surface) {
         SeriesLimits limits = limits_for(thicknesses, lateral, 0.0);
-        return settle_images(image_series(thicknesses, resistivities, limits), lateral, true);
+        return settle_images(image_series(thicknesses, resistivities, limits),
+                             resonance(thicknesses, resistivities), lateral, true);
     }
     check_depth(thicknesses, resistivities.size(), depth);
     SeriesLimits limits = limits_for(thicknesses, lateral, depth);
+    Series denominator = resonance(thicknesses, resistivities);
     if (path == Path::transfer)
-        return settle_images(transfer_series(thicknesses, resistivities, depth, limits), lateral, false);
-    return settle_images(bottom_series(thicknesses, resistivities, depth, limits), lateral, false);
+        return settle_images(transfer_series(thicknesses, resistivities, depth, limits), denominator, lateral,
+                             false);
+    return settle_images(bottom_series(thicknesses, resistivities, depth, limits), denominator, lateral, false);
 }
 
 ImageSet build_upward_images(const std::vector<double>& thicknesses,
@@ -351,7 +553,8 @@ ImageSet build_upward_images(const std::vector<double>& thicknesses,
 {
     check_depth(thicknesses, resistivities.size(), depth);
     SeriesLimits limits = limits_for(thicknesses, lateral, depth);
-    return settle_images(upward_series(thicknesses, resistivities, depth, limits), lateral, false);
+    return settle_images(upward_series(thicknesses, resistivities, depth, limits),
+                         resonance(thicknesses, resistivities), lateral, false);
 }
 
 double image_sum(const ImageSet& images, double rho, bool with_tail)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <complex>
 #include <cstddef>
 #include <vector>
 
@@ -8,7 +9,11 @@ namespace ubiety {
 constexpr std::size_t NIMAGES = 4000;
 
 // far images w_n = c r^n at depth offset + n * step for every n > last_index,
-// summed as a0 - a2 * rho^2, and their depth derivative as -a1 + a3 * rho^2
+// summed as a0 - a2 * rho^2, and their depth derivative as -a1 + a3 * rho^2.
+// Where the weights never settle into one ratio, c is zero and r the largest
+// ratio size; the far images are then the sequences amplitude_i ratio_i^(n -
+// last_index), and the moments also hold the complete terms from the explicit
+// ones to last_index.
 struct Tail {
     double c = 0.0;
     double r = 0.0;
@@ -19,6 +24,8 @@ struct Tail {
     double offset = 0.0;
     double a1 = 0.0;
     double a3 = 0.0;
+    std::vector<std::complex<double>> ratios;
+    std::vector<std::complex<double>> amplitudes;
 };
 
 // source and observer planes of an image series: both on the surface, the

@@ -163,9 +163,10 @@ std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, do
         if (count > most_panels)
             throw std::runtime_error("bottom_frames: more than a million panels on one side");
         double from = along_x ? a1 : b1;
+        double to = along_x ? a2 : b2;
         for (double i = 0; i < count; ++i) {
             double start = from + length * i / count;
-            double end = i + 1 == count ? from + length : from + length * (i + 1) / count;
+            double end = i + 1 == count ? to : from + length * (i + 1) / count;
             if (along_x)
                 panels.insert(panels.end(), {start, b1, end, b2});
             else

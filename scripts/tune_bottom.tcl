@@ -13,8 +13,8 @@ set root $::ubiety::root
 # this script; the candidates now differ in how far the bottom reaches past
 # the contacts' box and how fast its panels grow out there. A set with no far
 # reach, as before, is shown and not chosen.
-set finest {0.65 3.0 16 0.25}
-set candidates {{0.8 3.0 4 0.5} {0.8 3.0 8 0.5} {0.8 3.0 8 0.25} {0.8 3.0 16 0.5}}
+set finest {0.65 3.0 8 0.25}
+set candidates {{0.8 3.0 4 0.5} {0.8 3.0 8 0.5} {0.8 3.0 4 0.25}}
 set shown {{0.8 3.0 0 0.5}}
 set limit_pct 0.5
 

@@ -106,7 +106,7 @@ proc insulating {under contacts} {
     set substrate [::ubiety_kernel::Substrate]
     $substrate set_stack {40} {10} insulating
     $substrate set_discretisation 1 1.0 1.0
-    $substrate set_bottom_discretisation $under 0.25
+    $substrate set_bottom_discretisation $under 0.25 0.0
     foreach contact $contacts {
         $substrate add_contact {*}$contact
     }

@@ -38,6 +38,7 @@ proc ::ubiety::extract_substrate {args} {
         error "extract_substrate: no stack, load one with define_stack"
     }
     set stack [stack $stack_name]
+    set leak_limit [positive "extract_substrate: ::ubiety::parameters::leak_limit" $parameters::leak_limit]
 
     if {[dict exists $options -geometry]} {
         set geometry [read_geometry [dict get $options -geometry]]
@@ -121,9 +122,9 @@ proc ::ubiety::extract_substrate {args} {
                 for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                     set pct [expr {max([$substrate pair_leak $i $j], [$substrate pair_leak $j $i])}]
                     lappend pair_leak [list [lindex $names $i] [lindex $names $j] $pct]
-                    if {$pct > $parameters::leak_limit} {
+                    if {$pct > $leak_limit} {
                         error [format "extract_substrate: pair %s-%s of %s leaks %.4g %%, over the limit of %s %%: its resistance moves that much when the bottom ends at half its reach" \
-                            [lindex $names $i] [lindex $names $j] $name $pct $parameters::leak_limit]
+                            [lindex $names $i] [lindex $names $j] $name $pct $leak_limit]
                     }
                 }
             }
