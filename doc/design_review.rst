@@ -370,6 +370,42 @@ The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap 
      - extract_substrate took a die on an open bottom and reported a reference resistance (5,282.54 ohm on epi7_p0p05 in a 200 um die) that stands for nothing, since the column has no potential at infinity.
      - extract_substrate refuses a die line on an open bottom, as the mesh does. The kernel still takes one for its tests of the half space and the quarter space.
      - tests/extract.test, extract-3.6.
+   * - 50
+     - high
+     - The frames widen the box of every element to about 17 contact diagonals, and the explicit images are taken to 10 times its diagonal, so pairs a few hundred um apart pass NIMAGES and are refused. Two 10 x 10 um contacts 250 um apart (c1 -box {-135 -5 -125 5}, c2 -box {125 -5 135 5}) on epi20_7um_b0p05_t10 and on epi20_7um_b0p05_t300 give "the image series needs more than 4000 terms to reach a depth of 63142.6 um", and 500 um apart give the same at 121486 um. At 0978faa the same runs extracted (11920.3 ohm in 8.8 s, 11830.9 ohm in 1.1 s). The kernel run of a pair 100 um apart on the 10 um chip's 0.05 ohm cm bulk needs 956, 1848 and 3632 images at span reach 4, 8 and 16, and is refused at 32. The message names neither the bottom's reach nor span_reach. Runs: tclsh bin/extract.tcl -stack stacks/epi20_7um_b0p05_t10.stack (and _t300) -geometry pair_d250.geom in both trees, and the kernel script p3_b0p05.tcl.
+     - The far reach is cut back until the bottom's transfer and bottom image series fit NIMAGES: it is halved, at most 16 times, and a pair that the shorter reach leaves leaking past the limit is refused by its leak. extract_substrate reports the far reach used. The far form of the slab for frame panels, which would keep the images sized to the tensor grid, is not built.
+     - tests/bottom.test, bottom-6.1 (a pair 500 um apart on the 0.05 ohm cm bulk of the 10 um chip extracts with a shorter far reach).
+   * - 51
+     - high
+     - The frames are built on a backside chip too, where the virtual reference is joined to the backside and the frames change nothing. On epi7_p0p05_backside two 10 x 10 um contacts 150 um apart give 8877.427 ohm with span reach 0 and 8 alike, and take 0.68 s against 2.46 s. At 250 um apart the frames make the run refuse with the image-series message at 63142.6 um, where span reach 0 gives 8877.787 ohm in 0.98 s, and at 500 um the same happens (8878.013 ohm in 1.0 s without frames). Runs: kernel scripts p5_thick.tcl and p6_backside.tcl.
+     - The frames are built for an insulating bottom only, and the reference manual says so.
+     - tests/bottom.test, bottom-6.2 (a backside pair 250 um apart has no frame panels).
+   * - 52
+     - medium
+     - Where span_reach times the box diagonal lands just past 3T, bottom_frames makes one frame as thin as the excess and cuts its sides into panels as long as it is wide. On epi20_7um_b1_t10 with a box 1 um high and far = 30 um (1 + e), e = 0.01 gives 838 frame panels (0.72 s), e = 0.001 gives 8314 (39.4 s against 0.27 s for e = -0.001), and e = 1e-4 is refused with "more than 12000 elements (512 on the contacts and 83732 on the chip bottom), coarsen the discretisation", which no coarser surface discretisation cures. At e = 1e-5 the frames hold 830768 panels. Run: kernel script p7_thinframe.tcl.
+     - bottom_frames takes a narrowest frame width, T/4 from the extractor: a far reach less than that past 3T gives no frame, and the frame count is lowered until the first frame is at least that wide.
+     - tests/bottom.test, bottom-6.3 (far/near - 1 = 1e-3 gives no frame).
+   * - 53
+     - medium
+     - The reduced network keeps every panel that reaches inside half the reach, so it ends at the outer edge of the frame straddling R/2. For the 40 um pairs this is 278 of 402 um (0.69 R), not R/2. The leak is then about equal to what is left at the full reach, not three times it as the reference manual says, and with a frame ratio of 1.5 it can fall to 0.78 times it. At span reach 4 against span reach 64 the uniform 5 um chip's pair d40 leaks 0.156 % with 0.143 % left, and epi20_7um_b1_t10's leaks 0.0208 % with 0.0199 % left. Past span reach 8 the frame mesh itself moves the pair by about 0.05 % (uniform 5 um chip: 51313.73 ohm at 8, 51289.95 at 16, 51315.75 at 64), more than the leak (0.015 % at 16). Every pair measured at span reach 8 leaks 0.05 % or less, 20 times under leak_limit. Run: kernel script p2_estimate.tcl.
+     - The reference manual now says that the leak is about what is left at the full reach, from 0.8 to 1 times it, and that the frame mesh itself moves a pair by about 0.05 %. The cut is not moved to a frame edge.
+     - doc/method.rst, Finite chips; tests/bottom.test, bottom-3.1 to bottom-3.4.
+   * - 54
+     - medium
+     - The run time grows far beyond the doubled solve that the reference manual gives, because the explicit images grow with the frames' lateral extent. For the 250 um pair on epi20_7um_b1_t10 the images go from 242 to 2301 and the run from 7.9 s to 64.1 s (66 s on the 100 ohm cm bulk). The 500 um pair on the 1 and 100 ohm cm bulks did not finish within a 60 s cap, where 0978faa took 33 s on the 0.05 ohm cm bulk. With a die 300 um past 3T around the 40 um pair the run is 15.8 s against 2.0 s with the die at 3T. Runs: bin/extract.tcl in both trees, kernel script p1_dieclip.tcl.
+     - The reference manual gives the measured times of this row. The far form of finding 50 is not built.
+     - doc/method.rst, Finite chips; proof/results/extraction_report.txt.
+   * - 55
+     - low
+     - Where a die clips the bottom between half and the full reach on every side, the bottom is complete and nothing leaks, but the reduced network still drops the panels past R/2 and reports a leak. The 40 um pair on epi20_7um_b1_t10 with the die 200, 300 and 500 um past 3T reports 0.0064 %, 0.029 % and 0.0091 %, while the die at 150 reports 0. The values are far under the limit, but a tight channel of die could be refused for no error. Run: kernel script p1_dieclip.tcl.
+     - Not changed, because the values are under a thirtieth of the limit.
+     - none.
+   * - 56
+     - low
+     - The pair leak is a change in the two-terminal resistances with every other contact floating. The coupling through a grounded guard moves more. For a, a 5 x 40 um guard and b 100 um apart on epi20_7um_b1_t10, the transfer resistance from a to b with the guard and b grounded moves 0.085 % from span reach 4 to 8 while R_ab moves 0.041 %. The pair leaks are 0.044 % (a-b) and 0.015 % (a-guard) at span reach 4. Run: kernel script p4_guard.tcl.
+     - The reference manual says that the leak bounds the two-terminal figures and that transfer figures through a grounded contact can move about twice as much.
+     - doc/method.rst, Finite chips.
 
 Checked and found sound in this review, by runs: finding 36 reproduced on rebuilt kernels; every held-out and tuning pair of epi22_bulk3p5 against the committed meshes as documented; a contact 0 to 1 um from a wall against the mirrored contact within 0.0002 %; a transposed, mirrored and shifted geometry giving identical resistances; the refusals of contacts outside or across a wall by the extractor and the proof reader; the point form for every image moving the proof pairs by at most 0.05 %; 4,361 elements in a die in 14.9 s on 2 cores. By reading: the radial tables stay within their reach, the stop rule of the geometric series, the mirror planes of the mesh, and the bottom blocks, slopes and 1/2 term with images.
 
+The rows from 50 were found by a fresh review of the frames of the insulating bottom and its pair leak (runs of 2026-12-23). Checked and found sound (throw-away kernel scripts of the review, no held-out geometry run): the 40 um pair with a die 0.001 to 500 um past 3T, which clips the frames into slivers and gives a continuous resistance (30776.4 down to 30115.5 ohm) and a leak of 0 while the die lies inside half the reach; a pair 70 um apart on the 300 um chip with no frames (pair leak 0.0002 %, under 0.0001 % left) and a close pair on the 10 um chip (0.0010 % against 0.0004 %); the asymmetry, 2.64e-2 on every run in both trees and recorded from the full network only; the refusal path of extract_substrate, which errors before anything is written.

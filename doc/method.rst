@@ -115,7 +115,7 @@ The normal derivative of an image at depth d is its depth derivative. Its integr
 
 between the corners. Between a surface observer and a bottom panel the slope carries :math:`\rho_1 / 2\pi\rho_N`, and between two bottom panels :math:`1 / 4\pi`. The direct term contributes only the 1/2 of the bottom's own row. A bottom panel far from its observer takes the point form, and the sum over the images at a lateral distance is read from a table of the image sum and its slope in the lateral distance (cubic Hermite, with a step of 1/32 of the shallowest image).
 
-The bottom covers the contacts' bounding box and 3T beyond it on a tensor grid. Over the box its panels are at most under_fraction times T/4, and beyond it they grow by half each step to at most T/4 (design review, finding 4). Past 3T the bottom carries on in frames around the box out to span_reach times the diagonal of the box, where that is farther. The frames' distances from the box grow by one ratio of at most 1 + growth, evened out so that the last frame ends exactly at the far reach, and each side of a frame is cut into panels about as long as the frame is wide. The element count of the frames therefore grows with the logarithm of the reach. tcl/ubiety/parameters.tcl holds span_reach and growth with the tuning run that chose them. Where there is a die, frame panels are cut at its walls and those outside it are dropped. With P over every element and
+The bottom covers the contacts' bounding box and 3T beyond it on a tensor grid. Over the box its panels are at most under_fraction times T/4, and beyond it they grow by half each step to at most T/4 (design review, finding 4). Past 3T an insulating bottom carries on in frames around the box out to span_reach times the diagonal of the box, where that is farther. The far reach stops at the farthest die wall, and it is halved, at most 16 times, until the bottom's image series fit NIMAGES. A frame narrower than T/4 is not built. The frames' distances from the box grow by one ratio of at most 1 + growth, evened out so that the last frame ends exactly at the far reach, and each side of a frame is cut into panels about as long as the frame is wide. The element count of the frames therefore grows with the logarithm of the reach. tcl/ubiety/parameters.tcl holds span_reach and growth with the tuning run that chose them. Where there is a die, frame panels are cut at its walls and those outside it are dropped. With P over every element and
 
 .. math::
 
@@ -141,9 +141,9 @@ The element budget of the 300 um backside chip is 2,500 elements. Its largest pr
      - every bottom element belongs to the contact named backside: :math:`Y = F^T P^{-1} H F` over the contacts and the backside
      - backside, with the virtual reference joined to it
 
-An insulating chip has no reference. Its contact pairs are the figures that count. Past the bottom's reach the semispace carries on below the chip, so a pair's current can pass below the bottom, and the pair comes out low (design review, finding 27). In a thin slab the region past a reach R acts as a short around the contacts, whose effect on a pair a distance d apart falls about as (d/R)^2. That is why the reach grows with the contacts' span and not with T alone. The network of an insulating chip is solved twice, once with every bottom panel and once with only those that reach inside the box grown by half the bottom's reach. The change of each pair's two-terminal resistance between the two is the pair's leak. Since the reach effect falls as the square of the reach, the leak is about three times what is left at the full reach. extract_substrate refuses an insulating geometry in which any pair leaks more than leak_limit (1 %), with the pair and its figure, and writes nothing. The second solve roughly doubles the solve time of an insulating chip.
+An insulating chip has no reference. Its contact pairs are the figures that count. Past the bottom's reach the semispace carries on below the chip, so a pair's current can pass below the bottom, and the pair comes out low (design review, finding 27). In a thin slab the region past a reach R acts as a short around the contacts, whose effect on a pair a distance d apart falls about as (d/R)^2. That is why the reach grows with the contacts' span and not with T alone. The network of an insulating chip is solved twice, once with every bottom panel and once with only those that reach inside the box grown by half the bottom's reach. The change of each pair's two-terminal resistance between the two is the pair's leak. The shorter bottom ends at the outer edge of the frame that straddles half the reach, near 0.7 of it, so the leak is about what is left at the full reach, from 0.8 to 1 times it (design review, finding 53). extract_substrate refuses an insulating geometry in which any pair leaks more than leak_limit (1 %), with the pair and its figure, and writes nothing. The leak bounds the two-terminal figures. A transfer figure through a grounded contact can move about twice as much, and past a span reach of 8 the frame panels themselves move a pair by about 0.05 %. The frames make the bottom's image series reach deeper, and with the second solve a pair 250 um apart on the 10 um chip took 64 s against 8 s with no frames (design review, finding 54).
 
-The share of each contact's short-circuit current that reaches the virtual reference is reported as well. It is no bound on the pair error, because in a slab it falls only as the inverse logarithm of the reach: a uniform 5 um chip with two 5 um squares 40 um apart has a short-circuit leak of 58 % and a pair within 0.6 % of the exact series of the same slab at a span reach of 8, where its pair leak is 0.05 % (tests/kernel.test, kernel-10.19, and the probe of 2026-12-23 that preceded it). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way. The frames apply to a backside chip too, although on the 300 um backside chip the 3T of the tensor grid is the farther reach for every proof geometry.
+The share of each contact's short-circuit current that reaches the virtual reference is reported as well. It is no bound on the pair error, because in a slab it falls only as the inverse logarithm of the reach: a uniform 5 um chip with two 5 um squares 40 um apart has a short-circuit leak of 58 % and a pair within 0.6 % of the exact series of the same slab at a span reach of 8, where its pair leak is 0.05 % (0.74 % and 0.16 % at the span reach of 4 that the tuning run chose) (tests/kernel.test, kernel-10.19, and the probe of 2026-12-23 that preceded it). On a backside chip the potential at infinity is the backside's, so the virtual reference is joined to the backside, and the leak before that step is reported the same way. A backside chip has no frames, because past the reach its semispace ends at the backside's potential anyway.
 
 Die walls
 ---------

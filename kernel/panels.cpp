@@ -135,7 +135,7 @@ std::vector<double> divide_bottom(double low, double high, double thickness, dou
 }
 
 std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
-                                  double growth)
+                                  double growth, double narrowest)
 {
     if (!std::isfinite(x1) || !std::isfinite(y1) || !std::isfinite(x2) || !std::isfinite(y2) ||
         !std::isfinite(near) || !std::isfinite(far) || !std::isfinite(growth))
@@ -147,14 +147,21 @@ std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, do
     if (!(growth > 0.0) || growth > 4.0)
         throw std::runtime_error("bottom_frames: the growth must lie in (0, 4]");
 
+    if (!std::isfinite(narrowest) || narrowest < 0.0)
+        throw std::runtime_error("bottom_frames: the narrowest frame must not be negative");
+
+    // a far reach just past the near one gives no frame rather than a sliver
     std::vector<double> panels;
-    if (!(far > near * (1.0 + slack)))
+    if (!(far > near * (1.0 + slack)) || far - near < narrowest)
         return panels;
 
-    // frame distances from the box grow by one ratio, evened out to end at far
+    // frame distances from the box grow by one ratio, evened out to end at far,
+    // with the first frame no narrower than narrowest
     double steps = std::ceil(std::log(far / near) / std::log1p(growth) * (1.0 - slack));
     if (steps > most_panels)
         throw std::runtime_error("bottom_frames: more than a million frames");
+    while (steps > 1.0 && near * (std::pow(far / near, 1.0 / steps) - 1.0) < narrowest)
+        steps -= 1.0;
     double ratio = std::pow(far / near, 1.0 / steps);
 
     auto cut = [&panels](double a1, double b1, double a2, double b2, bool along_x, double size) {

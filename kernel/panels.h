@@ -19,7 +19,7 @@ std::vector<double> divide_bottom(double low, double high, double thickness, dou
 // frame of panels about as long as the frame is wide at each distance, which
 // grows by at most growth times itself from frame to frame; four numbers each
 std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
-                                  double growth);
+                                  double growth, double narrowest = 0.0);
 
 // edges cut to the span from low to high, which become the first and last
 // edge; an end panel under a quarter of its neighbour joins it

@@ -508,8 +508,30 @@ std::vector<double> Substrate::contacts_box() const
 
 double Substrate::bottom_reach() const
 {
-    std::vector<double> box = contacts_box();
-    return std::max(reach_ * chip_thickness_, span_reach_ * std::hypot(box[2] - box[0], box[3] - box[1]));
+    return std::max(reach_ * chip_thickness_, far_reach_);
+}
+
+// The far reach is span_reach contact diagonals, cut back to the die walls and
+// halved, at most 16 times, until the bottom's image series fits NIMAGES; a pair
+// that the shorter reach leaves leaking is refused by its leak.
+double Substrate::fitted_far_reach(const std::vector<double>& box) const
+{
+    double near = reach_ * chip_thickness_;
+    double far = span_reach_ * std::hypot(box[2] - box[0], box[3] - box[1]);
+    if (die_set_)
+        far = std::min(far, std::max({box[0] - die_x1_, box[1] - die_y1_, die_x2_ - box[2], die_y2_ - box[3]}));
+    for (int halving = 0; halving <= 16 && far > near; ++halving, far *= 0.5) {
+        double lateral = std::hypot(box[2] - box[0] + 2.0 * far, box[3] - box[1] + 2.0 * far);
+        try {
+            build_images(thicknesses_, resistivities_, lateral, Path::transfer, chip_thickness_);
+            build_images(thicknesses_, resistivities_, lateral, Path::bottom, chip_thickness_);
+            return far;
+        } catch (const std::runtime_error& error) {
+            if (std::string(error.what()).find("needs more than") == std::string::npos)
+                throw;
+        }
+    }
+    return 0.0;
 }
 
 void Substrate::build_bottom()
@@ -519,10 +541,11 @@ void Substrate::build_bottom()
     std::vector<double> edges_x = divide_bottom(x1, x2, chip_thickness_, under_fraction_, reach_);
     std::vector<double> edges_y = divide_bottom(y1, y2, chip_thickness_, under_fraction_, reach_);
 
-    // frames of growing panels carry the bottom on to its far reach
+    // frames of growing panels carry an insulating bottom on to its far reach;
+    // under a backside the semispace past the reach ends at the backside anyway
     double near = reach_ * chip_thickness_;
-    double far = span_reach_ * std::hypot(x2 - x1, y2 - y1);
-    std::vector<double> frames = bottom_frames(x1, y1, x2, y2, near, far, growth_);
+    far_reach_ = bottom_ == "insulating" ? fitted_far_reach(box) : 0.0;
+    std::vector<double> frames = bottom_frames(x1, y1, x2, y2, near, far_reach_, growth_, 0.25 * chip_thickness_);
 
     // a die ends the bottom at its walls, where the bottom's own images carry on
     if (die_set_) {
@@ -1009,6 +1032,12 @@ int Substrate::bottom_count() const
 {
     require_extracted();
     return int(elements_.size() - top_count_);
+}
+
+double Substrate::far_reach() const
+{
+    require_extracted();
+    return far_reach_;
 }
 
 double Substrate::chip_thickness() const

@@ -40,7 +40,7 @@ public:
     // the bottom of a finite chip reaches reach chip thicknesses beyond the
     // contacts, and span_reach times the diagonal of their box where that is
     // farther, with panels growing by growth times their distance out there
-    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 8.0,
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 4.0,
                                    double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
 
@@ -58,6 +58,9 @@ public:
     std::string contact_name(int index) const;
     int element_count() const;
     int bottom_count() const;
+
+    // how far past the contacts' box the frames of an insulating bottom reach
+    double far_reach() const;
     std::string bottom() const { return bottom_; }
     double chip_thickness() const;
 
@@ -122,6 +125,7 @@ private:
     Eigen::MatrixXd insulating_admittance(const std::vector<std::size_t>& bottoms, bool record) const;
     std::vector<double> contacts_box() const;
     double bottom_reach() const;
+    double fitted_far_reach(const std::vector<double>& box) const;
     void solve_backside();
     void set_admittance(const Eigen::MatrixXd& grouped);
 
@@ -133,8 +137,9 @@ private:
     bool stack_set_ = false;
     double under_fraction_ = 0.8;
     double reach_ = 3.0;
-    double span_reach_ = 8.0;
+    double span_reach_ = 4.0;
     double growth_ = 0.5;
+    double far_reach_ = 0.0;
 
     int panels_across_ = 8;
     double grading_ = 1.5;

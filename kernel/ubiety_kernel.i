@@ -68,7 +68,7 @@ public:
     void set_stack(const std::vector<double>& thicknesses, const std::vector<double>& resistivities,
                    const std::string& bottom);
     void set_discretisation(int panels_across, double grading, double largest_fraction);
-    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 8.0,
+    void set_bottom_discretisation(double under_fraction, double reach = 3.0, double span_reach = 4.0,
                                    double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void set_die(double x1, double y1, double x2, double y2);
@@ -90,6 +90,7 @@ public:
     double two_terminal(int from, int to) const;
     double direct(int from, int to) const;
     double pair_leak(int from, int to) const;
+    double far_reach() const;
     double short_circuit(int node) const;
     std::vector<double> images(double lateral = 0.0) const;
     std::vector<double> tail(double lateral = 0.0) const;
@@ -108,7 +109,7 @@ double rect_slope(double x1, double y1, double x2, double y2, double x, double y
 std::vector<double> divide_bottom(double low, double high, double thickness, double under_fraction,
                                   double reach = 3.0);
 std::vector<double> bottom_frames(double x1, double y1, double x2, double y2, double near, double far,
-                                  double growth);
+                                  double growth, double narrowest = 0.0);
 std::vector<double> clip_edges(const std::vector<double>& edges, double low, double high);
 
 }

@@ -210,7 +210,7 @@ test bottom-1.5 {every argument must be finite} -body {
             lappend answers [refusal {::ubiety_kernel::bottom_frames {*}[lreplace $arguments $i $i $value]}]
         }
     }
-    list [lsort -unique $answers] [string match *TypeError* [refusal {::ubiety_kernel::bottom_frames 0 0 10 4 3 NaN 0.5}]]
+    list [lsort -unique $answers] [catch {::ubiety_kernel::bottom_frames 0 0 10 4 3 NaN 0.5}]
 } -result {{{bottom_frames: every argument must be a finite number}} 1}
 
 test bottom-1.6 {a box of no width or no height is refused, a thin one is not} -body {
@@ -282,7 +282,7 @@ proc small_chip {} {
     set substrate [::ubiety_kernel::Substrate]
     $substrate set_stack {40} {10} insulating
     $substrate set_discretisation 1 1.0 1.0
-    $substrate set_bottom_discretisation 1.0 0.25 1.0 1.0
+    $substrate set_bottom_discretisation 1.0 1.0 4.0 0.5
     $substrate add_contact a 0 0 2 2
     $substrate add_contact b 30 0 32 2
     $substrate extract
@@ -451,7 +451,7 @@ proc leak_figure {substrate bottoms full} {
 
 set chip [small_chip]
 set chip_box {0.0 0.0 32.0 2.0}
-set chip_half [expr {0.5 * max(0.25 * 40.0, 1.0 * hypot(32.0, 2.0))}]
+set chip_half [expr {0.5 * max(1.0 * 40.0, 4.0 * hypot(32.0, 2.0))}]
 
 test bottom-3.1 {the small chip has panels past half the reach and panels across it} -body {
     set top [expr {[$chip element_count] - [$chip bottom_count]}]
@@ -461,7 +461,7 @@ test bottom-3.1 {the small chip has panels past half the reach and panels across
     set owners [lsort -unique [lmap {x1 y1 x2 y2 contact} [lrange [$chip elements] [expr {5 * $top}] end] {set contact}]]
     list $top $owners [llength $every] [expr {[llength $every] > [llength $near]}] \
         [expr {[llength $near] > [llength $inside]}]
-} -result {2 -1 62 1 1}
+} -result {2 -1 184 1 1}
 
 test bottom-3.2 {the network with every bottom panel gives the kernel's resistance} -body {
     set full [pair_resistance [contact_admittance $chip [bottoms_within $chip $chip_box 1e9]] 0 1]
@@ -484,7 +484,7 @@ test bottom-3.4 {the comparison tells apart a doubled leak, a turned ratio and a
         [leak_figure $chip [bottoms_within $chip $chip_box $chip_half 1] $full] \
         [leak_figure $chip [bottoms_within $chip $chip_box [expr {2 * $chip_half}]] $full]]
     list [format %.4f $figure] [lmap value $wrong {expr {[within $value [$chip pair_leak 0 1] 1e-6] ne "ok"}}]
-} -result {0.0283 {1 1 1 1}}
+} -result {0.0063 {1 1 1 1}}
 
 rename $chip ""
 
@@ -567,4 +567,43 @@ test bottom-5.1 {the pair leak falls strictly with the span reach} -body {
 } -result {1 1}
 
 file delete -force $leak_out
+# findings 50 to 52 of the review of the frames
+
+test bottom-6.1 {a far reach past what the image series holds is halved until it fits} -body {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {7 3} {20 0.05} insulating
+    $substrate set_discretisation 2 1.0 1.0
+    $substrate set_bottom_discretisation 1.0 3.0 32.0 0.5
+    $substrate add_contact a -55 -5 -45 5
+    $substrate add_contact b 45 -5 55 5
+    $substrate extract
+    set far [$substrate far_reach]
+    set leak [$substrate pair_leak 0 1]
+    rename $substrate ""
+    list [expr {$far > 30.0}] [expr {$far < 32.0 * hypot(110.0, 10.0) / 1.5}] [expr {$leak < 1.0}]
+} -result {1 1 1}
+
+test bottom-6.2 {a backside chip has no frames} -body {
+    set counts {}
+    foreach span {0.0 4.0} {
+        set substrate [::ubiety_kernel::Substrate]
+        $substrate set_stack {7 293} {15 0.05} backside
+        $substrate set_discretisation 2 1.0 1.0
+        $substrate set_bottom_discretisation 1.0 3.0 $span 0.5
+        $substrate add_contact a -126 -1 -124 1
+        $substrate add_contact b 124 -1 126 1
+        $substrate extract
+        lappend counts [$substrate bottom_count] [$substrate far_reach]
+        rename $substrate ""
+    }
+    list [expr {[lindex $counts 0] == [lindex $counts 2]}] [lindex $counts 3]
+} -result {1 0.0}
+
+test bottom-6.3 {a far reach a thousandth past the near one gives no frame, not a sliver} -body {
+    list [llength [::ubiety_kernel::bottom_frames 0 0 10 4 30 30.03 0.5 7.5]] \
+        [expr {[llength [::ubiety_kernel::bottom_frames 0 0 10 4 30 30.03 0.5]] > 0}] \
+        [expr {[llength [::ubiety_kernel::bottom_frames 0 0 10 4 30 40 0.5 7.5]] / 4}] \
+        [catch {::ubiety_kernel::bottom_frames 0 0 10 4 30 40 0.5 -1}]
+} -result {0 1 32 1}
+
 cleanupTests

@@ -9,11 +9,12 @@ namespace eval ::ubiety::parameters {
     # "tclsh scripts/tune_bottom.tcl" of 2026-12-23 on the tuning geometries
     # of the finite stacks (results/tuning)
     variable under_fraction 0.8
-    # the bottom reaches this many chip thicknesses beyond the contacts, and
-    # span_reach times the diagonal of their box where that is farther, with
-    # panels there of growth times their distance from the box
+    # the bottom reaches this many chip thicknesses beyond the contacts, and an
+    # insulating one span_reach times the diagonal of their box where that is
+    # farther, in frames that grow by growth; span_reach and growth were chosen
+    # by "tclsh scripts/tune_bottom.tcl" of 2026-12-23 (results/tuning)
     variable bottom_reach 3.0
-    variable span_reach 8.0
+    variable span_reach 4.0
     variable growth 0.5
     # percent change of a pair's resistance, when the bottom of an insulating
     # chip ends at half its reach, past which extract_substrate refuses the pair
