@@ -6,23 +6,22 @@ The figures on this page come from runs on commit 476d73c on 2026-12-23 with ngs
 Error histogram
 ---------------
 
-``OMP_NUM_THREADS=2 tclsh proof/histogram.tcl`` on commit e1ce03f, 2026-12-23: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
+``OMP_NUM_THREADS=1 UBIETY_WORKERS=6 tclsh proof/histogram.tcl`` on commit 968ba4e, 2026-12-23: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
 
 ::
 
     error % bin        pairs
-    [-3.0, -2.5)       2
     [-2.5, -2.0)       12
     [-2.0, -1.5)       7
     [-1.5, -1.0)       4
     [-1.0, -0.5)       30
     [-0.5, +0.0)       32
-    [+0.0, +0.5)       57
-    [+0.5, +1.0)       63
-    [+1.0, +1.5)       20
-    [+1.5, +2.0)       5
-    [+2.0, +2.5)       2
-    pairs: 234, unreachable: 0
+    [+0.0, +0.5)       58
+    [+0.5, +1.0)       71
+    [+1.0, +1.5)       21
+    [+1.5, +2.0)       8
+    [+2.0, +2.5)       3
+    pairs: 246, unreachable: 0
     families: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_b0p05_open, epi20_7um_b0p05_t10, epi20_7um_b0p05_t300, epi20_7um_b1_open, epi20_7um_b1_t10, epi20_7um_b1_t300, epi20_7um_b100_open, epi20_7um_b100_t10, epi20_7um_b100_t300, epi22_bulk3p5
     worst of uniform15: uniform15/strips_d30 c1-c2, extractor 2267.47 ohm, mesh 2243.62 ohm, error +1.063%
     worst of epi7_p0p05: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
@@ -31,15 +30,15 @@ Error histogram
     worst of epi20_7um_b0p05_t10: epi20_7um_b0p05_t10/cell_three c2-c3, extractor 143486 ohm, mesh 141965 ohm, error +1.072%
     worst of epi20_7um_b0p05_t300: epi20_7um_b0p05_t300/cell_three c2-c3, extractor 143485 ohm, mesh 141976 ohm, error +1.062%
     worst of epi20_7um_b1_open: epi20_7um_b1_open/cell_pair_unequal c2-reference, extractor 75786.5 ohm, mesh 75188.8 ohm, error +0.795%
-    worst of epi20_7um_b1_t10: epi20_7um_b1_t10/strips_d30 c1-c2, extractor 2145.68 ohm, mesh 2206.88 ohm, error -2.773%
+    worst of epi20_7um_b1_t10: epi20_7um_b1_t10/cell_three c2-c3, extractor 143534 ohm, mesh 142013 ohm, error +1.071%
     worst of epi20_7um_b1_t300: epi20_7um_b1_t300/cell_three c2-c3, extractor 143508 ohm, mesh 141999 ohm, error +1.063%
     worst of epi20_7um_b100_open: epi20_7um_b100_open/cell_pair_unequal c2-reference, extractor 83695.1 ohm, mesh 82049.9 ohm, error +2.005%
-    worst of epi20_7um_b100_t10: epi20_7um_b100_t10/strips_d30 c1-c2, extractor 6277.51 ohm, mesh 6454.68 ohm, error -2.745%
+    worst of epi20_7um_b100_t10: epi20_7um_b100_t10/strips_d30 c1-c2, extractor 6588.07 ohm, mesh 6454.68 ohm, error +2.066%
     worst of epi20_7um_b100_t300: epi20_7um_b100_t300/strips_d30 c1-c2, extractor 4909.17 ohm, mesh 4829.05 ohm, error +1.659%
     worst of epi22_bulk3p5: epi22_bulk3p5/fig5_sides0 c1-c2, extractor 3859.72 ohm, mesh 3781.07 ohm, error +2.080%
-    worst: epi20_7um_b1_t10/strips_d30 c1-c2, extractor 2145.68 ohm, mesh 2206.88 ohm, error -2.773%
+    worst: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
 
-Every pair is within 5 %, the bound of the proof rows. The two pairs under -2.5 % are the paper-scale strips on the 10 um chip with bulks of 1 and 100 ohm cm, where the bottom's reach of 3T lets current leak (design review, finding 27). Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. Of epi22_bulk3p5, the pairs over +1.5 % are the strips with walls on their outer edges (fig5_sides0, +2.08 %) or 2.5 um away (fig5_d2p5, +1.99 %) and cell_pair_narrow (+1.53 %), in a die 8 um wide.
+Every pair is within 5 %, the bound of the proof rows. The run came after the far reach of an insulating bottom (doc/method.rst, Finite chips), and it holds the twelve new held-out pairs of the 10 um chips, 40 to 120 um apart. The strips of the paper's Figure 4 on the 10 um chip, which were -2.77 % and -2.75 % with the bottom ending at 3T on the 1 and 100 ohm cm bulks, are now +0.46 % and +2.07 %. The 10 um and 300 um chips' worst pairs of +2.07 % and +1.66 % on the 100 ohm cm bulk are both the strips, as is the open stack's +1.53 % on that bulk, so they follow the mesh of that bulk rather than the bottom. Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. Of epi22_bulk3p5, the pairs over +1.5 % are the strips with walls on their outer edges (fig5_sides0, +2.08 %) or 2.5 um away (fig5_d2p5, +1.99 %) and cell_pair_narrow (+1.53 %), in a die 8 um wide.
 
 Benches
 -------

@@ -40,3 +40,20 @@ Each candidate (under_fraction, bottom reach in chip thicknesses) extracts every
     0.8 6.0          4646      4.675            1.485            1.325
 
 The chosen under_fraction, 0.8, is frozen in tcl/ubiety/parameters.tcl with the reach of 3T. The panels over the contacts barely matter on these geometries (at most 0.006 % between 0.5 and 1.0). Doubling the reach moves a pair by up to 1.5 % and leaves the worst error against the mesh where it is. The effect of the reach on the held-out strips of the 10 um chip is in the Figure 4 comparison and in design review finding 27.
+
+Far reach of an insulating bottom
+---------------------------------
+
+Run: ``tclsh scripts/tune_bottom.tcl`` on commit ce1154e with its candidates widened to the frames of the bottom, 2026-12-23, with OMP_NUM_THREADS=4 while helpers shared the machine. It read the tuning geometries of the finite families alone, which now include strips_d60 and squares10_d100 on the three 10 um epi20_7um chips, pairs six and ten chip thicknesses apart, and the committed meshes of every tuning geometry.
+
+Each candidate is (under_fraction, reach in chip thicknesses, span reach, growth), and the finest set is (0.65, 3, 8, 0.25). The columns are those of the run above. A set with no far reach, the bottom of the first release, is shown and not chosen.
+
+::
+
+    candidate            elements    seconds largest change % worst mesh error %
+    0.8 3.0 4 0.5            6300     32.299            0.413            2.305
+    0.8 3.0 8 0.5            6356     40.315            0.314            2.305
+    0.8 3.0 4 0.25           6820     35.930            0.156            2.305
+    0.8 3.0 0 0.5            6080     18.020            8.206            6.795
+
+The rule of scripts/tune_pick.tcl chose span reach 4 and growth 0.5, which tcl/ubiety/parameters.tcl holds. With no far reach the pairs far apart move by 8.2 % and reach 6.8 % against the mesh. With any of the candidates the worst pair against the mesh is 2.3 %, the same for all of them. The run was made before the review of the frames (design review, findings 50 to 52), whose changes leave these geometries' frames as they were, since all of them lie within NIMAGES and none has a die or a backside in reach of the frames.
