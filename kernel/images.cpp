@@ -399,8 +399,12 @@ void settle_several(const std::vector<Term>& terms, const Series& resonance, dou
 
     // complete terms past the explicit ones, as they are
     double sums[4] = {0.0, 0.0, 0.0, 0.0};
+    tail.window_weights.clear();
+    tail.window_depths.clear();
     for (std::size_t i = explicit_count; i < terms.size(); ++i) {
         double depth = terms[i].depth;
+        tail.window_weights.push_back(terms[i].coefficient);
+        tail.window_depths.push_back(depth);
         double term = terms[i].coefficient / depth;
         sums[0] += term;
         sums[1] += term / depth;
@@ -555,6 +559,70 @@ ImageSet build_upward_images(const std::vector<double>& thicknesses,
     SeriesLimits limits = limits_for(thicknesses, lateral, depth);
     return settle_images(upward_series(thicknesses, resistivities, depth, limits),
                          resonance(thicknesses, resistivities), lateral, false);
+}
+
+namespace {
+
+// one term w / sqrt(rho^2 + d^2), or w d / (rho^2 + d^2)^(3/2), and its rho derivative
+inline void add_term(double weight, double depth, double rho, bool slope, double& value, double& derivative)
+{
+    double squared = rho * rho + depth * depth;
+    double root = std::sqrt(squared);
+    if (slope) {
+        double term = weight * depth / (squared * root);
+        value += term;
+        derivative -= 3.0 * term * rho / squared;
+    } else {
+        double term = weight / root;
+        value += term;
+        derivative -= term * rho / squared;
+    }
+}
+
+}
+
+double tail_at(const Tail& tail, double rho, bool slope, double& derivative)
+{
+    if (!std::isfinite(rho) || !(rho > 0.0))
+        throw std::runtime_error("tail_at: the lateral distance must be positive, got " + describe(rho));
+    double value = 0.0;
+    derivative = 0.0;
+    for (std::size_t i = 0; i < tail.window_weights.size(); ++i)
+        add_term(tail.window_weights[i], tail.window_depths[i], rho, slope, value, derivative);
+
+    // the remainder of a sequence from term n on is at most its size |a| |r|^n
+    // over (1 - |r|) times the largest factor that a term at depth d_n or deeper
+    // can take, 1 / d_n for the potential and 1 / d_n^2 for the slope
+    double bound = 1e-13 / (slope ? rho * rho : rho);
+    auto sequence = [&](std::complex<double> amplitude, std::complex<double> ratio) {
+        double size = std::abs(ratio);
+        if (!(size < 1.0))
+            throw std::runtime_error("tail_at: a tail sequence of ratio size " + describe(size) +
+                                     " does not converge");
+        std::complex<double> power = amplitude;
+        double magnitude = std::abs(amplitude);
+        for (long n = 1;; ++n) {
+            double depth = tail.offset + double(tail.last_index + n) * tail.step;
+            power *= ratio;
+            magnitude *= size;
+            double reach = slope ? 1.0 / (depth * depth) : 1.0 / depth;
+            if (magnitude * reach <= bound * (1.0 - size))
+                break;
+            if (n > most_tail_terms)
+                throw std::runtime_error("tail_at: the tail needs more than " + std::to_string(most_tail_terms) +
+                                         " terms of a sequence of ratio size " + describe(size) + " at " +
+                                         describe(rho) + " um");
+            add_term(power.real(), depth, rho, slope, value, derivative);
+        }
+    };
+    if (tail.c != 0.0) {
+        // c r^n from n = last_index + 1 on
+        sequence(tail.c * std::pow(tail.r, double(tail.last_index)), tail.r);
+    } else {
+        for (std::size_t i = 0; i < tail.ratios.size(); ++i)
+            sequence(tail.amplitudes[i], tail.ratios[i]);
+    }
+    return value;
 }
 
 double image_sum(const ImageSet& images, double rho, bool with_tail)

@@ -26,6 +26,10 @@ struct Tail {
     double a3 = 0.0;
     std::vector<std::complex<double>> ratios;
     std::vector<std::complex<double>> amplitudes;
+    // the complete terms between the explicit ones and the sequences of a tail
+    // of several sequences, as they are
+    std::vector<double> window_weights;
+    std::vector<double> window_depths;
 };
 
 // source and observer planes of an image series: both on the surface, the
@@ -50,6 +54,13 @@ ImageSet build_images(const std::vector<double>& thicknesses,
 // the transfer images times 2 rho_1 / rho_last
 ImageSet build_upward_images(const std::vector<double>& thicknesses,
                              const std::vector<double>& resistivities, double lateral, double depth);
+
+// The tail summed term by term at a lateral distance rho, where its expansion
+// in rho^2 no longer holds: with slope false the sum of w / sqrt(rho^2 + d^2),
+// with slope true the sum of w d / (rho^2 + d^2)^(3/2), and in derivative its
+// derivative in rho. Each sequence is summed until a bound on its remainder
+// falls under 1e-13 of the first image's term, at most 1,000,000 terms.
+double tail_at(const Tail& tail, double rho, bool slope, double& derivative);
 
 // sum of w_n / sqrt(rho^2 + d_n^2) plus the tail, without the rho_1 / (2 pi) factor
 double image_sum(const ImageSet& images, double rho, bool with_tail);

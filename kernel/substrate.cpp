@@ -77,24 +77,115 @@ Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep)
     return result;
 }
 
-namespace {
+namespace detail {
+
+// a smooth function of the lateral distance past the near zone, tabulated on
+// a grid of 32 points per factor e of the distance with its slope, and read
+// back by cubic Hermite interpolation in the logarithm of the distance
+class LogTable {
+public:
+    LogTable() = default;
+
+    // function(rho, derivative) returns the value and sets the rho derivative
+    template <typename Function>
+    LogTable(double from, double to, Function function) : from_(from), to_(to)
+    {
+        if (!std::isfinite(from) || !std::isfinite(to) || !(from > 0.0) || !(to >= from))
+            throw std::runtime_error("far table from " + describe(from) + " to " + describe(to) +
+                                     " um: needs 0 < from <= to");
+        first_ = std::log(from);
+        std::size_t count = std::size_t(std::ceil((std::log(to) - first_) / step)) + 2;
+        values_.resize(count);
+        slopes_.resize(count);
+        for (std::size_t i = 0; i < count; ++i) {
+            double rho = std::exp(first_ + double(i) * step);
+            double derivative = 0.0;
+            values_[i] = function(rho, derivative);
+            slopes_[i] = rho * derivative;
+        }
+    }
+
+    bool empty() const { return values_.empty(); }
+
+    double operator()(double rho) const
+    {
+        if (values_.empty() || !(rho >= from_ * (1.0 - 1e-12)) || !(rho <= to_ * (1.0 + 1e-12)))
+            throw std::runtime_error("far table read at " + describe(rho) + " um, outside its range from " +
+                                     describe(from_) + " to " + describe(to_) + " um");
+        double position = std::max(0.0, (std::log(rho) - first_) / step);
+        std::size_t i = std::min(std::size_t(position), values_.size() - 2);
+        double t = position - double(i);
+        double t2 = t * t;
+        double t3 = t2 * t;
+        return (2.0 * t3 - 3.0 * t2 + 1.0) * values_[i] + (t3 - 2.0 * t2 + t) * step * slopes_[i] +
+               (-2.0 * t3 + 3.0 * t2) * values_[i + 1] + (t3 - t2) * step * slopes_[i + 1];
+    }
+
+private:
+    static constexpr double step = 1.0 / 32.0;
+    double from_ = 0.0, to_ = 0.0, first_ = 0.0;
+    std::vector<double> values_;
+    std::vector<double> slopes_;
+};
+
+// The first error thrown inside a parallel loop, kept and thrown again after
+// the loop, since an exception may not leave an OpenMP region.
+class LoopErrors {
+public:
+    template <typename Body>
+    void run(Body body)
+    {
+        try {
+            body();
+        } catch (const std::exception& error) {
+#pragma omp critical(ubiety_loop_errors)
+            {
+                if (!failed_) {
+                    failed_ = true;
+                    message_ = error.what();
+                }
+            }
+        }
+    }
+
+    void rethrow() const
+    {
+        if (failed_)
+            throw std::runtime_error(message_);
+    }
+
+private:
+    bool failed_ = false;
+    std::string message_;
+};
 
 // image sum of one top-surface source at a top-surface observer, the near
 // images integrated over the source and the rest in point form; the closed
 // tail is left to the caller
 class SurfaceKernel {
 public:
-    explicit SurfaceKernel(const ImageSet& images)
+    // past the lateral distance of the image set the tail is read from
+    // far_tail, the tail summed term by term, and a point source from far, the
+    // explicit images with that tail
+    SurfaceKernel(const ImageSet& images, const LogTable* far = nullptr, const LogTable* far_tail = nullptr)
         : images_(images), weights_(images.weights.data(), images.weights.size()),
-          depths_(images.depths.data(), images.depths.size()), depth_squared_(depths_.square())
+          depths_(images.depths.data(), images.depths.size()), depth_squared_(depths_.square()), far_(far),
+          far_tail_(far_tail), far_squared_(far && far_tail ? images.lateral * images.lateral : infinity)
     {
     }
 
-    double operator()(const Source& source, double x, double y, double near_squared, double& rho_squared) const
+    // explicit images alone, for the caller to add the tail; a source past the
+    // far radius and past near_squared is read whole from the far table and
+    // its tail is in, which whole tells
+    double operator()(const Source& source, double x, double y, double near_squared, double& rho_squared,
+                      bool& whole) const
     {
         double dx = x - 0.5 * (source.x1 + source.x2);
         double dy = y - 0.5 * (source.y1 + source.y2);
         rho_squared = dx * dx + dy * dy;
+        whole = rho_squared > far_squared_ && rho_squared > near_squared;
+        if (whole)
+            return (*far_)(std::sqrt(rho_squared));
         double area = (source.x2 - source.x1) * (source.y2 - source.y1);
         std::size_t total_count = images_.weights.size();
         double total = 0.0;
@@ -111,6 +202,8 @@ public:
 
     double tail(double rho_squared, double spread) const
     {
+        if (rho_squared > far_squared_)
+            return (*far_tail_)(std::sqrt(rho_squared));
         return images_.tail.a0 - images_.tail.a2 * (rho_squared + spread);
     }
 
@@ -119,8 +212,63 @@ private:
     Eigen::Map<const Eigen::ArrayXd> weights_;
     Eigen::Map<const Eigen::ArrayXd> depths_;
     Eigen::ArrayXd depth_squared_;
+    const LogTable* far_;
+    const LogTable* far_tail_;
+    double far_squared_;
 };
 
+}
+
+namespace detail {
+class PlaneKernel;
+}
+
+// the image sets and kernels of one extraction, shared by every ring of walls
+struct Substrate::FillContext {
+    ImageSet surface;
+    detail::LogTable surface_far;
+    detail::LogTable surface_tail;
+    std::unique_ptr<detail::SurfaceKernel> kernel;
+    ImageSet transfer;
+    ImageSet below;
+    std::unique_ptr<detail::PlaneKernel> across;
+    std::unique_ptr<detail::PlaneKernel> within;
+};
+
+double far_tail(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                double rho, bool slope)
+{
+    ImageSet images = build_images(thicknesses, resistivities, lateral);
+    double derivative = 0.0;
+    return tail_at(images.tail, rho, slope, derivative);
+}
+
+double far_table(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                 double from_rho, double to_rho, double rho)
+{
+    ImageSet images = build_images(thicknesses, resistivities, lateral);
+    const Tail& tail = images.tail;
+    detail::LogTable table(from_rho, to_rho,
+                           [&tail](double at, double& derivative) { return tail_at(tail, at, false, derivative); });
+    return table(rho);
+}
+
+int parallel_errors(int count, int failing)
+{
+    if (count < 0)
+        throw std::runtime_error("parallel_errors: the count must not be negative");
+    detail::LoopErrors errors;
+    int done = 0;
+#pragma omp parallel for schedule(dynamic, 1) reduction(+ : done)
+    for (int i = 0; i < count; ++i) {
+        errors.run([&] {
+            if (i == failing)
+                throw std::runtime_error("iteration " + std::to_string(i) + " failed");
+            ++done;
+        });
+    }
+    errors.rethrow();
+    return done;
 }
 
 Substrate::Substrate() = default;
@@ -271,23 +419,43 @@ void Substrate::check_die() const
     }
 }
 
-// Every source is mirrored in each of the four walls and in each of the four
-// corners, the first ring of the images of a box. The nearest walls alone are
-// exact for a half space and a quarter space, but leave out the images that
-// an observer across the die sees nearest (design review, finding 36).
-std::vector<Source> Substrate::sources_of(double x1, double y1, double x2, double y2) const
+// The walls of a die repeat every source as a lattice of images: in the cell
+// i along x, i even shifts the source by i die widths and i odd mirrors it in
+// the wall x1 and shifts it by i + 1 widths, and the same along y. Ring 0 is
+// the source itself, ring 1 its images in the four walls and the four corners
+// (design review, finding 36), and ring k the cells with max(|i|, |j|) = k.
+std::vector<Source> Substrate::sources_of(double x1, double y1, double x2, double y2, int first_ring,
+                                          int last_ring) const
 {
-    std::vector<Source> sources{{x1, y1, x2, y2}};
-    if (!die_set_)
+    std::vector<Source> sources;
+    if (!die_set_) {
+        if (first_ring == 0)
+            sources.push_back({x1, y1, x2, y2});
         return sources;
-
-    for (double wall : {die_x1_, die_x2_})
-        sources.push_back({2.0 * wall - x2, y1, 2.0 * wall - x1, y2});
-    for (double wall : {die_y1_, die_y2_})
-        sources.push_back({x1, 2.0 * wall - y2, x2, 2.0 * wall - y1});
-    for (double wall_x : {die_x1_, die_x2_})
-        for (double wall_y : {die_y1_, die_y2_})
-            sources.push_back({2.0 * wall_x - x2, 2.0 * wall_y - y2, 2.0 * wall_x - x1, 2.0 * wall_y - y1});
+    }
+    double width_x = die_x2_ - die_x1_;
+    double width_y = die_y2_ - die_y1_;
+    auto along = [](double a1, double a2, double wall, double width, long cell, double& b1, double& b2) {
+        if (cell % 2 == 0) {
+            b1 = a1 + double(cell) * width;
+            b2 = a2 + double(cell) * width;
+        } else {
+            b1 = 2.0 * wall - a2 + double(cell + 1) * width;
+            b2 = 2.0 * wall - a1 + double(cell + 1) * width;
+        }
+    };
+    for (int ring = std::max(0, first_ring); ring <= last_ring; ++ring) {
+        for (long j = -ring; j <= ring; ++j) {
+            for (long i = -ring; i <= ring; ++i) {
+                if (std::max(std::labs(i), std::labs(j)) != ring)
+                    continue;
+                Source source;
+                along(x1, x2, die_x1_, width_x, i, source.x1, source.x2);
+                along(y1, y2, die_y1_, width_y, j, source.y1, source.y2);
+                sources.push_back(source);
+            }
+        }
+    }
     return sources;
 }
 
@@ -305,21 +473,50 @@ std::vector<double> Substrate::wall_images(double x1, double y1, double x2, doub
     return values;
 }
 
-// diagonal of the box that holds the elements from first to last and every
-// image of theirs, which bounds every distance between them and their sources
-double Substrate::source_reach(std::size_t first, std::size_t last) const
+// diagonal of the box of the elements from first to last, which bounds every
+// distance between them
+double Substrate::elements_lateral(std::size_t first, std::size_t last) const
 {
     double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
     for (std::size_t i = first; i < last; ++i) {
         const Element& element = elements_[i];
-        for (const Source& source : sources_of(element.x1, element.y1, element.x2, element.y2)) {
-            x1 = std::min(x1, source.x1);
-            y1 = std::min(y1, source.y1);
-            x2 = std::max(x2, source.x2);
-            y2 = std::max(y2, source.y2);
-        }
+        x1 = std::min(x1, element.x1);
+        y1 = std::min(y1, element.y1);
+        x2 = std::max(x2, element.x2);
+        y2 = std::max(y2, element.y2);
     }
     return std::hypot(x2 - x1, y2 - y1);
+}
+
+// diagonal of the cells of the die out to a ring, which bounds the distance
+// from any point of the die to any image out to that ring
+double Substrate::ring_reach(int ring) const
+{
+    double cells = 2.0 * double(ring) + 1.0;
+    return cells * std::hypot(die_x2_ - die_x1_, die_y2_ - die_y1_);
+}
+
+void Substrate::set_wall_rings(double tolerance, int limit)
+{
+    if (!std::isfinite(tolerance) || !(tolerance > 0.0) || tolerance > 0.1)
+        throw std::runtime_error("the wall ring tolerance must lie in (0, 0.1], got " + describe(tolerance));
+    if (limit < 1 || limit > 1000)
+        throw std::runtime_error("the wall ring limit must lie in 1 to 1000 rings, got " + std::to_string(limit));
+    ring_tolerance_ = tolerance;
+    ring_limit_ = limit;
+    extracted_ = false;
+}
+
+int Substrate::wall_rings() const
+{
+    require_extracted();
+    return rings_;
+}
+
+double Substrate::ring_change() const
+{
+    require_extracted();
+    return ring_change_;
 }
 
 void Substrate::require_stack() const
@@ -410,11 +607,12 @@ void Substrate::build_elements()
     }
 }
 
-void Substrate::fill_panel_matrix(const ImageSet& images)
+void Substrate::fill_panel_matrix(const FillContext& context, int first_ring, int last_ring,
+                                  Eigen::MatrixXd& panel) const
 {
     std::size_t count = top_count_;
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
-    SurfaceKernel kernel(images);
+    const detail::SurfaceKernel& kernel = *context.kernel;
 
     std::vector<double> centre_x(count), centre_y(count);
     std::vector<std::vector<Source>> sources(count);
@@ -422,7 +620,7 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
         const Element& element = elements_[i];
         centre_x[i] = 0.5 * (element.x1 + element.x2);
         centre_y[i] = 0.5 * (element.y1 + element.y2);
-        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2);
+        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2, first_ring, last_ring);
     }
 
     std::vector<double> near_squared(count), spread(count);
@@ -439,27 +637,32 @@ void Substrate::fill_panel_matrix(const ImageSet& images)
     // writes row j only left of the diagonal, so columns fill in parallel. The
     // image of a far panel can lie near the observer, so a die fills every entry.
     bool shared = !die_set_;
+    detail::LoopErrors errors;
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t j = 0; j < count; ++j) {
-        for (std::size_t i = 0; i < count; ++i) {
-            double dx = centre_x[i] - centre_x[j];
-            double dy = centre_y[i] - centre_y[j];
-            double rho_squared = dx * dx + dy * dy;
-            bool far_both = shared && rho_squared > near_squared[i] && rho_squared > near_squared[j];
-            if (far_both && i > j)
-                continue;
+        errors.run([&] {
+            for (std::size_t i = 0; i < count; ++i) {
+                double dx = centre_x[i] - centre_x[j];
+                double dy = centre_y[i] - centre_y[j];
+                double rho_squared = dx * dx + dy * dy;
+                bool far_both = shared && rho_squared > near_squared[i] && rho_squared > near_squared[j];
+                if (far_both && i > j)
+                    continue;
 
-            double value = 0.0;
-            for (const Source& source : sources[j]) {
-                double distance_squared = 0.0;
-                double total = kernel(source, centre_x[i], centre_y[i], near_squared[j], distance_squared);
-                value += total + kernel.tail(distance_squared, spread[j]);
-                if (far_both)
-                    panel_matrix_(j, i) = scale * (total + kernel.tail(distance_squared, spread[i]));
+                double value = 0.0;
+                for (const Source& source : sources[j]) {
+                    double distance_squared = 0.0;
+                    bool whole = false;
+                    double total = kernel(source, centre_x[i], centre_y[i], near_squared[j], distance_squared, whole);
+                    value += whole ? total : total + kernel.tail(distance_squared, spread[j]);
+                    if (far_both)
+                        panel(j, i) = scale * (whole ? total : total + kernel.tail(distance_squared, spread[i]));
+                }
+                panel(i, j) = scale * value;
             }
-            panel_matrix_(i, j) = scale * value;
-        }
+        });
     }
+    errors.rethrow();
 }
 
 double Substrate::surface_potential(double x1, double y1, double x2, double y2, double x, double y) const
@@ -479,7 +682,7 @@ double Substrate::surface_potential(double x1, double y1, double x2, double y2, 
         back = std::max(back, source.y2);
     }
     ImageSet images = build_images(thicknesses_, resistivities_, std::hypot(right - left, back - front));
-    SurfaceKernel kernel(images);
+    detail::SurfaceKernel kernel(images);
 
     double width = x2 - x1;
     double height = y2 - y1;
@@ -488,8 +691,9 @@ double Substrate::surface_potential(double x1, double y1, double x2, double y2, 
     double value = 0.0;
     for (const Source& source : sources) {
         double distance_squared = 0.0;
-        double total = kernel(source, x, y, near * near, distance_squared);
-        value += total + kernel.tail(distance_squared, spread);
+        bool whole = false;
+        double total = kernel(source, x, y, near * near, distance_squared, whole);
+        value += whole ? total : total + kernel.tail(distance_squared, spread);
     }
     return resistivities_[0] * resistivity_scale / (2.0 * pi) * value;
 }
@@ -581,7 +785,7 @@ void Substrate::build_bottom()
     }
 }
 
-namespace {
+namespace detail {
 
 // a smooth function of the lateral distance, tabulated with its slope and
 // read back by cubic Hermite interpolation
@@ -622,8 +826,11 @@ private:
 // panel near its observer integrated image by image and the rest read from tables
 class PlaneKernel {
 public:
-    PlaneKernel(const ImageSet& images, double reach) : images_(images)
+    // the tables reach the lateral distance of the image set, and past it the
+    // far tables, where the tail is summed term by term, reach far
+    PlaneKernel(const ImageSet& images, double far) : images_(images), near_(images.lateral)
     {
+        double reach = images.lateral;
         double shallowest = infinity;
         for (double depth : images.depths)
             if (depth > 0.0)
@@ -655,6 +862,34 @@ public:
                 }
                 return total;
             });
+        if (far > near_) {
+            far_potential_ = LogTable(near_, far, [&set](double rho, double& derivative) {
+                double total = tail_at(set.tail, rho, false, derivative);
+                for (std::size_t n = 0; n < set.weights.size(); ++n) {
+                    if (set.depths[n] <= 0.0)
+                        continue;
+                    double squared = rho * rho + set.depths[n] * set.depths[n];
+                    double term = set.weights[n] / std::sqrt(squared);
+                    total += term;
+                    derivative -= term * rho / squared;
+                }
+                return total;
+            });
+            far_slope_ = LogTable(near_, far, [&set](double rho, double& derivative) {
+                double total = tail_at(set.tail, rho, true, derivative);
+                for (std::size_t n = 0; n < set.weights.size(); ++n) {
+                    double depth = set.depths[n];
+                    if (depth <= 0.0)
+                        continue;
+                    double squared = rho * rho + depth * depth;
+                    double term = set.weights[n] * depth / (squared * std::sqrt(squared));
+                    total += term;
+                    derivative -= 3.0 * term * rho / squared;
+                }
+                derivative = -derivative;
+                return -total;
+            });
+        }
     }
 
     // mean potential over the panel per unit of its current, without the prefactor
@@ -665,7 +900,7 @@ public:
         double rho_squared = (x - cx) * (x - cx) + (y - cy) * (y - cy);
         double rho = std::sqrt(rho_squared);
         double area = (panel.x2 - panel.x1) * (panel.y2 - panel.y1);
-        double total = (*potential_)(rho) - images_.tail.a2 * spread;
+        double total = rho <= near_ ? (*potential_)(rho) - images_.tail.a2 * spread : far_potential_(rho);
         for (std::size_t n = 0; n < images_.weights.size(); ++n) {
             double depth = images_.depths[n];
             if (rho_squared + depth * depth > near_squared) {
@@ -688,7 +923,8 @@ public:
         double cy = 0.5 * (panel.y1 + panel.y2);
         double rho_squared = (x - cx) * (x - cx) + (y - cy) * (y - cy);
         double area = (panel.x2 - panel.x1) * (panel.y2 - panel.y1);
-        double total = area * ((*slope_)(std::sqrt(rho_squared)) + images_.tail.a3 * spread);
+        double rho = std::sqrt(rho_squared);
+        double total = area * (rho <= near_ ? (*slope_)(rho) + images_.tail.a3 * spread : far_slope_(rho));
         for (std::size_t n = 0; n < images_.weights.size(); ++n) {
             double depth = images_.depths[n];
             if (rho_squared + depth * depth > near_squared)
@@ -713,25 +949,26 @@ private:
     }
 
     const ImageSet& images_;
+    double near_;
     std::unique_ptr<RadialTable> potential_;
     std::unique_ptr<RadialTable> slope_;
+    LogTable far_potential_;
+    LogTable far_slope_;
 };
 
 }
 
+
 // P blocks between the surface and the bottom and among bottom elements, and
-// the slopes D of H; the surface block is already filled
-void Substrate::fill_bottom_blocks()
+// the slopes D of H, of the images in the given rings of walls; the surface
+// block is filled apart
+void Substrate::fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring,
+                                   Eigen::MatrixXd& panel, Eigen::MatrixXd& flux) const
 {
     std::size_t count = elements_.size();
     std::size_t top = top_count_;
-    std::size_t bottoms = count - top;
-
-    double reach = source_reach(0, count);
-    ImageSet transfer = build_images(thicknesses_, resistivities_, reach, Path::transfer, chip_thickness_);
-    ImageSet below = build_images(thicknesses_, resistivities_, reach, Path::bottom, chip_thickness_);
-    PlaneKernel across(transfer, reach);
-    PlaneKernel within(below, reach);
+    const detail::PlaneKernel& across = *context.across;
+    const detail::PlaneKernel& within = *context.within;
 
     double top_scale = resistivities_.front() * resistivity_scale / (2.0 * pi);
     double bottom_scale = resistivities_.back() * resistivity_scale / (4.0 * pi);
@@ -749,35 +986,37 @@ void Substrate::fill_bottom_blocks()
         double near = 10.0 * std::max(width, height);
         near_squared[i] = near * near;
         spread[i] = (width * width + height * height) / 12.0;
-        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2);
+        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2, first_ring, last_ring);
     }
 
-    flux_ = Eigen::MatrixXd::Zero(count, bottoms);
+    detail::LoopErrors errors;
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t k = top; k < count; ++k) {
-        for (std::size_t i = 0; i < top; ++i) {
-            double down = 0.0, up = 0.0, slope = 0.0;
-            for (const Source& source : sources[k]) {
-                down += across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                slope += across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+        errors.run([&] {
+            for (std::size_t i = 0; i < top; ++i) {
+                double down = 0.0, up = 0.0, slope = 0.0;
+                for (const Source& source : sources[k]) {
+                    down += across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                    slope += across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                }
+                for (const Source& source : sources[i])
+                    up += across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
+                panel(i, k) = top_scale * down;
+                panel(k, i) = top_scale * up;
+                flux(i, k - top) = across_slope * slope;
             }
-            for (const Source& source : sources[i])
-                up += across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
-            panel_matrix_(i, k) = top_scale * down;
-            panel_matrix_(k, i) = top_scale * up;
-            flux_(i, k - top) = across_slope * slope;
-        }
-        for (std::size_t i = top; i < count; ++i) {
-            double value = 0.0, slope = 0.0;
-            for (const Source& source : sources[k]) {
-                value += within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                slope += within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+            for (std::size_t i = top; i < count; ++i) {
+                double value = 0.0, slope = 0.0;
+                for (const Source& source : sources[k]) {
+                    value += within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                    slope += within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                }
+                panel(i, k) = bottom_scale * value;
+                flux(i, k - top) = within_slope * slope;
             }
-            panel_matrix_(i, k) = bottom_scale * value;
-            flux_(i, k - top) = within_slope * slope;
-        }
+        });
     }
-    image_count_ = std::max(image_count_, int(std::max(transfer.weights.size(), below.weights.size())));
+    errors.rethrow();
 }
 
 int Substrate::planned_elements()
@@ -806,16 +1045,55 @@ void Substrate::extract()
     top_count_ = elements_.size();
     if (bottom_ != "open")
         build_bottom();
-    ImageSet images = image_set(die_set_ ? source_reach(0, top_count_) : 0.0);
 
+    // The image series are sized by the elements' own lateral distance; wall
+    // images farther from an observer take the tail summed term by term from
+    // the far tables, which reach every image out to the ring limit.
     std::size_t count = elements_.size();
+    std::size_t bottoms = count - top_count_;
+    int first_rings = die_set_ ? 1 : 0;
+    double far = die_set_ ? ring_reach(ring_limit_) : 0.0;
+    FillContext context;
+    context.surface = image_set(0.0);
+    if (far > context.surface.lateral) {
+        const ImageSet& set = context.surface;
+        context.surface_tail = detail::LogTable(set.lateral, far, [&set](double rho, double& slope) {
+            return tail_at(set.tail, rho, false, slope);
+        });
+        context.surface_far = detail::LogTable(set.lateral, far, [&set](double rho, double& slope) {
+            double total = tail_at(set.tail, rho, false, slope);
+            for (std::size_t n = 0; n < set.weights.size(); ++n) {
+                double squared = rho * rho + set.depths[n] * set.depths[n];
+                double term = set.weights[n] / std::sqrt(squared);
+                total += term;
+                slope -= term * rho / squared;
+            }
+            return total;
+        });
+    }
+    bool far_tables = !context.surface_far.empty();
+    context.kernel = std::make_unique<detail::SurfaceKernel>(context.surface,
+                                                             far_tables ? &context.surface_far : nullptr,
+                                                             far_tables ? &context.surface_tail : nullptr);
+    image_count_ = int(context.surface.weights.size());
+    if (bottoms > 0) {
+        double lateral = elements_lateral(0, count);
+        context.transfer = build_images(thicknesses_, resistivities_, lateral, Path::transfer, chip_thickness_);
+        context.below = build_images(thicknesses_, resistivities_, lateral, Path::bottom, chip_thickness_);
+        context.across = std::make_unique<detail::PlaneKernel>(context.transfer, far);
+        context.within = std::make_unique<detail::PlaneKernel>(context.below, far);
+        image_count_ = std::max(image_count_, int(std::max(context.transfer.weights.size(),
+                                                           context.below.weights.size())));
+    }
+
     panel_matrix_.resize(count, count);
-    fill_panel_matrix(images);
-    image_count_ = int(images.weights.size());
     flux_.resize(0, 0);
+    if (bottoms > 0)
+        flux_ = Eigen::MatrixXd::Zero(count, bottoms);
     leak_.clear();
-    if (bottom_ != "open")
-        fill_bottom_blocks();
+    fill_panel_matrix(context, 0, first_rings, panel_matrix_);
+    if (bottoms > 0)
+        fill_bottom_blocks(context, 0, first_rings, panel_matrix_, flux_);
 
     // collocation leaves P slightly unsymmetric, so its mean with P^T is used
     Eigen::MatrixXd& panel = panel_matrix_;
@@ -830,14 +1108,72 @@ void Substrate::extract()
         }
     }
     asymmetry_ = skew / largest;
+    solve();
 
+    // Rings of wall images are added one at a time until the last one changes
+    // no pair's two-terminal resistance by more than the tolerance. The rings
+    // past the first are far from every element, and their symmetric part is kept.
+    rings_ = first_rings;
+    ring_change_ = 0.0;
+    if (die_set_) {
+        std::vector<double> before = pair_resistances();
+        while (!before.empty()) {
+            int ring = rings_ + 1;
+            if (ring > ring_limit_)
+                throw std::runtime_error("the wall images do not converge: ring " + std::to_string(rings_) +
+                                         " changed a pair's resistance by " + describe(ring_change_) +
+                                         ", over the tolerance of " + describe(ring_tolerance_) +
+                                         ", and the limit is " + std::to_string(ring_limit_) + " rings");
+            Eigen::MatrixXd added(count, count);
+            Eigen::MatrixXd added_flux = Eigen::MatrixXd::Zero(count, bottoms);
+            fill_panel_matrix(context, ring, ring, added);
+            if (bottoms > 0)
+                fill_bottom_blocks(context, ring, ring, added, added_flux);
+            panel_matrix_ += 0.5 * (added + added.transpose());
+            flux_ += added_flux;
+            solve();
+            rings_ = ring;
+            std::vector<double> after = pair_resistances();
+            ring_change_ = 0.0;
+            for (std::size_t i = 0; i < after.size(); ++i)
+                ring_change_ = std::max(ring_change_, std::fabs(after[i] / before[i] - 1.0));
+            before = after;
+            if (!(ring_change_ > ring_tolerance_))
+                break;
+        }
+    }
+    if (bottom_ == "insulating")
+        measure_pair_leak();
+    extracted_ = true;
+}
+
+// the two-terminal resistance of every pair of contacts, and of every contact
+// and the backside, which stay finite in a closed die
+std::vector<double> Substrate::pair_resistances() const
+{
+    std::size_t contacts = names_.size();
+    std::size_t nodes = bottom_ == "backside" ? contacts + 1 : contacts;
+    std::vector<double> values;
+    for (std::size_t i = 0; i < nodes; ++i)
+        for (std::size_t j = i + 1; j < nodes; ++j) {
+            double value = resistance_between(admittance_, int(i), int(j));
+            if (!std::isfinite(value) || !(value > 0.0))
+                throw std::runtime_error("the resistance between " + std::to_string(i) + " and " +
+                                         std::to_string(j) + " is " + describe(value) +
+                                         ", so the wall rings cannot be measured");
+            values.push_back(value);
+        }
+    return values;
+}
+
+void Substrate::solve()
+{
     if (bottom_ == "insulating")
         solve_insulating();
     else if (bottom_ == "backside")
         solve_backside();
     else
         solve_open();
-    extracted_ = true;
 }
 
 // reference node last, every row and column summing to zero
@@ -921,49 +1257,52 @@ Eigen::MatrixXd Substrate::insulating_admittance(const std::vector<std::size_t>&
 // are P_tt I_t - D_tb phi_b = phi_t over the surface and P_bt I_t - M phi_b = 0
 // over the bottom, M = I / 2 + D_bb. Gaussian elimination of the bottom
 // potentials leaves P_tt - D_tb M^-1 P_bt, whose inverse grouped by contacts is
-// what eliminating the bottom nodes from F^T P^-1 H F gives. Past the bottom's
-// reach the semispace carries on, so the network is solved again with the bottom
-// ending at half its reach, and the change of each pair's resistance is its leak.
+// what eliminating the bottom nodes from F^T P^-1 H F gives.
 void Substrate::solve_insulating()
 {
-    std::size_t count = elements_.size();
-    std::size_t top = top_count_;
-    std::vector<std::size_t> every, near;
-    std::vector<double> box = contacts_box();
-    double half = 0.5 * bottom_reach();
-    for (std::size_t k = top; k < count; ++k) {
+    std::vector<std::size_t> every;
+    for (std::size_t k = top_count_; k < elements_.size(); ++k)
         every.push_back(k);
-        const Element& panel = elements_[k];
-        if (panel.x2 > box[0] - half && panel.x1 < box[2] + half && panel.y2 > box[1] - half &&
-            panel.y1 < box[3] + half)
-            near.push_back(k);
-    }
     set_admittance(insulating_admittance(every, true));
 
     std::size_t contacts = names_.size();
     leak_.clear();
     for (std::size_t i = 0; i < contacts; ++i)
         leak_.push_back(-100.0 * admittance_(i, contacts) / admittance_(i, i));
+}
 
-    pair_leak_.assign(contacts * contacts, 0.0);
-    if (near.size() == every.size())
-        return;
-    Eigen::MatrixXd shorter = insulating_admittance(near, false);
-    Eigen::MatrixXd nodes = Eigen::MatrixXd::Zero(contacts + 1, contacts + 1);
-    nodes.topLeftCorner(contacts, contacts) = shorter;
-    for (std::size_t i = 0; i < contacts; ++i) {
-        double row = shorter.row(i).sum();
-        nodes(i, contacts) = -row;
-        nodes(contacts, i) = -row;
+// Past the bottom's reach the semispace carries on, so the network is solved
+// again with the bottom ending at half its reach, and the change of each
+// pair's resistance is its leak.
+void Substrate::measure_pair_leak()
+{
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::vector<std::size_t> near;
+    std::vector<double> box = contacts_box();
+    double half = 0.5 * bottom_reach();
+    for (std::size_t k = top; k < count; ++k) {
+        const Element& panel = elements_[k];
+        if (panel.x2 > box[0] - half && panel.x1 < box[2] + half && panel.y2 > box[1] - half &&
+            panel.y1 < box[3] + half)
+            near.push_back(k);
     }
-    nodes(contacts, contacts) = shorter.sum();
+
+    std::size_t contacts = names_.size();
+    pair_leak_.assign(contacts * contacts, 0.0);
+    if (near.size() == count - top)
+        return;
+    Eigen::MatrixXd full = admittance_;
+    set_admittance(insulating_admittance(near, false));
+    Eigen::MatrixXd shorter = admittance_;
+    admittance_ = full;
     for (std::size_t i = 0; i < contacts; ++i) {
         for (std::size_t j = 0; j < contacts; ++j) {
             if (i == j)
                 continue;
-            double full = resistance_between(admittance_, int(i), int(j));
-            double cut = resistance_between(nodes, int(i), int(j));
-            pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut / full - 1.0);
+            double whole = resistance_between(admittance_, int(i), int(j));
+            double cut = resistance_between(shorter, int(i), int(j));
+            pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut / whole - 1.0);
         }
     }
 }

@@ -26,6 +26,17 @@ struct Source {
     double x1, y1, x2, y2;
 };
 
+// The surface tail of a stack's image set for a lateral distance, summed term
+// by term at rho, with slope the depth slope sum (tail_at); far_table reads the
+// same from the logarithmic table of the far images built from from_rho to
+// to_rho; parallel_errors runs count iterations of an OpenMP loop, where
+// iteration failing throws, and gives the error to the caller
+double far_tail(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                double rho, bool slope);
+double far_table(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                 double from_rho, double to_rho, double rho);
+int parallel_errors(int count, int failing);
+
 // Gaussian elimination of every row and column past keep: the Schur complement
 // A_kk - A_ke A_ee^-1 A_ek, by an LU factor of A_ee with partial pivoting
 Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep);
@@ -44,8 +55,13 @@ public:
                                    double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
 
-    // a finite die: every source is mirrored in the four walls and the four corners
+    // a finite die: every source is mirrored in the four walls and the four
+    // corners, and in rings of walls past them until the last ring changes no
+    // pair's resistance by more than the tolerance, at most limit rings
     void set_die(double x1, double y1, double x2, double y2);
+    void set_wall_rings(double tolerance, int limit);
+    int wall_rings() const;
+    double ring_change() const;
     bool has_die() const { return die_set_; }
     std::vector<double> die() const;
 
@@ -112,16 +128,23 @@ private:
     void check_node(int node, const char* what) const;
     double contacts_lateral() const;
     void check_die() const;
-    std::vector<Source> sources_of(double x1, double y1, double x2, double y2) const;
-    double source_reach(std::size_t first, std::size_t last) const;
+    double ring_reach(int ring) const;
+    std::vector<Source> sources_of(double x1, double y1, double x2, double y2, int first_ring = 0,
+                                   int last_ring = 1) const;
+    double elements_lateral(std::size_t first, std::size_t last) const;
     ImageSet image_set(double lateral) const;
     double largest_panel(const Rectangle& rectangle) const;
     void build_elements();
     void build_bottom();
-    void fill_panel_matrix(const ImageSet& images);
-    void fill_bottom_blocks();
+    struct FillContext;
+    void fill_panel_matrix(const FillContext& context, int first_ring, int last_ring, Eigen::MatrixXd& panel) const;
+    void fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring, Eigen::MatrixXd& panel,
+                            Eigen::MatrixXd& flux) const;
+    void solve();
+    std::vector<double> pair_resistances() const;
     void solve_open();
     void solve_insulating();
+    void measure_pair_leak();
     Eigen::MatrixXd insulating_admittance(const std::vector<std::size_t>& bottoms, bool record) const;
     std::vector<double> contacts_box() const;
     double bottom_reach() const;
@@ -147,6 +170,10 @@ private:
 
     bool die_set_ = false;
     double die_x1_ = 0.0, die_y1_ = 0.0, die_x2_ = 0.0, die_y2_ = 0.0;
+    double ring_tolerance_ = 1e-3;
+    int ring_limit_ = 100;
+    int rings_ = 0;
+    double ring_change_ = 0.0;
 
     std::vector<std::string> names_;
     std::vector<Rectangle> rectangles_;

@@ -72,6 +72,9 @@ public:
                                    double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void set_die(double x1, double y1, double x2, double y2);
+    void set_wall_rings(double tolerance, int limit);
+    int wall_rings() const;
+    double ring_change() const;
     bool has_die() const;
     std::vector<double> die() const;
     void extract();
@@ -103,6 +106,11 @@ public:
 };
 
 double rect_integral(double x1, double y1, double x2, double y2, double x, double y, double depth);
+double far_tail(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                double rho, bool slope);
+double far_table(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
+                 double from_rho, double to_rho, double rho);
+int parallel_errors(int count, int failing);
 std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
                                 double largest);
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);

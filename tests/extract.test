@@ -91,7 +91,7 @@ test extract-3.6 {a geometry with a die line takes the images of the die walls} 
     catch {::ubiety::extract_substrate -stack uniform15 -geometry $walled} refused
     list [dict get [::ubiety::result $inside] die] [dict get [::ubiety::result $outside] die] \
         [expr {$ratio > 1.2 && $ratio < 2.0}] \
-        [regexp -line {^die 0 0 100 100: images in the four walls and the four corners$} [::ubiety::report_substrate $inside]] \
+        [regexp -line {^die 0 0 100 100: \d+ rings of wall images, the last changing a pair's resistance by \S+ \(tolerance 0\.001\)$} [::ubiety::report_substrate $inside]] \
         $refused
 } -result {{0.0 0.0 100.0 100.0} {} 1 1 {extract_substrate: geometry walled has a die line on the open bottom of stack uniform15: the column under a die has no potential at infinity}}
 
@@ -104,12 +104,13 @@ test extract-3.7 {contacts outside the die or across a wall are refused} -body {
     }
 } -result {{FILE: contact a lies outside the die} {FILE: contact a crosses a die wall}}
 
-# One ring of wall images leaves out the images that a die narrow against the
-# contact separation needs (design review, finding 43). The mesh value is from
+# One ring of wall images left out the images that a die narrow against the
+# contact separation needs (design review, finding 43); the rings of walls are
+# added until they converge. The mesh value is from
 # tclsh proof/prove.tcl -stack stacks/epi22_bulk3p5.stack -geometry
 # tests/cases/die/channel20.geom on 2026-12-23 (14,488 nodes, deck sha256
 # c86841f3...), and the bound is that of the proof rows.
-test extract-3.8 {a pair far apart in a narrow die against its mesh} -constraints knownMiss -body {
+test extract-3.8 {a pair far apart in a narrow die against its mesh} -body {
     ::ubiety::define_stack [file join $::root stacks epi22_bulk3p5.stack]
     set handle [::ubiety::extract_substrate -stack epi22_bulk3p5 -geometry [file join $::root tests cases die channel20.geom]]
     set value [lindex [dict get [::ubiety::result $handle] pairs] 0 2]

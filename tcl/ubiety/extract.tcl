@@ -90,6 +90,7 @@ proc ::ubiety::extract_substrate {args} {
         }
         if {$die ne ""} {
             $substrate set_die {*}$die
+            $substrate set_wall_rings $parameters::wall_tolerance $parameters::wall_ring_limit
         }
         set start [clock microseconds]
         $substrate extract
@@ -141,6 +142,8 @@ proc ::ubiety::extract_substrate {args} {
             geometry $name stack $stack_name contacts $names bottom $bottom reference $reference die $die \
             elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
             leak [$substrate reference_leak] pair_leak $pair_leak images [$substrate image_count] \
+            wall_rings [$substrate wall_rings] ring_change [$substrate ring_change] \
+            wall_tolerance $parameters::wall_tolerance \
             nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
             seconds $seconds pairs $pairs short_circuit $short_circuit \
             admittance [$substrate admittance] out $out \

@@ -30,6 +30,9 @@ proc ::ubiety::report_substrate {args} {
             lappend lines "contacts [join [dict get $result contacts]]"
             lappend lines "elements [dict get $result elements]"
             lappend lines "seconds [format %.3f [dict get $result seconds]]"
+            if {[dict get $result die] ne ""} {
+                lappend lines "wall_rings [dict get $result wall_rings]"
+            }
             foreach pair [dict get $result pairs] {
                 lassign $pair from to resistance
                 lappend lines "pair $from $to [format_ohms $resistance]"
@@ -52,8 +55,9 @@ proc ::ubiety::report_substrate {args} {
                     [dict get $result bottom_elements]]
             }
             if {[dict get $result die] ne ""} {
-                lappend lines [format "die %g %g %g %g: images in the four walls and the four corners" \
-                    {*}[dict get $result die]]
+                lappend lines [format "die %g %g %g %g: %d rings of wall images, the last changing a pair's resistance by %.3g (tolerance %g)" \
+                    {*}[dict get $result die] [dict get $result wall_rings] [dict get $result ring_change] \
+                    [dict get $result wall_tolerance]]
             }
             lappend lines ""
             lappend lines [format "%-12s %-12s %16s %16s" from to "two-terminal" "direct"]

@@ -1,0 +1,194 @@
+# Rings of wall images of a die, the far tables of images past the lateral
+# distance of the image series, and errors inside the parallel fill loops.
+source [file join [file dirname [info script]] setup.tcl]
+
+# channel20 (tests/cases/die/channel20.geom) in the kernel at the package's
+# discretisation: a die 20 um wide, two 10 x 20 um contacts 210 um apart
+proc channel {tolerance limit} {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {22 278} {20 3.5} insulating
+    $substrate set_discretisation 16 2.0 0.5
+    $substrate set_bottom_discretisation 0.8 3.0 4.0 0.5
+    $substrate add_contact c1 -115 -10 -105 10
+    $substrate add_contact c2 105 -10 115 10
+    $substrate set_die -130 -10 130 10
+    $substrate set_wall_rings $tolerance $limit
+    return $substrate
+}
+
+proc relative_error {value reference} {
+    expr {abs($value / $reference - 1.0)}
+}
+
+test walls-1.1 {the ring limit reached fails with the count} -body {
+    set substrate [channel 1e-3 3]
+    set code [catch {$substrate extract} message]
+    rename $substrate ""
+    list $code [string match "the wall images do not converge: ring 3 changed a pair's resistance by *, over the tolerance of 0.001, and the limit is 3 rings" $message]
+} -result {1 1}
+
+# The tolerance 0.1 stops after ring 2 here; the change of ring 2, given as the
+# tolerance, stops there too, and a tolerance just under it goes on.
+test walls-1.2 {the ring tolerance just over and just under the change of a ring} -body {
+    set substrate [channel 0.1 100]
+    $substrate extract
+    set rings [$substrate wall_rings]
+    set change [$substrate ring_change]
+    rename $substrate ""
+    set at [channel $change 100]
+    $at extract
+    set under [channel [expr {$change * (1.0 - 1e-6)}] 100]
+    $under extract
+    set result [list $rings [$at wall_rings] [expr {[$under wall_rings] > 2}] [expr {$change > 1e-3}]]
+    rename $at ""
+    rename $under ""
+    set result
+} -result {2 2 1 1}
+
+test walls-1.3 {the ring tolerance and limit are checked} -body {
+    set substrate [::ubiety_kernel::Substrate]
+    set messages {}
+    foreach arguments {{0 10} {-1e-3 10} {0.2 10} {abc 10} {1e-3 0} {1e-3 1001}} {
+        catch {$substrate set_wall_rings {*}$arguments} message
+        lappend messages $message
+    }
+    rename $substrate ""
+    join $messages \n
+} -result {the wall ring tolerance must lie in (0, 0.1], got 0
+the wall ring tolerance must lie in (0, 0.1], got -0.001
+the wall ring tolerance must lie in (0, 0.1], got 0.2
+TypeError in method 'Substrate_set_wall_rings', argument 2 of type 'double'
+the wall ring limit must lie in 1 to 1000 rings, got 0
+the wall ring limit must lie in 1 to 1000 rings, got 1001}
+
+# The change of a ring is the largest over every pair; three contacts in a
+# narrow die, listed in both orders, give the same rings and the same change.
+test walls-1.4 {the largest change over the pairs, whatever their order} -body {
+    set results {}
+    foreach order {{a b c} {c b a}} {
+        set substrate [::ubiety_kernel::Substrate]
+        $substrate set_stack {22 278} {20 3.5} insulating
+        $substrate set_discretisation 8 1.5 0.5
+        $substrate set_bottom_discretisation 0.8 3.0 4.0 0.5
+        foreach name $order {
+            $substrate add_contact $name {*}[dict get {a {-100 -10 -90 0} b {-20 0 -10 10} c {90 -10 100 10}} $name]
+        }
+        $substrate set_die -120 -10 120 10
+        $substrate set_wall_rings 1e-3 100
+        $substrate extract
+        lappend results [list [$substrate wall_rings] [$substrate ring_change]]
+        rename $substrate ""
+    }
+    list [expr {[lindex $results 0 0] == [lindex $results 1 0]}] \
+        [expr {[relative_error [lindex $results 0 1] [lindex $results 1 1]] < 1e-6}] \
+        [expr {[lindex $results 0 0] > 2}]
+} -result {1 1 1}
+
+test walls-1.5 {the die of a single contact on an insulating chip keeps one ring} -body {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {22 278} {20 3.5} insulating
+    $substrate set_discretisation 8 1.5 0.5
+    $substrate add_contact a -5 -5 5 5
+    $substrate set_die -50 -10 50 10
+    $substrate extract
+    set rings [$substrate wall_rings]
+    rename $substrate ""
+    set rings
+} -result 1
+
+# A backside keeps the pair of a contact and the backside, which rings measure.
+test walls-1.6 {a single contact over a backside is measured against the backside} -body {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {7 20} {15 1} backside
+    $substrate set_discretisation 8 1.5 0.5
+    $substrate add_contact a -5 -5 5 5
+    $substrate set_die -15 -10 15 10
+    $substrate set_wall_rings 1e-4 100
+    $substrate extract
+    set result [list [expr {[$substrate wall_rings] >= 2}] [expr {[$substrate ring_change] <= 1e-4}]]
+    rename $substrate ""
+    set result
+} -result {1 1}
+
+# The far sum of the image series, its explicit images for a lateral distance L
+# and its tail summed term by term at rho past L, against the series sized for
+# three times rho, whose tail expansion holds there to about 1e-7 (2026-12-23): a single geometric tail
+# (epi7_p0p05) and a tail of several sequences (2 and 5 um layers over a 0.05
+# ohm cm bulk).
+test walls-2.1 {the far sum against the image series sized past rho} -body {
+    set result {}
+    foreach {stack distances} {{{7} {15 0.05}} {250.0 1000.0} {{2 5} {10 20 0.05}} {100.0 250.0}} {
+        lassign $stack thicknesses resistivities
+        set substrate [::ubiety_kernel::Substrate]
+        $substrate set_stack $thicknesses $resistivities open
+        set lateral 25.0
+        foreach rho $distances {
+            set explicit 0.0
+            foreach {weight depth} [$substrate images $lateral] {
+                set explicit [expr {$explicit + $weight / sqrt($rho * $rho + $depth * $depth)}]
+            }
+            set far [expr {$explicit + [::ubiety_kernel::far_tail $thicknesses $resistivities $lateral $rho 0]}]
+            set scale [expr {[lindex $resistivities 0] * 1e4 / (2.0 * 3.14159265358979323846)}]
+            set reference [expr {[$substrate green $rho [expr {3.0 * $rho}]] / $scale}]
+            lappend result [expr {[relative_error $far $reference] < 1e-6}]
+        }
+        rename $substrate ""
+    }
+    set result
+} -result {1 1 1 1}
+
+# The table of the far images is read off its grid, in its last interval and
+# at its end against the tail summed directly, and refused outside its range.
+test walls-2.2 {the far table off its grid, in its last interval and outside} -body {
+    set stack {{7} {15 0.05}}
+    set from 25.0
+    set to 6000.0
+    set result {}
+    foreach rho [list [expr {$from * exp(0.5 / 32.0)}] [expr {sqrt($from * $to)}] [expr {$to * exp(-0.3 / 32.0)}] $to] {
+        set table [::ubiety_kernel::far_table {*}$stack 25.0 $from $to $rho]
+        set direct [::ubiety_kernel::far_tail {*}$stack 25.0 $rho 0]
+        lappend result [expr {[relative_error $table $direct] < 1e-8}]
+    }
+    foreach rho [list [expr {$to * 1.01}] [expr {$from * 0.99}]] {
+        catch {::ubiety_kernel::far_table {*}$stack 25.0 $from $to $rho} message
+        lappend result [string match "far table read at * um, outside its range from 25 to 6000 um" $message]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test walls-2.3 {the far sum refuses a distance that is not positive} -body {
+    set messages {}
+    foreach rho {0 -5} {
+        catch {::ubiety_kernel::far_tail {7} {15 0.05} 25.0 $rho 0} message
+        lappend messages $message
+    }
+    set messages
+} -result {{tail_at: the lateral distance must be positive, got 0} {tail_at: the lateral distance must be positive, got -5}}
+
+# The backside chip of epi7_p0p05 in a 3 mm die: the images of the contacts
+# and of the bottom panels in the walls are read from the far tables, and the
+# walls, 1.5 mm away, carry nothing to the pair.
+test walls-3.1 {a pair in a 3 mm die over a backside extracts as with no die} -body {
+    set values {}
+    foreach die {"" {-1500 -1500 1500 1500}} {
+        set substrate [::ubiety_kernel::Substrate]
+        $substrate set_stack {7 293} {15 0.05} backside
+        $substrate set_discretisation 8 1.5 0.5
+        $substrate add_contact a 0 0 5 5
+        $substrate add_contact b 20 0 25 5
+        if {$die ne ""} {
+            $substrate set_die {*}$die
+        }
+        $substrate extract
+        lappend values [$substrate two_terminal 0 1] [$substrate two_terminal 0 2]
+        rename $substrate ""
+    }
+    list [expr {[relative_error [lindex $values 2] [lindex $values 0]] < 1e-6}] \
+        [expr {[relative_error [lindex $values 3] [lindex $values 1]] < 1e-6}]
+} -result {1 1}
+
+test walls-4.1 {an error inside a parallel fill loop reaches the caller} -body {
+    list [catch {::ubiety_kernel::parallel_errors 64 37} message] $message [::ubiety_kernel::parallel_errors 64 -1]
+} -result {1 {iteration 37 failed} 64}
+
+cleanupTests
