@@ -44,6 +44,8 @@ On a finite chip P covers the bottom elements too, and their lines of F read ``b
      - images summed term by term, at most NIMAGES (a constant of the kernel)
    * - asymmetry
      - largest abs(P_ij - P_ji) over the largest entry of P, before P is made symmetric
+   * - wall rings
+     - in a die, the rings of wall images summed, and the largest relative change of a pair's resistance that the last one made (at most wall_tolerance, 1e-3)
 
 A pair that the network does not connect has a two-terminal resistance of inf.
 
@@ -65,7 +67,7 @@ report_substrate
     pair c3 reference 55170.9813
     memory 20920
 
-On a backside chip the last node of the pairs is named backside. On an insulating chip a line ``leak CONTACT PERCENT`` follows the pairs for each contact.
+On a backside chip the last node of the pairs is named backside. On an insulating chip a line ``leak CONTACT PERCENT`` follows the pairs for each contact. A geometry with a die line has a line ``wall_rings N`` after seconds. A die whose rings do not settle within wall_ring_limit (100) is refused with the ring count.
 
 bin/extract.tcl
 ---------------

@@ -333,13 +333,13 @@ The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap 
    * - 42
      - high
      - The images in the far walls size the image series, to ten times about three die widths. Two 5 um squares 15 um apart on epi7_p0p05 take 0.04 s with no die, 1.1 s in a 225 um die, 9.5 s in a 1.825 mm die, and a 2.025 mm die is refused by the term count, as on the backside chip and a 0.05 ohm cm insulating chip. The pair is 21,411.9 ohm in every run, so the far walls carry nothing. epi20_7um_b1_t10 in a 10 mm die takes 16.1 s against 0.33 s.
-     - Not fixed in this release. A far form of the Green's function for images past the contacts' own lateral distance, or a cut distance for the walls chosen on tuning geometries, would lift it.
-     - tests/kernel.test, kernel-11.17 (listed miss); signoff/pending, ubiety:tests:kernel-11.17.
+     - The image series are sized by the elements' own lateral distance, and a wall image farther from its observer is read from far tables in point form, with the tail of the series summed term by term. The 5 mm die gives the no-die value to 1e-10, and a pair in a 3 mm die over the epi7_p0p05 backside gives it to 1e-6. The held-out die3mm_pair of proof_epi7_p0p05_backside was written and meshed after the change.
+     - tests/kernel.test, kernel-11.17; tests/walls.test, walls-2.1 to walls-3.1; proof_epi7_p0p05_backside.
    * - 43
      - high
      - One ring of images fails in dies narrow against the contact separation (epi22_bulk3p5, against the mesh): a 20 um wide die with 10 x 20 um contacts 210 um apart is -16.1 %, a 60 um wide one -3.5 %, the Figure 5 strips across a 100 um wide die 390 um apart -3.6 % and 990 um apart -14.5 %. Square dies pass (+0.6 to +0.8 % in 200 and 600 um dies). More rings along the narrow axis converge slowly: -8.8, -5.4, -3.6 and -1.6 % at 2, 3, 4 and 6 rings on the 20 um die.
-     - Not fixed in this release. A ring count per axis chosen on narrow-die tuning geometries, or a refusal of dies outside the range that the tuning set covers, with a narrow-die held-out geometry.
-     - tests/extract.test, extract-3.8 (listed miss, the 20 um die against its mesh); signoff/pending, ubiety:tests:extract-3.8.
+     - Rings of wall images are added until the last ring changes no pair's two-terminal resistance by more than 1e-3, at most 100 rings, past which the extraction fails with the count. The tolerance was chosen on the tuning geometries and the 20 um die (scripts/tune_rings.tcl). The 20 um die takes 14 rings and reads +0.45 % against the mesh. Rings that grow faster along the narrow axis were tried first and stopped too early, because the images along the long axis add to the sum in steps (+1.6 % at 24 rings against +0.4 % at 27 on the 20 um die). The held-out narrow20_d120 of proof_epi22_bulk3p5 was written and meshed after the change.
+     - tests/extract.test, extract-3.8; tests/walls.test, walls-1.1 to walls-1.6; proof_epi22_bulk3p5.
    * - 44
      - medium
      - Nothing checked the images of the bottom panels: kernels with no images of the bottom panels, with no corner images of them, or with no images in the slopes passed every kernel and extract test and moved the epi22_bulk3p5 pairs by at most 0.001 %, because the bottom of that chip is far.

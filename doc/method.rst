@@ -148,21 +148,31 @@ The share of each contact's short-circuit current that reaches the virtual refer
 Die walls
 ---------
 
-A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images that closes section 2.2 of the paper, with no elements on the walls. Every source, top panel or bottom panel, is mirrored in each of the four walls and in each of the four corners, which is the first ring of the images of a box, and every image uses the full layered Green's function of its own plane. The full set of a box diverges, so the images of images are left out. Near one wall, or in a corner, of a die whose other walls are far, the set holds the exact half-space or quarter-space solution (the corner image is design review finding 11).
+A geometry's die line gives a die with insulating side walls. The walls are taken into account by the method of images that closes section 2.2 of the paper, with no elements on the walls. The walls repeat every source, top panel or bottom panel, as a lattice of images, and every image uses the full layered Green's function of its own plane. Along x the cell i holds the source shifted by i die widths where i is even, and mirrored in the wall X1 and shifted by i + 1 widths where i is odd, and the same holds along y.
 
 .. list-table::
    :header-rows: 1
 
-   * - Source at (x, y) in the die from X1 to X2 and Y1 to Y2
-     - Images
-   * - walls
-     - (2X1 - x, y), (2X2 - x, y), (x, 2Y1 - y), (x, 2Y2 - y)
-   * - corners
-     - (2X - x, 2Y - y) for X of X1 and X2 and Y of Y1 and Y2
+   * - Cell
+     - Image of a source at (x, y) in the die from X1 to X2 and Y1 to Y2
+   * - i even
+     - x + i (X2 - X1)
+   * - i odd
+     - 2 X1 - x + (i + 1)(X2 - X1)
+   * - j even
+     - y + j (Y2 - Y1)
+   * - j odd
+     - 2 Y1 - y + (j + 1)(Y2 - Y1)
 
-The paper mirrors a source in the one or two walls nearest to it. With the corner image added, that set is exact where one corner is near, but it leaves out the image that an observer across the die sees nearest, and on the paper's Figure 5 structure with the walls touching the strips it came out 6.5 % high against the mesh (design review, finding 36).
+Ring k holds the cells with max(|i|, |j|) = k. Ring 1 is the four walls and the four corners, and near one wall or in one corner of a die whose other walls are far it holds the exact half-space or quarter-space solution. The paper mirrors a source in the one or two walls nearest to it, which on the paper's Figure 5 structure with the walls touching the strips came out 6.5 % high against the mesh, since it leaves out the image that an observer across the die sees nearest (design review, finding 36).
 
-Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. The image sets are built for the diagonal of the box that holds every element and every image of theirs. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
+The lattice sum converges slowly where the die is narrow against the contact separation, because the die then carries the current as a channel. Ring 1 alone put two 10 x 20 um contacts 210 um apart in a die 20 um wide 16 % low against the mesh (finding 43). The network is therefore solved after ring 1 and again after every further ring, and rings are added until the last one changes no pair's two-terminal resistance by more than the tolerance of 1e-3. The pairs are those between contacts and, over a backside, between a contact and the backside. The virtual reference of an insulating chip is left out, because the resistance to it grows with every ring of a closed die (from 9,784 ohm at two rings to 32,606 ohm at 22 on the 20 um die), so in a die it and the leak stand for nothing. After 100 rings the extraction fails with the ring count. The tuning geometries take two to six rings and the 20 um die 14.
+
+The tolerance was chosen by the tuning run ``tclsh scripts/tune_rings.tcl 1e-3 1e-4`` on the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (results/tuning). A tolerance of 1e-4 moved no tuning pair by more than 0.3 % and took five times as long.
+
+The image series are built for the lateral distance of the elements themselves, the diagonal of their box. A wall image farther than that from its observer is read from far tables of the image sum, in point form, over a grid of 32 points per factor e of the distance out to the farthest image of the ring limit. There the tail of the image series is summed term by term until the bound on its remainder falls under 1e-13 of the first image's term. The images of a wide die's far walls therefore no longer size the image series, and a pair in a 5 mm die on epi7_p0p05 gives its value with no die to 1e-10 (finding 42).
+
+Where there is a die, P is filled entry by entry, because the image of a far panel can lie near the observer. A die ends the bottom of a finite chip at its walls, where the images of the bottom panels stand for the mirrored bottom. Where the die is wider than the bottom's reach beyond the contacts, the bottom stops at the reach as with no die. An end panel of the bottom under a quarter of its neighbour is joined to it.
 
 A contact must lie inside the die. It may touch a wall, and one that crosses a wall or lies outside the die is refused. A die line on an open bottom is refused too, because the column under a die has no potential at infinity. The kernel itself takes a die on an open bottom, and its tests hold a source near one wall or two walls of a uniform stack, the other walls 1e9 um away, against the exact half-space and quarter-space solutions.
 

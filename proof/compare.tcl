@@ -4,7 +4,8 @@ namespace eval ::proof {
 
 # extractor output in list format
 proc ::proof::parse_extractor {text} {
-    set result [dict create geometry "" stack "" contacts {} elements "" seconds "" memory "" pairs {} leaks {}]
+    set result [dict create geometry "" stack "" contacts {} elements "" seconds "" memory "" pairs {} leaks {} \
+        wall_rings ""]
     set number 0
     set leaklines {}
     foreach line [split $text \n] {
@@ -21,6 +22,12 @@ proc ::proof::parse_extractor {text} {
                     error "extractor output line $number: not a number: $line"
                 }
                 dict set result $word [lindex $words 1]
+            }
+            wall_rings {
+                if {[llength $words] != 2 || ![regexp {^[0-9]+$} [lindex $words 1]] || [lindex $words 1] == 0} {
+                    error "extractor output line $number: wall_rings is not a positive whole number: $line"
+                }
+                dict set result wall_rings [scan [lindex $words 1] %d]
             }
             memory {
                 if {[llength $words] != 2 || ![regexp {^[0-9]+$} [lindex $words 1]] || [lindex $words 1] == 0} {

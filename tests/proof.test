@@ -269,6 +269,13 @@ test proof-extract-4 {a memory line that is not a whole number of KB fails} -bod
         [message {::proof::parse_extractor [extractor_text "memory 20480 KB"]}]
 } -result {{extractor output line 6: memory is not a positive whole number of KB: memory 20.5} {extractor output line 6: memory is not a positive whole number of KB: memory lots} {extractor output line 6: memory is not a positive whole number of KB: memory 20480 KB}}
 
+test proof-extract-8 {the ring count of a die is read, and a garbled one fails} -body {
+    list [dict get [::proof::parse_extractor [extractor_text "memory 20480" {"wall_rings 14"}]] wall_rings] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"wall_rings 0"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"wall_rings 2.5"}]}] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"wall_rings"}]}]
+} -result {14 {extractor output line 7: wall_rings is not a positive whole number: wall_rings 0} {extractor output line 7: wall_rings is not a positive whole number: wall_rings 2.5} {extractor output line 7: wall_rings is not a positive whole number: wall_rings}}
+
 test proof-extract-5 {output without a memory line fails} -body {
     message {::proof::parse_extractor [extractor_text ""]}
 } -result {extractor output: no memory line}

@@ -57,3 +57,86 @@ Each candidate is (under_fraction, reach in chip thicknesses, span reach, growth
     0.8 3.0 0 0.5            6080     18.020            8.206            6.795
 
 The rule of scripts/tune_pick.tcl chose span reach 4 and growth 0.5, which tcl/ubiety/parameters.tcl holds. With no far reach the pairs far apart move by 8.2 % and reach 6.8 % against the mesh. With any of the candidates the worst pair against the mesh is 2.3 %, the same for all of them. The run was made before the review of the frames (design review, findings 50 to 52), whose changes leave these geometries' frames as they were, since all of them lie within NIMAGES and none has a die or a backside in reach of the frames.
+
+Rings of wall images
+--------------------
+
+Run: ``tclsh scripts/tune_rings.tcl 1e-3 1e-4`` on commit 19205d9, 2026-12-23, with OMP_NUM_THREADS=2 while two benches and a mesh run shared the machine. It read the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (tests/cases/die/channel20.geom), with their committed meshes, and no held-out geometry.
+
+Each tolerance is the largest change of a pair's two-terminal resistance that the last ring of wall images may make. The table gives the ring count and the error of each pair against its mesh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry
+     - Rings at 1e-3
+     - Error at 1e-3 (%)
+     - Rings at 1e-4
+     - Error at 1e-4 (%)
+   * - cell_pair_wall
+     - 2
+     - +0.86
+     - 2
+     - +0.86
+   * - corner_2um
+     - 2
+     - +0.54
+     - 4
+     - +0.55
+   * - fig5_d0
+     - 6
+     - +0.90
+     - 18
+     - +0.94
+   * - fig5_d5
+     - 6
+     - +0.83
+     - 17
+     - +0.87
+   * - fig5_d10
+     - 5
+     - +0.90
+     - 15
+     - +0.88
+   * - fig5_d20
+     - 4
+     - +0.81
+     - 11
+     - +0.84
+   * - fig5_d40
+     - 3
+     - +0.87
+     - 7
+     - +0.85
+   * - fig5_d80
+     - 2
+     - +0.84
+     - 4
+     - +0.84
+   * - pair_unequal_gap3_wall2
+     - 2
+     - +0.82
+     - 2
+     - +0.82
+   * - squares10_corner
+     - 2
+     - +0.72
+     - 6
+     - +0.75
+   * - squares10_d40_wall15
+     - 4
+     - +0.61
+     - 9
+     - +0.64
+   * - strips_d40_wall0
+     - 6
+     - +0.91
+     - 19
+     - +0.95
+   * - channel20 (tests)
+     - 14
+     - +0.45
+     - 22
+     - +0.67
+
+The whole set took 37.7 s at 1e-3 and 147.7 s at 1e-4. The worst pair is +0.91 % and +0.95 %, and no pair moves by more than 0.22 % between the two. The tolerance 1e-3 is frozen in tcl/ubiety/parameters.tcl with the limit of 100 rings.
