@@ -405,7 +405,44 @@ The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap 
      - The pair leak is a change in the two-terminal resistances with every other contact floating. The coupling through a grounded guard moves more. For a, a 5 x 40 um guard and b 100 um apart on epi20_7um_b1_t10, the transfer resistance from a to b with the guard and b grounded moves 0.085 % from span reach 4 to 8 while R_ab moves 0.041 %. The pair leaks are 0.044 % (a-b) and 0.015 % (a-guard) at span reach 4. Run: kernel script p4_guard.tcl.
      - The reference manual says that the leak bounds the two-terminal figures and that transfer figures through a grounded contact can move about twice as much.
      - doc/method.rst, Finite chips.
+   * - 57
+     - high
+     - Rings stopped when the last one changed no pair by more than 1e-3, which is no bound on what the rings past it add. The sum converges slowly in long narrow dies: on the 20 um die the stop at ring 14 was 0.24 % under the sum at 100 rings, on a die 10 um wide with 5 x 10 um contacts 500 um apart 1.3 % under at ring 31, and 1,000 um apart 2.7 % under at ring 54. Against their meshes the two long dies read -0.57 % and -1.66 % (the review's ring_probe.tcl, mesh_only.tcl and prove.tcl runs).
+     - The rings stop on an estimated remainder of the sum, from the changes over two rings of the same parity taken as algebraic or geometric, whichever leaves more, at least five rings (doc/method.rst, Die walls). The 20 um die then takes 20 rings and is 0.05 % under the sum at 100 rings. The tolerance was chosen again on the tuning set.
+     - tests/walls.test, walls-1.1, walls-1.2 and walls-1.5 to walls-1.8; doc/results/tuning.rst.
+   * - 58
+     - medium
+     - The cost of the rings grows with the square of the ring count, since ring k fills every element pair again with 8k images and solves the network again. Six 1 x 10 um strips (3,282 elements) in a 30 x 300 um die took 88.7 s at eight rings against 16.2 s at two, the 1,000 um die 87.8 s for 593 elements, and a 12,000-element die would run for hours before reaching the ring limit.
+     - A ring whose image evaluations (elements squared times cells) would pass 4e10 is refused with that count before it is filled. The rings themselves are not made cheaper. A table of the lattice sum over the die, or a spectral sum along the narrow axis, would make the cost independent of the ring count.
+     - signoff/pending, ubiety:kernel:ring-cost.
+   * - 59
+     - low
+     - The last change alone could stop before a larger one, because rings of odd and even order pull the sum differently: in a 100 x 50 um die with contacts in opposite corners ring 2 changed the pair by 4.5e-4 and ring 3 by 1.3e-3, and the stop at ring 2 was 0.10 % under the sum at 24 rings.
+     - The remainder of finding 57 uses the changes over two rings and at least five rings.
+     - tests/walls.test, walls-1.6.
+   * - 60
+     - low
+     - A ring limit of 1 was taken and then failed on every die with two contacts.
+     - The limit must lie in 5 to 1000, since the remainder needs five rings.
+     - tests/walls.test, walls-1.3.
+   * - 61
+     - low
+     - The resistance to the virtual reference and the leaks of an insulating chip in a die depend only on where the rings stop (94.5 % leak at two rings on the 20 um die, 49.9 % at 14, 31.3 % at 22), and the reports print them as before.
+     - The table report says so on a line of its own, and the reference manual says it under Die walls. The list report keeps them, because the proof reads every leak of an insulating chip.
+     - tests/extract.test, extract-3.6; doc/method.rst, Die walls.
+   * - 62
+     - high
+     - The list report's new wall_rings line was refused by the proof's reader of the extractor, so prove.tcl, the benches and the histogram failed on every geometry with a die, and no test read the list output of a die.
+     - The reader takes wall_rings as a positive whole number and refuses any other.
+     - tests/proof.test, proof-extract-8; proof_epi22_bulk3p5 and proof_epi7_p0p05_backside.
+   * - 63
+     - low
+     - The reference manual still sized the image series by the box of the elements and their wall images, and the wall tolerance in tcl/ubiety/parameters.tcl did not name its tuning run.
+     - Both corrected. The architecture's own paragraph on the nearest walls is part of the specification and is not edited here.
+     - doc/method.rst, Green's function; tcl/ubiety/parameters.tcl.
 
 Checked and found sound in this review, by runs: finding 36 reproduced on rebuilt kernels; every held-out and tuning pair of epi22_bulk3p5 against the committed meshes as documented; a contact 0 to 1 um from a wall against the mirrored contact within 0.0002 %; a transposed, mirrored and shifted geometry giving identical resistances; the refusals of contacts outside or across a wall by the extractor and the proof reader; the point form for every image moving the proof pairs by at most 0.05 %; 4,361 elements in a die in 14.9 s on 2 cores. By reading: the radial tables stay within their reach, the stop rule of the geometric series, the mirror planes of the mesh, and the bottom blocks, slopes and 1/2 term with images.
 
 The rows from 50 were found by a fresh review of the frames of the insulating bottom and its pair leak (runs of 2026-12-23). Checked and found sound (throw-away kernel scripts of the review, no held-out geometry run): the 40 um pair with a die 0.001 to 500 um past 3T, which clips the frames into slivers and gives a continuous resistance (30776.4 down to 30115.5 ohm) and a leak of 0 while the die lies inside half the reach; a pair 70 um apart on the 300 um chip with no frames (pair leak 0.0002 %, under 0.0001 % left) and a close pair on the 10 um chip (0.0010 % against 0.0004 %); the asymmetry, 2.64e-2 on every run in both trees and recorded from the full network only; the refusal path of extract_substrate, which errors before anything is written.
+
+The rows from 57 were found by a fresh review of the rings of wall images and the far tables (runs of 2026-12-23 on commit 19205d9, with scripts kept outside the project, no held-out geometry run). Checked and found sound: the tests and the figures of the reference manual on the 20 um die; the symmetric part of rings 2 and up, whose skew is at most 5.4e-7 of P against 2.6e-2 for ring 1; a square die with contacts in opposite corners, within 0.04 % of the 30-ring value at its stop; a narrow die over the epi7_p0p05 backside, which converges geometrically in four rings. By reading: the cells of the lattice against the table of Die walls; the range of the far tables, which reach every image out to the ring limit and whose reads past it throw and reach the caller; both kinds of tail in tail_at; the near images of large bottom panels past the lateral distance, which are still integrated.

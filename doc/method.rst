@@ -22,7 +22,7 @@ For two layers :math:`w_n = 2K^n` and :math:`d_n = 2nh` with :math:`K = (\sigma_
 
 by sums, products and geometric series of truncated exponential series. Each term :math:`c\,e^{-kd}` of F is an image of weight c at depth d.
 
-Images are summed term by term while their depth is under ten times the largest lateral distance of the problem (the diagonal of the contacts' bounding box, or with a die that of the box holding the elements and their wall images), and at most NIMAGES of them. A series whose weights fall under 1e-100 of the largest ends there with no tail, which happens on epi22_bulk3p5 (K = -0.70) once the lateral distance passes a few millimetres. The rest of the series is added in closed form. Far out the weights form a geometric sequence :math:`w_n = c r^n` on depths :math:`d_n = nD`, so the tail is
+Images are summed term by term while their depth is under ten times the largest lateral distance of the problem (the diagonal of the contacts' bounding box, and for the bottom blocks of the box holding every element; wall images farther away are read from the far tables of Die walls), and at most NIMAGES of them. A series whose weights fall under 1e-100 of the largest ends there with no tail, which happens on epi22_bulk3p5 (K = -0.70) once the lateral distance passes a few millimetres. The rest of the series is added in closed form. Far out the weights form a geometric sequence :math:`w_n = c r^n` on depths :math:`d_n = nD`, so the tail is
 
 .. math::
 
@@ -166,9 +166,11 @@ A geometry's die line gives a die with insulating side walls. The walls are take
 
 Ring k holds the cells with max(|i|, |j|) = k. Ring 1 is the four walls and the four corners, and near one wall or in one corner of a die whose other walls are far it holds the exact half-space or quarter-space solution. The paper mirrors a source in the one or two walls nearest to it, which on the paper's Figure 5 structure with the walls touching the strips came out 6.5 % high against the mesh, since it leaves out the image that an observer across the die sees nearest (design review, finding 36).
 
-The lattice sum converges slowly where the die is narrow against the contact separation, because the die then carries the current as a channel. Ring 1 alone put two 10 x 20 um contacts 210 um apart in a die 20 um wide 16 % low against the mesh (finding 43). The network is therefore solved after ring 1 and again after every further ring, and rings are added until the last one changes no pair's two-terminal resistance by more than the tolerance of 1e-3. The pairs are those between contacts and, over a backside, between a contact and the backside. The virtual reference of an insulating chip is left out, because the resistance to it grows with every ring of a closed die (from 9,784 ohm at two rings to 32,606 ohm at 22 on the 20 um die), so in a die it and the leak stand for nothing. After 100 rings the extraction fails with the ring count. The tuning geometries take two to six rings and the 20 um die 14.
+The lattice sum converges slowly where the die is narrow against the contact separation, because the die then carries the current as a channel. Ring 1 alone put two 10 x 20 um contacts 210 um apart in a die 20 um wide 16 % low against the mesh (finding 43). The network is therefore solved after ring 1 and again after every further ring, and rings are added until the estimated remainder of the ring sum is under the tolerance of 1e-3 for every pair's two-terminal resistance. The pairs are those between contacts and, over a backside, between a contact and the backside. The virtual reference of an insulating chip is left out, because the resistance to it grows with every ring of a closed die (from 9,784 ohm at two rings to 32,606 ohm at 22 on the 20 um die), so in a die it and the leak stand for nothing, as the table report says.
 
-The tolerance was chosen by the tuning run ``tclsh scripts/tune_rings.tcl 1e-3 1e-4`` on the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (results/tuning). A tolerance of 1e-4 moved no tuning pair by more than 0.3 % and took five times as long.
+Rings of odd and even order pull the sum differently, so the remainder is estimated from the changes D over two rings, the last one and the one before it, which takes five rings. A change that keeps its sign and shrinks by the ratio r is taken either as algebraic, C k^-q with q from r, whose remainder is about D k / (2 (q - 1)), or as geometric, with the remainder D r / (1 - r), and the larger of the two is used. A change that flips its sign bounds what follows by itself, and one that does not shrink gives no estimate. The last change alone is no bound, since on the 20 um die a last change under 1e-3 left 0.24 % of the sum out, and on a die 10 um wide with contacts 1,000 um apart 2.7 % (design review, finding 57). After 100 rings the extraction fails with the ring count, and before a ring whose image evaluations (elements squared times cells) would pass 4e10 it fails with that count. The tuning geometries take five or six rings and the 20 um die 20, which reads +0.65 % against its mesh and 0.05 % under the sum at 100 rings.
+
+The tolerance was chosen by the tuning run ``tclsh scripts/tune_rings.tcl 1e-3 3e-3`` on the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (results/tuning).
 
 The image series are built for the lateral distance of the elements themselves, the diagonal of their box. A wall image farther than that from its observer is read from far tables of the image sum, in point form, over a grid of 32 points per factor e of the distance out to the farthest image of the ring limit. There the tail of the image series is summed term by term until the bound on its remainder falls under 1e-13 of the first image's term. The images of a wide die's far walls therefore no longer size the image series, and a pair in a 5 mm die on epi7_p0p05 gives its value with no die to 1e-10 (finding 42).
 

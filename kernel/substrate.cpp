@@ -51,6 +51,47 @@ double gap(const Rectangle& a, const Rectangle& b)
 
 double resistance_between(const Eigen::MatrixXd& admittance, int from, int to);
 
+// image evaluations of one ring of walls at most, elements squared times cells
+const double most_ring_evaluations = 4e10;
+
+// Estimated remainder of the ring sum after the last ring, relative to each
+// pair's value, the largest over the pairs; history[k] holds the pairs after
+// ring k. Rings of odd and even order pull the sum differently, so the changes
+// over two rings are used. A change D that keeps its sign and shrinks is taken
+// as C k^-q, with the remainder D k / (2 (q - 1)), or as geometric, D r / (1 - r),
+// whichever is larger. A change that flips its sign bounds what follows, and
+// one that does not shrink leaves no estimate. Five rings are needed.
+double remainder_of_rings(const std::vector<std::vector<double>>& history)
+{
+    std::size_t ring = history.size() - 1;
+    if (ring < 5)
+        return infinity;
+    double worst = 0.0;
+    for (std::size_t i = 0; i < history[ring].size(); ++i) {
+        double now = history[ring][i];
+        double last = now - history[ring - 2][i];
+        double before = history[ring - 2][i] - history[ring - 4][i];
+        double rest = 0.0;
+        if (last == 0.0) {
+            rest = 0.0;
+        } else if (before == 0.0) {
+            rest = infinity;
+        } else if ((last > 0.0) != (before > 0.0)) {
+            rest = std::fabs(last);
+        } else {
+            double ratio = last / before;
+            if (!(ratio < 1.0))
+                return infinity;
+            double power = std::log(1.0 / ratio) / std::log(double(ring) / double(ring - 2));
+            double algebraic = power > 1.0 ? std::fabs(last) * double(ring) / (2.0 * (power - 1.0)) : infinity;
+            double geometric = std::fabs(last) * ratio / (1.0 - ratio);
+            rest = std::max(algebraic, geometric);
+        }
+        worst = std::max(worst, rest / std::fabs(now));
+    }
+    return worst;
+}
+
 bool overlap(const Rectangle& a, const Rectangle& b)
 {
     return std::min(a.x2, b.x2) > std::max(a.x1, b.x1) && std::min(a.y2, b.y2) > std::max(a.y1, b.y1);
@@ -251,6 +292,17 @@ double far_table(const std::vector<double>& thicknesses, const std::vector<doubl
     detail::LogTable table(from_rho, to_rho,
                            [&tail](double at, double& derivative) { return tail_at(tail, at, false, derivative); });
     return table(rho);
+}
+
+double ring_sum_remainder(const std::vector<double>& values, int pairs)
+{
+    if (pairs < 1 || values.empty() || values.size() % std::size_t(pairs) != 0)
+        throw std::runtime_error("ring_sum_remainder: needs a whole number of rings of " + std::to_string(pairs) +
+                                 " pairs, got " + std::to_string(values.size()) + " values");
+    std::vector<std::vector<double>> history(1);
+    for (std::size_t i = 0; i < values.size(); i += std::size_t(pairs))
+        history.emplace_back(values.begin() + i, values.begin() + i + pairs);
+    return remainder_of_rings(history);
 }
 
 int parallel_errors(int count, int failing)
@@ -500,8 +552,8 @@ void Substrate::set_wall_rings(double tolerance, int limit)
 {
     if (!std::isfinite(tolerance) || !(tolerance > 0.0) || tolerance > 0.1)
         throw std::runtime_error("the wall ring tolerance must lie in (0, 0.1], got " + describe(tolerance));
-    if (limit < 1 || limit > 1000)
-        throw std::runtime_error("the wall ring limit must lie in 1 to 1000 rings, got " + std::to_string(limit));
+    if (limit < 5 || limit > 1000)
+        throw std::runtime_error("the wall ring limit must lie in 5 to 1000 rings, got " + std::to_string(limit));
     ring_tolerance_ = tolerance;
     ring_limit_ = limit;
     extracted_ = false;
@@ -517,6 +569,12 @@ double Substrate::ring_change() const
 {
     require_extracted();
     return ring_change_;
+}
+
+double Substrate::ring_remainder() const
+{
+    require_extracted();
+    return ring_remainder_;
 }
 
 void Substrate::require_stack() const
@@ -1110,20 +1168,33 @@ void Substrate::extract()
     asymmetry_ = skew / largest;
     solve();
 
-    // Rings of wall images are added one at a time until the last one changes
-    // no pair's two-terminal resistance by more than the tolerance. The rings
-    // past the first are far from every element, and their symmetric part is kept.
+    // Rings of wall images are added one at a time until the estimated
+    // remainder of the ring sum is under the tolerance for every pair. The
+    // rings past the first are far from every element, and their symmetric
+    // part is kept.
     rings_ = first_rings;
     ring_change_ = 0.0;
+    ring_remainder_ = 0.0;
     if (die_set_) {
-        std::vector<double> before = pair_resistances();
-        while (!before.empty()) {
+        std::vector<std::vector<double>> history(2);
+        history[1] = pair_resistances();
+        ring_remainder_ = infinity;
+        while (!history[1].empty()) {
             int ring = rings_ + 1;
             if (ring > ring_limit_)
-                throw std::runtime_error("the wall images do not converge: ring " + std::to_string(rings_) +
-                                         " changed a pair's resistance by " + describe(ring_change_) +
-                                         ", over the tolerance of " + describe(ring_tolerance_) +
-                                         ", and the limit is " + std::to_string(ring_limit_) + " rings");
+                throw std::runtime_error("the wall images do not converge within the limit of " +
+                                         std::to_string(ring_limit_) + " rings: the last ring changed a pair's "
+                                         "resistance by " + describe(ring_change_) + " and the estimated remainder is " +
+                                         describe(ring_remainder_) + ", over the tolerance of " +
+                                         describe(ring_tolerance_));
+            double cells = 2.0 * double(ring) + 1.0;
+            double evaluations = double(count) * double(count) * cells * cells;
+            if (evaluations > most_ring_evaluations)
+                throw std::runtime_error("the wall images need more than " + describe(most_ring_evaluations) +
+                                         " image evaluations at ring " + std::to_string(ring) + " for " +
+                                         std::to_string(count) + " elements, and the estimated remainder after ring " +
+                                         std::to_string(rings_) + " is " + describe(ring_remainder_) +
+                                         ", over the tolerance of " + describe(ring_tolerance_));
             Eigen::MatrixXd added(count, count);
             Eigen::MatrixXd added_flux = Eigen::MatrixXd::Zero(count, bottoms);
             fill_panel_matrix(context, ring, ring, added);
@@ -1133,14 +1204,18 @@ void Substrate::extract()
             flux_ += added_flux;
             solve();
             rings_ = ring;
-            std::vector<double> after = pair_resistances();
+            history.push_back(pair_resistances());
+            const std::vector<double>& before = history[history.size() - 2];
+            const std::vector<double>& after = history.back();
             ring_change_ = 0.0;
             for (std::size_t i = 0; i < after.size(); ++i)
                 ring_change_ = std::max(ring_change_, std::fabs(after[i] / before[i] - 1.0));
-            before = after;
-            if (!(ring_change_ > ring_tolerance_))
+            ring_remainder_ = remainder_of_rings(history);
+            if (ring_remainder_ <= ring_tolerance_)
                 break;
         }
+        if (history[1].empty())
+            ring_remainder_ = 0.0;
     }
     if (bottom_ == "insulating")
         measure_pair_leak();

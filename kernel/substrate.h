@@ -37,6 +37,10 @@ double far_table(const std::vector<double>& thicknesses, const std::vector<doubl
                  double from_rho, double to_rho, double rho);
 int parallel_errors(int count, int failing);
 
+// the estimated remainder of a ring sum (Substrate::extract) from the pair
+// values after rings 1, 2, ..., pairs values a ring
+double ring_sum_remainder(const std::vector<double>& values, int pairs);
+
 // Gaussian elimination of every row and column past keep: the Schur complement
 // A_kk - A_ke A_ee^-1 A_ek, by an LU factor of A_ee with partial pivoting
 Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep);
@@ -56,12 +60,13 @@ public:
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
 
     // a finite die: every source is mirrored in the four walls and the four
-    // corners, and in rings of walls past them until the last ring changes no
-    // pair's resistance by more than the tolerance, at most limit rings
+    // corners, and in rings of walls past them until the estimated remainder
+    // of every pair's resistance is under the tolerance, at most limit rings
     void set_die(double x1, double y1, double x2, double y2);
     void set_wall_rings(double tolerance, int limit);
     int wall_rings() const;
     double ring_change() const;
+    double ring_remainder() const;
     bool has_die() const { return die_set_; }
     std::vector<double> die() const;
 
@@ -174,6 +179,7 @@ private:
     int ring_limit_ = 100;
     int rings_ = 0;
     double ring_change_ = 0.0;
+    double ring_remainder_ = 0.0;
 
     std::vector<std::string> names_;
     std::vector<Rectangle> rectangles_;

@@ -75,6 +75,7 @@ public:
     void set_wall_rings(double tolerance, int limit);
     int wall_rings() const;
     double ring_change() const;
+    double ring_remainder() const;
     bool has_die() const;
     std::vector<double> die() const;
     void extract();
@@ -111,6 +112,7 @@ double far_tail(const std::vector<double>& thicknesses, const std::vector<double
 double far_table(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
                  double from_rho, double to_rho, double rho);
 int parallel_errors(int count, int failing);
+double ring_sum_remainder(const std::vector<double>& values, int pairs);
 std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
                                 double largest);
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);

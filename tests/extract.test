@@ -91,7 +91,7 @@ test extract-3.6 {a geometry with a die line takes the images of the die walls} 
     catch {::ubiety::extract_substrate -stack uniform15 -geometry $walled} refused
     list [dict get [::ubiety::result $inside] die] [dict get [::ubiety::result $outside] die] \
         [expr {$ratio > 1.2 && $ratio < 2.0}] \
-        [regexp -line {^die 0 0 100 100: \d+ rings of wall images, the last changing a pair's resistance by \S+ \(tolerance 0\.001\)$} [::ubiety::report_substrate $inside]] \
+        [regexp -line {^die 0 0 100 100: \d+ rings of wall images, estimated remainder \S+ of a pair's resistance \(tolerance 0\.001\)\ndie on an insulating chip: the resistances to the reference and the leaks depend on the ring count$} [::ubiety::report_substrate $inside]] \
         $refused
 } -result {{0.0 0.0 100.0 100.0} {} 1 1 {extract_substrate: geometry walled has a die line on the open bottom of stack uniform15: the column under a die has no potential at infinity}}
 

@@ -21,34 +21,34 @@ proc relative_error {value reference} {
 }
 
 test walls-1.1 {the ring limit reached fails with the count} -body {
-    set substrate [channel 1e-3 3]
+    set substrate [channel 1e-3 5]
     set code [catch {$substrate extract} message]
     rename $substrate ""
-    list $code [string match "the wall images do not converge: ring 3 changed a pair's resistance by *, over the tolerance of 0.001, and the limit is 3 rings" $message]
+    list $code [string match "the wall images do not converge within the limit of 5 rings: the last ring changed a pair's resistance by * and the estimated remainder is *, over the tolerance of 0.001" $message]
 } -result {1 1}
 
-# The tolerance 0.1 stops after ring 2 here; the change of ring 2, given as the
-# tolerance, stops there too, and a tolerance just under it goes on.
-test walls-1.2 {the ring tolerance just over and just under the change of a ring} -body {
+# The tolerance 0.1 stops after ring 5, the first with an estimate; its
+# remainder, given as the tolerance, stops there too, and one just under goes on.
+test walls-1.2 {the ring tolerance just over and just under the remainder of a ring} -body {
     set substrate [channel 0.1 100]
     $substrate extract
     set rings [$substrate wall_rings]
-    set change [$substrate ring_change]
+    set remainder [$substrate ring_remainder]
     rename $substrate ""
-    set at [channel $change 100]
+    set at [channel $remainder 100]
     $at extract
-    set under [channel [expr {$change * (1.0 - 1e-6)}] 100]
+    set under [channel [expr {$remainder * (1.0 - 1e-6)}] 100]
     $under extract
-    set result [list $rings [$at wall_rings] [expr {[$under wall_rings] > 2}] [expr {$change > 1e-3}]]
+    set result [list $rings [$at wall_rings] [expr {[$under wall_rings] > 5}] [expr {$remainder > 1e-3}]]
     rename $at ""
     rename $under ""
     set result
-} -result {2 2 1 1}
+} -result {5 5 1 1}
 
 test walls-1.3 {the ring tolerance and limit are checked} -body {
     set substrate [::ubiety_kernel::Substrate]
     set messages {}
-    foreach arguments {{0 10} {-1e-3 10} {0.2 10} {abc 10} {1e-3 0} {1e-3 1001}} {
+    foreach arguments {{0 10} {-1e-3 10} {0.2 10} {abc 10} {1e-3 4} {1e-3 1001}} {
         catch {$substrate set_wall_rings {*}$arguments} message
         lappend messages $message
     }
@@ -58,12 +58,12 @@ test walls-1.3 {the ring tolerance and limit are checked} -body {
 the wall ring tolerance must lie in (0, 0.1], got -0.001
 the wall ring tolerance must lie in (0, 0.1], got 0.2
 TypeError in method 'Substrate_set_wall_rings', argument 2 of type 'double'
-the wall ring limit must lie in 1 to 1000 rings, got 0
-the wall ring limit must lie in 1 to 1000 rings, got 1001}
+the wall ring limit must lie in 5 to 1000 rings, got 4
+the wall ring limit must lie in 5 to 1000 rings, got 1001}
 
-# The change of a ring is the largest over every pair; three contacts in a
-# narrow die, listed in both orders, give the same rings and the same change.
-test walls-1.4 {the largest change over the pairs, whatever their order} -body {
+# Three contacts in a narrow die, listed in both orders, give the same rings
+# and the same remainder.
+test walls-1.4 {the rings of three contacts, whatever their order} -body {
     set results {}
     foreach order {{a b c} {c b a}} {
         set substrate [::ubiety_kernel::Substrate]
@@ -76,28 +76,82 @@ test walls-1.4 {the largest change over the pairs, whatever their order} -body {
         $substrate set_die -120 -10 120 10
         $substrate set_wall_rings 1e-3 100
         $substrate extract
-        lappend results [list [$substrate wall_rings] [$substrate ring_change]]
+        lappend results [list [$substrate wall_rings] [$substrate ring_remainder]]
         rename $substrate ""
     }
     list [expr {[lindex $results 0 0] == [lindex $results 1 0]}] \
         [expr {[relative_error [lindex $results 0 1] [lindex $results 1 1]] < 1e-6}] \
-        [expr {[lindex $results 0 0] > 2}]
+        [expr {[lindex $results 0 0] >= 5 && [lindex $results 0 1] <= 1e-3}]
 } -result {1 1 1}
 
-test walls-1.5 {the die of a single contact on an insulating chip keeps one ring} -body {
+# The remainder of a ring sum from its pairs after rings 1 to 5, against the
+# rule worked by hand: D = R5 - R3, E = R3 - R1, r = D / E, q = ln(1 / r) /
+# ln(5 / 3), remainder max(D 5 / (2 (q - 1)), D r / (1 - r)) / R5.
+proc hand_remainder {r1 r3 r5} {
+    set last [expr {$r5 - $r3}]
+    set before [expr {$r3 - $r1}]
+    set ratio [expr {$last / $before}]
+    set power [expr {log(1.0 / $ratio) / log(5.0 / 3.0)}]
+    set algebraic [expr {abs($last) * 5.0 / (2.0 * ($power - 1.0))}]
+    set geometric [expr {abs($last) * $ratio / (1.0 - $ratio)}]
+    expr {max($algebraic, $geometric) / abs($r5)}
+}
+
+test walls-1.5 {the remainder of a geometric and an algebraic ring sum by hand} -body {
+    set geometric {1.5 1.25 1.125 1.0625 1.03125}
+    set algebraic [lmap k {1 2 3 4 5} {expr {1.0 + 1.0 / ($k * $k)}}]
+    list [relative_error [::ubiety_kernel::ring_sum_remainder $geometric 1] [hand_remainder 1.5 1.125 1.03125]] \
+        [relative_error [::ubiety_kernel::ring_sum_remainder $algebraic 1] \
+            [hand_remainder [lindex $algebraic 0] [lindex $algebraic 2] [lindex $algebraic 4]]]
+} -match glob -result {0.0 0.0}
+
+test walls-1.6 {a change that flips its sign, one that does not shrink, none and too few rings} -body {
+    list [expr {[relative_error [::ubiety_kernel::ring_sum_remainder {1.0 2.0 1.1 2.0 1.05} 1] [expr {0.05 / 1.05}]] < 1e-12}] \
+        [::ubiety_kernel::ring_sum_remainder {1.0 2.0 1.1 2.0 1.3} 1] \
+        [::ubiety_kernel::ring_sum_remainder {1.0 2.0 1.0 2.0 1.2} 1] \
+        [::ubiety_kernel::ring_sum_remainder {1.0 2.0 1.2 2.0 1.2} 1] \
+        [::ubiety_kernel::ring_sum_remainder {1.0 2.0 1.1 2.0} 1]
+} -result {1 Inf Inf 0.0 Inf}
+
+# Two pairs, the slower one first and then last: the larger remainder is kept.
+test walls-1.7 {the largest remainder over the pairs in both orders} -body {
+    set slow {1.0 1.1 1.15}
+    set fast {1.0 1.01 1.011}
+    set rings_slow {}
+    set rings_fast {}
+    set first {}
+    set last {}
+    foreach k {1 2 3 4 5} {
+        set s [expr {$k == 1 ? 1.0 : ($k == 2 ? 9.0 : ($k == 3 ? 1.1 : ($k == 4 ? 9.0 : 1.15)))}]
+        set f [expr {$k == 1 ? 1.0 : ($k == 2 ? 9.0 : ($k == 3 ? 1.01 : ($k == 4 ? 9.0 : 1.011)))}]
+        lappend first $s $f
+        lappend last $f $s
+    }
+    set expected [hand_remainder 1.0 1.1 1.15]
+    list [relative_error [::ubiety_kernel::ring_sum_remainder $first 2] $expected] \
+        [relative_error [::ubiety_kernel::ring_sum_remainder $last 2] $expected] \
+        [expr {[hand_remainder 1.0 1.01 1.011] < $expected}]
+} -result {0.0 0.0 1}
+
+test walls-1.8 {a garbled ring history fails} -body {
+    list [catch {::ubiety_kernel::ring_sum_remainder {1 2 3} 2} message] $message \
+        [catch {::ubiety_kernel::ring_sum_remainder {} 1} message] $message
+} -result {1 {ring_sum_remainder: needs a whole number of rings of 2 pairs, got 3 values} 1 {ring_sum_remainder: needs a whole number of rings of 1 pairs, got 0 values}}
+
+test walls-1.9 {the die of a single contact on an insulating chip keeps one ring} -body {
     set substrate [::ubiety_kernel::Substrate]
     $substrate set_stack {22 278} {20 3.5} insulating
     $substrate set_discretisation 8 1.5 0.5
     $substrate add_contact a -5 -5 5 5
     $substrate set_die -50 -10 50 10
     $substrate extract
-    set rings [$substrate wall_rings]
+    set rings [list [$substrate wall_rings] [$substrate ring_remainder]]
     rename $substrate ""
     set rings
-} -result 1
+} -result {1 0.0}
 
 # A backside keeps the pair of a contact and the backside, which rings measure.
-test walls-1.6 {a single contact over a backside is measured against the backside} -body {
+test walls-1.10 {a single contact over a backside is measured against the backside} -body {
     set substrate [::ubiety_kernel::Substrate]
     $substrate set_stack {7 20} {15 1} backside
     $substrate set_discretisation 8 1.5 0.5
@@ -105,7 +159,7 @@ test walls-1.6 {a single contact over a backside is measured against the backsid
     $substrate set_die -15 -10 15 10
     $substrate set_wall_rings 1e-4 100
     $substrate extract
-    set result [list [expr {[$substrate wall_rings] >= 2}] [expr {[$substrate ring_change] <= 1e-4}]]
+    set result [list [expr {[$substrate wall_rings] >= 5}] [expr {[$substrate ring_remainder] <= 1e-4}]]
     rename $substrate ""
     set result
 } -result {1 1}

@@ -61,9 +61,9 @@ The rule of scripts/tune_pick.tcl chose span reach 4 and growth 0.5, which tcl/u
 Rings of wall images
 --------------------
 
-Run: ``tclsh scripts/tune_rings.tcl 1e-3 1e-4`` on commit 19205d9, 2026-12-23, with OMP_NUM_THREADS=2 while two benches and a mesh run shared the machine. It read the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (tests/cases/die/channel20.geom), with their committed meshes, and no held-out geometry.
+Run: ``tclsh scripts/tune_rings.tcl 1e-3 3e-3`` on commit COMMIT, 2026-12-23, with OMP_NUM_THREADS=3 while two extractions and a helper's runs shared the machine. It read the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (tests/cases/die/channel20.geom), with their committed meshes, and no held-out geometry.
 
-Each tolerance is the largest change of a pair's two-terminal resistance that the last ring of wall images may make. The table gives the ring count and the error of each pair against its mesh.
+Each tolerance bounds the estimated remainder of the ring sum, relative to every pair's two-terminal resistance (doc/method.rst, Die walls). The table gives the ring count and the error of each pair against its mesh. fig5_nodie has no die.
 
 .. list-table::
    :header-rows: 1
@@ -71,72 +71,79 @@ Each tolerance is the largest change of a pair's two-terminal resistance that th
    * - Geometry
      - Rings at 1e-3
      - Error at 1e-3 (%)
-     - Rings at 1e-4
-     - Error at 1e-4 (%)
+     - Rings at 3e-3
+     - Error at 3e-3 (%)
    * - cell_pair_wall
-     - 2
-     - +0.86
-     - 2
-     - +0.86
+     - 5
+     - +0.87
+     - 5
+     - +0.87
    * - corner_2um
-     - 2
-     - +0.54
-     - 4
+     - 5
+     - +0.55
+     - 5
      - +0.55
    * - fig5_d0
-     - 6
-     - +0.90
-     - 18
-     - +0.94
+     - 5
+     - +0.99
+     - 5
+     - +0.99
    * - fig5_d5
-     - 6
-     - +0.83
-     - 17
-     - +0.87
+     - 5
+     - +0.91
+     - 5
+     - +0.91
    * - fig5_d10
      - 5
      - +0.90
-     - 15
-     - +0.88
+     - 5
+     - +0.90
    * - fig5_d20
-     - 4
-     - +0.81
-     - 11
-     - +0.84
+     - 5
+     - +0.86
+     - 5
+     - +0.86
    * - fig5_d40
-     - 3
-     - +0.87
-     - 7
-     - +0.85
+     - 5
+     - +0.86
+     - 5
+     - +0.86
    * - fig5_d80
-     - 2
+     - 5
+     - +0.85
+     - 5
+     - +0.85
+   * - fig5_nodie
+     - 0
      - +0.84
-     - 4
+     - 0
      - +0.84
    * - pair_unequal_gap3_wall2
-     - 2
-     - +0.82
-     - 2
-     - +0.82
+     - 5
+     - +0.83
+     - 5
+     - +0.83
    * - squares10_corner
-     - 2
-     - +0.72
+     - 6
+     - +0.75
      - 6
      - +0.75
    * - squares10_d40_wall15
-     - 4
-     - +0.61
-     - 9
-     - +0.64
+     - 5
+     - +0.65
+     - 5
+     - +0.65
    * - strips_d40_wall0
-     - 6
-     - +0.91
-     - 19
-     - +0.95
+     - 5
+     - +1.00
+     - 5
+     - +1.00
    * - channel20 (tests)
-     - 14
-     - +0.45
-     - 22
-     - +0.67
+     - 20
+     - +0.65
+     - 16
+     - +0.55
 
-The whole set took 37.7 s at 1e-3 and 147.7 s at 1e-4. The worst pair is +0.91 % and +0.95 %, and no pair moves by more than 0.22 % between the two. The tolerance 1e-3 is frozen in tcl/ubiety/parameters.tcl with the limit of 100 rings.
+The whole set took 28.8 s at 1e-3 and 25.3 s at 3e-3, with the worst pair at +1.00 % for both. Only the 20 um die tells them apart, with 20 rings and +0.65 % against 16 rings and +0.55 %, and its sum at 100 rings is 0.05 % above the value at 1e-3. The tolerance 1e-3, which ends nearer the 100-ring sum for 2.3 s more on this set, is frozen in tcl/ubiety/parameters.tcl with the limit of 100 rings.
+
+An earlier run on commit 19205d9 stopped the rings when the last one changed no pair by more than the tolerance. At 1e-3 it gave 2 to 6 rings and a worst pair of +0.91 %, and at 1e-4 up to 22 rings in five times the time. A fresh review showed that rule leaving 0.24 % out on the 20 um die and 2.7 % on a longer one (design review, finding 57), so it was replaced by the remainder.

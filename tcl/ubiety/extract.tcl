@@ -143,6 +143,7 @@ proc ::ubiety::extract_substrate {args} {
             elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
             leak [$substrate reference_leak] pair_leak $pair_leak images [$substrate image_count] \
             wall_rings [$substrate wall_rings] ring_change [$substrate ring_change] \
+            ring_remainder [$substrate ring_remainder] \
             wall_tolerance $parameters::wall_tolerance \
             nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
             seconds $seconds pairs $pairs short_circuit $short_circuit \

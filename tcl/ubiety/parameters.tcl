@@ -19,8 +19,9 @@ namespace eval ::ubiety::parameters {
     # percent change of a pair's resistance, when the bottom of an insulating
     # chip ends at half its reach, past which extract_substrate refuses the pair
     variable leak_limit 1.0
-    # rings of wall images are added until the last one changes no pair's
-    # resistance by more than this fraction, at most wall_ring_limit rings
+    # rings of wall images are added until the estimated remainder of every
+    # pair's resistance is under this fraction, at most wall_ring_limit rings;
+    # chosen by "tclsh scripts/tune_rings.tcl" of 2026-12-23 (results/tuning)
     variable wall_tolerance 1e-3
     variable wall_ring_limit 100
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"

@@ -55,9 +55,12 @@ proc ::ubiety::report_substrate {args} {
                     [dict get $result bottom_elements]]
             }
             if {[dict get $result die] ne ""} {
-                lappend lines [format "die %g %g %g %g: %d rings of wall images, the last changing a pair's resistance by %.3g (tolerance %g)" \
-                    {*}[dict get $result die] [dict get $result wall_rings] [dict get $result ring_change] \
+                lappend lines [format "die %g %g %g %g: %d rings of wall images, estimated remainder %.3g of a pair's resistance (tolerance %g)" \
+                    {*}[dict get $result die] [dict get $result wall_rings] [dict get $result ring_remainder] \
                     [dict get $result wall_tolerance]]
+                if {[dict get $result bottom] eq "insulating"} {
+                    lappend lines "die on an insulating chip: the resistances to the reference and the leaks depend on the ring count"
+                }
             }
             lappend lines ""
             lappend lines [format "%-12s %-12s %16s %16s" from to "two-terminal" "direct"]
