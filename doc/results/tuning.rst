@@ -61,7 +61,7 @@ The rule of scripts/tune_pick.tcl chose span reach 4 and growth 0.5, which tcl/u
 Rings of wall images
 --------------------
 
-Run: ``tclsh scripts/tune_rings.tcl 1e-3 3e-3`` on commit COMMIT, 2026-12-23, with OMP_NUM_THREADS=3 while two extractions and a helper's runs shared the machine. It read the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (tests/cases/die/channel20.geom), with their committed meshes, and no held-out geometry.
+Run: ``tclsh scripts/tune_rings.tcl 1e-3 3e-3`` on commit a79340f, 2026-12-23, with OMP_NUM_THREADS=3 while two extractions and a helper's runs shared the machine. It read the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (tests/cases/die/channel20.geom), with their committed meshes, and no held-out geometry.
 
 Each tolerance bounds the estimated remainder of the ring sum, relative to every pair's two-terminal resistance (doc/method.rst, Die walls). The table gives the ring count and the error of each pair against its mesh. fig5_nodie has no die.
 
