@@ -413,7 +413,7 @@ The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap 
    * - 58
      - medium
      - The cost of the rings grows with the square of the ring count, since ring k fills every element pair again with 8k images and solves the network again. Six 1 x 10 um strips (3,282 elements) in a 30 x 300 um die took 88.7 s at eight rings against 16.2 s at two, the 1,000 um die 87.8 s for 593 elements, and a 12,000-element die would run for hours before reaching the ring limit.
-     - A ring whose image evaluations (elements squared times cells) would pass 4e10 is refused with that count before it is filled. The rings themselves are not made cheaper. A table of the lattice sum over the die, or a spectral sum along the narrow axis, would make the cost independent of the ring count.
+     - A ring that would bring the image evaluations, elements squared times the cells out to it, past 4e10 is refused with that count before it is filled. The rings themselves are not made cheaper. A table of the lattice sum over the die, or a spectral sum along the narrow axis, would make the cost independent of the ring count.
      - signoff/pending, ubiety:kernel:ring-cost.
    * - 59
      - low

@@ -168,7 +168,7 @@ Ring k holds the cells with max(|i|, |j|) = k. Ring 1 is the four walls and the 
 
 The lattice sum converges slowly where the die is narrow against the contact separation, because the die then carries the current as a channel. Ring 1 alone put two 10 x 20 um contacts 210 um apart in a die 20 um wide 16 % low against the mesh (finding 43). The network is therefore solved after ring 1 and again after every further ring, and rings are added until the estimated remainder of the ring sum is under the tolerance of 1e-3 for every pair's two-terminal resistance. The pairs are those between contacts and, over a backside, between a contact and the backside. The virtual reference of an insulating chip is left out, because the resistance to it grows with every ring of a closed die (from 9,784 ohm at two rings to 32,606 ohm at 22 on the 20 um die), so in a die it and the leak stand for nothing, as the table report says.
 
-Rings of odd and even order pull the sum differently, so the remainder is estimated from the changes D over two rings, the last one and the one before it, which takes five rings. A change that keeps its sign and shrinks by the ratio r is taken either as algebraic, C k^-q with q from r, whose remainder is about D k / (2 (q - 1)), or as geometric, with the remainder D r / (1 - r), and the larger of the two is used. A change that flips its sign bounds what follows by itself, and one that does not shrink gives no estimate. The last change alone is no bound, since on the 20 um die a last change under 1e-3 left 0.24 % of the sum out, and on a die 10 um wide with contacts 1,000 um apart 2.7 % (design review, finding 57). After 100 rings the extraction fails with the ring count, and before a ring whose image evaluations (elements squared times cells) would pass 4e10 it fails with that count. The tuning geometries take five or six rings and the 20 um die 20, which reads +0.65 % against its mesh and 0.05 % under the sum at 100 rings. Dies much longer than they are wide reach the limits: in a die 10 um wide, contacts 500 um apart take 74 rings (96 s on three cores), where the estimate is low by up to three times, and 1,000 um apart are refused at 100 rings with an estimated remainder of 0.75 % (signoff/pending).
+Rings of odd and even order pull the sum differently, so the remainder is estimated from the changes D over two rings, the last one and the one before it, which takes five rings. A change that keeps its sign and shrinks by the ratio r is taken either as algebraic, C k^-q with q from r, whose remainder is about D k / (2 (q - 1)), or as geometric, with the remainder D r / (1 - r), and the larger of the two is used. A change that flips its sign bounds what follows by itself, and one that does not shrink gives no estimate. The last change alone is no bound, since on the 20 um die a last change under 1e-3 left 0.24 % of the sum out, and on a die 10 um wide with contacts 1,000 um apart 2.7 % (design review, finding 57). After 100 rings the extraction fails with the ring count, and before a ring that would bring the image evaluations, elements squared times the cells out to that ring, past 4e10 it fails with that count. The tuning geometries take five or six rings and the 20 um die 20, which reads +0.65 % against its mesh and 0.05 % under the sum at 100 rings. Dies much longer than they are wide reach the limits: in a die 10 um wide, contacts 500 um apart take 74 rings (96 s on three cores), where the estimate is low by up to three times, and 1,000 um apart are refused at 100 rings with an estimated remainder of 0.75 % (signoff/pending).
 
 The tolerance was chosen by the tuning run ``tclsh scripts/tune_rings.tcl 1e-3 3e-3`` on the tuning geometries of epi22_bulk3p5 and the 20 um die of the tests (results/tuning).
 

@@ -76,7 +76,7 @@ A family is one stack with its geometry folders and its CI sample. A group is on
 
 The finite and epi20_7um families have the tuning geometries pair_unequal_gap3 (cell scale) and squares10_d40 (paper scale), and the held-out geometries strips_d30, squares7_d35 (paper scale), cell_pair_unequal and cell_three (cell scale).
 
-Every geometry of epi22_bulk3p5 but one has a die line. Its tuning geometries are squares10_d40_wall15, strips_d40_wall0 and squares10_corner (paper scale, walls 15 um from two squares, touching two strips, and a square in a corner), pair_unequal_gap3_wall2 and cell_pair_wall (cell scale, by a wall and on it), and the structure of the paper's Figure 5, two 10 x 100 um strips 30 um apart, in a die whose walls stand 0, 5, 10, 20, 40 or 80 um from the strips on every side (fig5_d0 to fig5_d80), with no die (fig5_nodie), and a 2 um square in a die corner with a 10 um square away from the walls (corner_2um). fig5_d0 to fig5_nodie, corner_2um and cell_pair_wall were held out at first, and their results were read when the set of wall images was chosen (design review, findings 36 and 45), so they moved to the tuning set. The held-out geometries were written and solved after that choice: the strips with walls 2.5, 15, 30 and 60 um away (fig5_d2p5 to fig5_d60), with walls on their ends only (fig5_ends0), on their outer edges only (fig5_sides0) and on the outer edge of c1 alone (fig5_left0), three 10 um squares in a corner (squares3_corner), a 2 um square in a corner with a 5 um square away from the walls (corner2_pair), and the cell-scale pairs and triple cell_pair_narrow (a die 8 um wide), cell_pair_corner and cell_three_wall. After the rings of wall images were added and their tolerance fixed on the tuning geometries, narrow20_d120 was written and meshed: a die 20 um wide and 240 um long with two 10 um squares on opposite walls 120 um apart. epi7_p0p05_backside holds die3mm_pair, written and meshed after the far tables of wide dies were fixed: a 3 mm die with two 10 um squares 30 um apart, the nearer 20 um from a wall.
+Every geometry of epi22_bulk3p5 but one has a die line. Its tuning geometries are squares10_d40_wall15, strips_d40_wall0 and squares10_corner (paper scale, walls 15 um from two squares, touching two strips, and a square in a corner), pair_unequal_gap3_wall2 and cell_pair_wall (cell scale, by a wall and on it), and the structure of the paper's Figure 5, two 10 x 100 um strips 30 um apart, in a die whose walls stand 0, 5, 10, 20, 40 or 80 um from the strips on every side (fig5_d0 to fig5_d80), with no die (fig5_nodie), and a 2 um square in a die corner with a 10 um square away from the walls (corner_2um). fig5_d0 to fig5_nodie, corner_2um and cell_pair_wall were held out at first, and their results were read when the set of wall images was chosen (design review, findings 36 and 45), so they moved to the tuning set. The held-out geometries were written and solved after that choice: the strips with walls 2.5, 15, 30 and 60 um away (fig5_d2p5 to fig5_d60), with walls on their ends only (fig5_ends0), on their outer edges only (fig5_sides0) and on the outer edge of c1 alone (fig5_left0), three 10 um squares in a corner (squares3_corner), a 2 um square in a corner with a 5 um square away from the walls (corner2_pair), and the cell-scale pairs and triple cell_pair_narrow (a die 8 um wide), cell_pair_corner and cell_three_wall. After the rings of wall images were added and their tolerance fixed on the tuning geometries, narrow20_d120 was written and meshed: a die 20 um wide and 240 um long with two 10 um squares on opposite walls 120 um apart. epi7_p0p05_backside holds die3mm_pair, written and meshed after the far tables of wide dies were fixed: a 3 mm die with two 10 um squares 30 um apart, the nearer 20 um from a wall. Both were compared with the extractor once before a fresh review changed the rule that stops the rings (design review, finding 57). That change came from the review's own geometries and its tolerance from the tuning set, and neither looked at these two. Two more were written and meshed after it: narrow20_d150, a die 20 um wide and 300 um long with a 5 x 20 um strip across it and a 10 um square on a wall 150 um away, and die3mm_corner, a 10 um square 5 um from a corner of a 3 mm die with a 20 x 5 um strip on the wall 20 um from it.
 
 The three 10 um chips have a second folder, epi20_7um_t10, of pairs far apart against the chip thickness. Its tuning geometries strips_d60 and squares10_d100 chose the far reach of the insulating bottom. Its held-out geometries, strips_d40 and strips_d120 (the Figure 4 strips 40 and 120 um apart) and squares10_d60 and squares7_d120, were written and meshed after that choice, and no extraction was run on them before it was frozen.
 

@@ -51,9 +51,6 @@ double gap(const Rectangle& a, const Rectangle& b)
 
 double resistance_between(const Eigen::MatrixXd& admittance, int from, int to);
 
-// image evaluations of one ring of walls at most, elements squared times cells
-const double most_ring_evaluations = 4e10;
-
 // Estimated remainder of the ring sum after the last ring, relative to each
 // pair's value, the largest over the pairs; history[k] holds the pairs after
 // ring k. Rings of odd and even order pull the sum differently, so the changes
@@ -548,14 +545,18 @@ double Substrate::ring_reach(int ring) const
     return cells * std::hypot(die_x2_ - die_x1_, die_y2_ - die_y1_);
 }
 
-void Substrate::set_wall_rings(double tolerance, int limit)
+void Substrate::set_wall_rings(double tolerance, int limit, double evaluations)
 {
+    if (!std::isfinite(evaluations) || !(evaluations >= 1.0))
+        throw std::runtime_error("the image evaluations of the wall rings must be a number of at least 1, got " +
+                                 describe(evaluations));
     if (!std::isfinite(tolerance) || !(tolerance > 0.0) || tolerance > 0.1)
         throw std::runtime_error("the wall ring tolerance must lie in (0, 0.1], got " + describe(tolerance));
     if (limit < 5 || limit > 1000)
         throw std::runtime_error("the wall ring limit must lie in 5 to 1000 rings, got " + std::to_string(limit));
     ring_tolerance_ = tolerance;
     ring_limit_ = limit;
+    ring_evaluations_ = evaluations;
     extracted_ = false;
 }
 
@@ -1189,8 +1190,8 @@ void Substrate::extract()
                                          describe(ring_tolerance_));
             double cells = 2.0 * double(ring) + 1.0;
             double evaluations = double(count) * double(count) * cells * cells;
-            if (evaluations > most_ring_evaluations)
-                throw std::runtime_error("the wall images need more than " + describe(most_ring_evaluations) +
+            if (evaluations > ring_evaluations_)
+                throw std::runtime_error("the wall images need more than " + describe(ring_evaluations_) +
                                          " image evaluations at ring " + std::to_string(ring) + " for " +
                                          std::to_string(count) + " elements, and the estimated remainder after ring " +
                                          std::to_string(rings_) + " is " + describe(ring_remainder_) +

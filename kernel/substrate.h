@@ -62,8 +62,10 @@ public:
     // a finite die: every source is mirrored in the four walls and the four
     // corners, and in rings of walls past them until the estimated remainder
     // of every pair's resistance is under the tolerance, at most limit rings
+    // and at most evaluations image evaluations (elements squared times the
+    // cells out to the last ring)
     void set_die(double x1, double y1, double x2, double y2);
-    void set_wall_rings(double tolerance, int limit);
+    void set_wall_rings(double tolerance, int limit, double evaluations = 4e10);
     int wall_rings() const;
     double ring_change() const;
     double ring_remainder() const;
@@ -177,6 +179,7 @@ private:
     double die_x1_ = 0.0, die_y1_ = 0.0, die_x2_ = 0.0, die_y2_ = 0.0;
     double ring_tolerance_ = 1e-3;
     int ring_limit_ = 100;
+    double ring_evaluations_ = 4e10;
     int rings_ = 0;
     double ring_change_ = 0.0;
     double ring_remainder_ = 0.0;

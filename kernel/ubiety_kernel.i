@@ -72,7 +72,7 @@ public:
                                    double growth = 0.5);
     void add_contact(const std::string& name, double x1, double y1, double x2, double y2);
     void set_die(double x1, double y1, double x2, double y2);
-    void set_wall_rings(double tolerance, int limit);
+    void set_wall_rings(double tolerance, int limit, double evaluations = 4e10);
     int wall_rings() const;
     double ring_change() const;
     double ring_remainder() const;

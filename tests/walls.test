@@ -45,11 +45,29 @@ test walls-1.2 {the ring tolerance just over and just under the remainder of a r
     set result
 } -result {5 5 1 1}
 
+# channel20 has 582 elements: ring 2 brings the image evaluations to 582^2 25
+# and ring 3 to 582^2 49, so a limit of 582^2 25 stops before ring 3 and one
+# just under it before ring 2.
+test walls-1.11 {the image evaluations of the rings just at and just under a ring} -body {
+    set messages {}
+    foreach evaluations [list [expr {582.0 * 582.0 * 25.0}] [expr {582.0 * 582.0 * 25.0 - 1.0}]] {
+        set substrate [channel 1e-3 100]
+        $substrate set_wall_rings 1e-3 100 $evaluations
+        catch {$substrate extract} message
+        lappend messages [regexp -inline {at ring \d+ for \d+ elements} $message]
+        rename $substrate ""
+    }
+    set messages
+} -result {{{at ring 3 for 582 elements}} {{at ring 2 for 582 elements}}}
+
 test walls-1.3 {the ring tolerance and limit are checked} -body {
     set substrate [::ubiety_kernel::Substrate]
     set messages {}
-    foreach arguments {{0 10} {-1e-3 10} {0.2 10} {abc 10} {1e-3 4} {1e-3 1001}} {
+    foreach arguments {{0 10} {-1e-3 10} {0.2 10} {abc 10} {1e-3 4} {1e-3 1001} {1e-3 10 0.5} {1e-3 10 inf}} {
         catch {$substrate set_wall_rings {*}$arguments} message
+        if {[string match "Wrong number or type of arguments*" $message]} {
+            set message "not a number"
+        }
         lappend messages $message
     }
     rename $substrate ""
@@ -57,9 +75,11 @@ test walls-1.3 {the ring tolerance and limit are checked} -body {
 } -result {the wall ring tolerance must lie in (0, 0.1], got 0
 the wall ring tolerance must lie in (0, 0.1], got -0.001
 the wall ring tolerance must lie in (0, 0.1], got 0.2
-TypeError in method 'Substrate_set_wall_rings', argument 2 of type 'double'
+not a number
 the wall ring limit must lie in 5 to 1000 rings, got 4
-the wall ring limit must lie in 5 to 1000 rings, got 1001}
+the wall ring limit must lie in 5 to 1000 rings, got 1001
+the image evaluations of the wall rings must be a number of at least 1, got 0.5
+the image evaluations of the wall rings must be a number of at least 1, got inf}
 
 # Three contacts in a narrow die, listed in both orders, give the same rings
 # and the same remainder.

@@ -90,7 +90,8 @@ proc ::ubiety::extract_substrate {args} {
         }
         if {$die ne ""} {
             $substrate set_die {*}$die
-            $substrate set_wall_rings $parameters::wall_tolerance $parameters::wall_ring_limit
+            $substrate set_wall_rings $parameters::wall_tolerance $parameters::wall_ring_limit \
+                $parameters::wall_evaluation_limit
         }
         set start [clock microseconds]
         $substrate extract

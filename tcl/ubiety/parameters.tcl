@@ -24,5 +24,8 @@ namespace eval ::ubiety::parameters {
     # chosen by "tclsh scripts/tune_rings.tcl" of 2026-12-23 (results/tuning)
     variable wall_tolerance 1e-3
     variable wall_ring_limit 100
+    # elements squared times the cells out to the last ring, past which a ring
+    # is refused before it is filled
+    variable wall_evaluation_limit 4e10
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"
 }
