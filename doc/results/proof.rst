@@ -6,7 +6,7 @@ The figures on this page come from runs on commit 476d73c on 2026-12-23 with ngs
 Error histogram
 ---------------
 
-``OMP_NUM_THREADS=1 UBIETY_WORKERS=4 tclsh proof/histogram.tcl`` on commit 70844cf, 2026-12-23, with the rings of wall images and the two held-out die geometries narrow20_d120 and die3mm_pair: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
+``OMP_NUM_THREADS=1 UBIETY_WORKERS=4 tclsh proof/histogram.tcl`` on commit 1e9c8d5, 2026-12-23, with the rings of wall images stopped on their estimated remainder and the four held-out die geometries narrow20_d120, narrow20_d150, die3mm_pair and die3mm_corner: every pair of every held-out geometry of every family, error = (extractor - mesh) / mesh. The command prints the worst pair of each family after the histogram.
 
 ::
 
@@ -17,11 +17,11 @@ Error histogram
     [-1.0, -0.5)       30
     [-0.5, +0.0)       32
     [+0.0, +0.5)       59
-    [+0.5, +1.0)       79
+    [+0.5, +1.0)       83
     [+1.0, +1.5)       19
     [+1.5, +2.0)       6
     [+2.0, +2.5)       2
-    pairs: 250, unreachable: 0
+    pairs: 254, unreachable: 0
     families: uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_b0p05_open, epi20_7um_b0p05_t10, epi20_7um_b0p05_t300, epi20_7um_b1_open, epi20_7um_b1_t10, epi20_7um_b1_t300, epi20_7um_b100_open, epi20_7um_b100_t10, epi20_7um_b100_t300, epi22_bulk3p5
     worst of uniform15: uniform15/strips_d30 c1-c2, extractor 2267.47 ohm, mesh 2243.62 ohm, error +1.063%
     worst of epi7_p0p05: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
@@ -35,10 +35,10 @@ Error histogram
     worst of epi20_7um_b100_open: epi20_7um_b100_open/cell_pair_unequal c2-reference, extractor 83695.1 ohm, mesh 82049.9 ohm, error +2.005%
     worst of epi20_7um_b100_t10: epi20_7um_b100_t10/strips_d30 c1-c2, extractor 6588.07 ohm, mesh 6454.68 ohm, error +2.066%
     worst of epi20_7um_b100_t300: epi20_7um_b100_t300/strips_d30 c1-c2, extractor 4909.17 ohm, mesh 4829.05 ohm, error +1.659%
-    worst of epi22_bulk3p5: epi22_bulk3p5/cell_three_wall c1-c3, extractor 181214 ohm, mesh 179370 ohm, error +1.028%
+    worst of epi22_bulk3p5: epi22_bulk3p5/cell_three_wall c1-c3, extractor 181238 ohm, mesh 179370 ohm, error +1.041%
     worst: epi7_p0p05/placed_six a3-b3, extractor 132477 ohm, mesh 135701 ohm, error -2.376%
 
-Every pair is within 5 %, the bound of the proof rows. The run came after the far reach of an insulating bottom (doc/method.rst, Finite chips), and it holds the twelve new held-out pairs of the 10 um chips, 40 to 120 um apart. The strips of the paper's Figure 4 on the 10 um chip, which were -2.77 % and -2.75 % with the bottom ending at 3T on the 1 and 100 ohm cm bulks, are now +0.46 % and +2.07 %. The 10 um and 300 um chips' worst pairs of +2.07 % and +1.66 % on the 100 ohm cm bulk are both the strips, as is the open stack's +1.53 % on that bulk, so they follow the mesh of that bulk rather than the bottom. Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. With one ring of wall images the epi22_bulk3p5 pairs reached +2.08 % (fig5_sides0), +1.99 % (fig5_d2p5) and +1.53 % (cell_pair_narrow, a die 8 um wide). With the rings added until they settle every pair of that family lies between +0.35 % (narrow20_d120, a die 20 um wide) and +1.03 % (cell_three_wall), and die3mm_pair over the backside reads +0.55 %.
+Every pair is within 5 %, the bound of the proof rows. The run came after the far reach of an insulating bottom (doc/method.rst, Finite chips), and it holds the twelve new held-out pairs of the 10 um chips, 40 to 120 um apart. The strips of the paper's Figure 4 on the 10 um chip, which were -2.77 % and -2.75 % with the bottom ending at 3T on the 1 and 100 ohm cm bulks, are now +0.46 % and +2.07 %. The 10 um and 300 um chips' worst pairs of +2.07 % and +1.66 % on the 100 ohm cm bulk are both the strips, as is the open stack's +1.53 % on that bulk, so they follow the mesh of that bulk rather than the bottom. Of the open stacks, the pairs under -1.5 % all belong to placed_five and placed_six of epi7_p0p05 and to placed_six of uniform15, whose meshes had to take edge divisions of 14 to 28 to keep within 60,000 nodes; at a coarse division the mesh's edge error is positive (doc/proof.rst), which makes the extractor read low against it. With one ring of wall images the epi22_bulk3p5 pairs reached +2.08 % (fig5_sides0), +1.99 % (fig5_d2p5) and +1.53 % (cell_pair_narrow, a die 8 um wide). With the rings added until their estimated remainder is under 1e-3, every pair of that family lies between +0.59 % (narrow20_d120, a die 20 um wide) and +1.04 % (cell_three_wall), and die3mm_pair and die3mm_corner over the backside read +0.55 % and +0.73 %.
 
 Benches
 -------
@@ -116,9 +116,9 @@ The groups of the finite chips and of the epi20_7um stacks, from ``env UBIETY_WO
      - 126.36
      - 218.20
 
-The held-out pairs of the insulating groups are contact pairs only, and those of the backside group include every contact to the backside. With die3mm_pair added, ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=1 tclsh proof/bench.tcl epi7_p0p05_backside`` on commit 70844cf gave 18 held-out pairs, the same worst pair (1.0623 %), die3mm_pair at +0.55 % (c2-backside), 12.9 s of extraction and 88.3 s of committed mesh solves.
+The held-out pairs of the insulating groups are contact pairs only, and those of the backside group include every contact to the backside. With die3mm_pair and die3mm_corner added, ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=1 tclsh proof/bench.tcl epi7_p0p05_backside`` on commit 1e9c8d5 gave 21 held-out pairs, the same worst pair (1.0623 %), die3mm_pair at +0.55 % and die3mm_corner at +0.73 % (both c2-backside), 20.3 s of extraction and 166.4 s of committed mesh solves.
 
-epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=1 tclsh proof/bench.tcl epi22_bulk3p5`` on commit 70844cf, 2026-12-23, with the rings of wall images:
+epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKERS=1 OMP_NUM_THREADS=1 tclsh proof/bench.tcl epi22_bulk3p5`` on commit 1e9c8d5, 2026-12-23, with the rings of wall images stopped on their estimated remainder:
 
 .. list-table::
    :header-rows: 1
@@ -126,21 +126,21 @@ epi22_bulk3p5, the paper's Figure 5 chip with die walls, from ``env UBIETY_WORKE
    * - Figure
      - epi22_bulk3p5
    * - worst_pair_error_pct (bound 5)
-     - 1.0284 (cell_three_wall c1-c3)
+     - 1.0412 (cell_three_wall c1-c3)
    * - mesh_refinement_pct (bound 1), on the hardest tuning geometry
      - 0.6012 (squares10_corner, 20,608 nodes)
    * - unreachable_pairs (bound 0)
      - 0
    * - held-out pairs
-     - 17
+     - 18
    * - reference_leak_pct (a model figure, no bound, and in a die a figure of the ring count)
-     - 97.77 (corner2_pair c2)
+     - 94.19 (corner2_pair c2)
    * - extraction_seconds, all held-out geometries
-     - 43.118
+     - 83.213
    * - mesh_solve_seconds, committed, all held-out geometries
-     - 193.69
+     - 227.38
 
-Its held-out geometries, each pair c1-c2 unless named, were written and solved after the set of wall images was chosen (design review, findings 36 and 45), and narrow20_d120 after the rings of wall images were fixed. The errors are those of the bench above. The mesh nodes are those of one mesh. The geometries read for that choice are tuning geometries now, and the sidewall report (doc/results/observations.rst) shows their pairs beside these.
+Its held-out geometries, each pair c1-c2 unless named, were written and solved after the set of wall images was chosen (design review, findings 36 and 45), and narrow20_d120 and narrow20_d150 after the rings of wall images were fixed (doc/proof.rst). The errors are those of the bench above. The mesh nodes are those of one mesh. The geometries read for that choice are tuning geometries now, and the sidewall report (doc/results/observations.rst) shows their pairs beside these.
 
 .. list-table::
    :header-rows: 1
@@ -154,22 +154,22 @@ Its held-out geometries, each pair c1-c2 unless named, were written and solved a
      - paper, walls 2.5 um away (CI sample)
      - 13,948
      - 112
-     - +0.87 %
+     - +0.95 %
    * - fig5_d15
      - paper, walls 15 um away
      - 16,243
      - 112
-     - +0.79 %
+     - +0.86 %
    * - fig5_d30
      - paper, walls 30 um away
      - 16,996
      - 112
-     - +0.84 %
+     - +0.82 %
    * - fig5_d60
      - paper, walls 60 um away
      - 17,866
      - 112
-     - +0.79 %
+     - +0.81 %
    * - fig5_ends0
      - paper, walls on the strips' ends, 10 um beside them
      - 12,158
@@ -179,22 +179,22 @@ Its held-out geometries, each pair c1-c2 unless named, were written and solved a
      - paper, walls on the strips' outer edges, 20 um past their ends
      - 12,364
      - 112
-     - +0.91 %
+     - +0.98 %
    * - fig5_left0
      - paper, one wall on c1, the others 100 um away
      - 31,219
      - 112
-     - +0.85 %
+     - +0.87 %
    * - squares3_corner
      - paper, three 10 um squares in a corner
      - 41,083
      - 112
-     - c1-c3, +0.95 %
+     - c1-c3, +0.96 %
    * - corner2_pair
      - a 2 um square in a corner, a 5 um square away from the walls
      - 33,019
      - 112
-     - +0.85 %
+     - +0.86 %
    * - cell_pair_narrow
      - cell, in a die 8 um wide (CI sample)
      - 23,376
@@ -209,12 +209,17 @@ Its held-out geometries, each pair c1-c2 unless named, were written and solved a
      - cell, three contacts along a wall
      - 32,515
      - 112
-     - c1-c3, +1.03 %
+     - c1-c3, +1.04 %
    * - narrow20_d120
      - paper, two 10 um squares 120 um apart on opposite walls of a die 20 um wide
      - 29,084
      - 112
-     - +0.35 %
+     - +0.59 %
+   * - narrow20_d150
+     - paper, a 5 x 20 um strip across a die 20 um wide and a 10 um square 150 um away
+     - 34,226
+     - 112
+     - +0.72 %
 
 Held-out geometries
 -------------------
