@@ -385,7 +385,7 @@ Extraction and mesh times
 Extraction of every proof geometry
 ----------------------------------
 
-``OMP_NUM_THREADS=2 taskset -c 6,7 tclsh proof/extraction.tcl`` on commit 56092ef, 2026-12-23, while a CI run held two other cores, extracted every tuning and held-out geometry of every family. proof/results/extraction_report.txt lists each one. The largest of each family:
+``OMP_NUM_THREADS=6 taskset -c 2-7 tclsh proof/extraction.tcl`` on commit dc094fe, 2026-12-23, while a CI run held the other two cores, extracted every tuning and held-out geometry of every family. proof/results/extraction_report.txt lists each one. The largest of each family:
 
 .. list-table::
    :header-rows: 1
@@ -398,35 +398,35 @@ Extraction of every proof geometry
    * - uniform15, epi7_p0p05
      - 11 each
      - 2,426
-     - 0.56
-     - 102
+     - 0.84
+     - 103
    * - epi7_p0p05_backside
-     - 6
+     - 8
      - 1,994
-     - 1.51
+     - 1.16
      - 82
    * - epi20_7um_bB_open
      - 6 each
      - 1,344
-     - 0.26
+     - 0.24
      - 38
    * - epi20_7um_bB_t10
-     - 6 each
-     - 4,970
-     - 5.58
-     - 680
+     - 12 each
+     - 8,580
+     - 60.85 (b100, strips_d120)
+     - 2,107
    * - epi20_7um_bB_t300
      - 6 each
      - 1,994
-     - 1.62
-     - 109
+     - 1.46
+     - 110
    * - epi22_bulk3p5
-     - 25
+     - 27
      - 1,738 (fig5_nodie); the die geometries 1,106 at most
-     - 2.27 (fig5_d80)
+     - 6.27 (narrow20_d150, 20 rings)
      - 85
 
-Every geometry is within the limits of 10 s and 4 GB, and the report fails a run that is not. The largest are the strips of the 10 um chip, whose 3,626 bottom elements are eliminated by an LU factor of their block.
+The report holds every geometry within 4 GB, and fails the run because twelve geometries of the 10 um chips pass 10 s: strips_d30, strips_d40, strips_d60 and strips_d120 on each bulk, from 16.7 to 60.8 s. Their frames of the insulating bottom carry the image series to a lateral distance about 17 contact diagonals wide (design review, findings 50 and 54), and their bottom elements, up to 8,580 with the frames, are eliminated by an LU factor of their block. The figure stands in signoff/pending. The run of commit 56092ef, before the frames, held every geometry under 5.6 s.
 
 Planted faults
 --------------
