@@ -12,23 +12,23 @@ CI fails when a test fails, when signoff fails or when the pending list names an
 Sign-off
 --------
 
-signoff runs the seven command benches (proof/bench.tcl uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300 and epi22_bulk3p5, each with UBIETY_WORKERS=1 so that the benches run side by side one ngspice each), judges the rows of signoff/substrate.toml and its locked limits, and plants the three faults of tests/faults in copies of the project. Each copy builds the kernel with ``make kernel`` before its benches run. Only SIGNOFF PASS is signed off. The rows of signoff/pending under the project's own keys (ubiety:...) are not checks of signoff, so signoff can pass while they stand; no release is cut while the list holds a row.
+signoff runs the seven command benches (proof/bench.tcl uniform15, epi7_p0p05, epi7_p0p05_backside, epi20_7um_open, epi20_7um_t10, epi20_7um_t300 and epi22_bulk3p5, each with UBIETY_WORKERS=1 so that the benches run side by side one ngspice each), judges the rows of signoff/substrate.toml and its locked limits, and plants the three faults of tests/faults in copies of the project. Each copy builds the kernel with ``make kernel`` before its bench runs. signoff also runs every spec row again in a clean copy of the project (faults/clean-spec in its logs), which takes about as long as the spec step itself. Only SIGNOFF PASS is signed off. The rows of signoff/pending under the project's own keys (ubiety:...) are not checks of signoff, so signoff can pass while they stand; no release is cut while the list holds a row.
 
 Time
 ----
 
-A clean clone of commit 56092ef, run on 2026-12-23 as ``HOME=<empty folder> taskset -c 0,1 bash .ci/run`` (two cores, every package already installed, so scripts/setup installed nothing), took 1,664 s and ended with SIGNOFF PASS and exit status 0:
+A clean clone of commit dc094fe, run on 2026-12-23 as ``HOME=<empty folder> taskset -c 0,1 bash .ci/run`` (two cores, every package already installed, so scripts/setup installed nothing), took 4,896 s and ended with SIGNOFF PASS and exit status 0. The machine was shared: an extraction of every proof geometry on six other cores ran through the first 15 minutes, and a second CI run on two other cores through the last 27.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Seconds
-   * - scripts/setup, kernel build and tcltest suite (302 passed, 0 failed, six listed misses): the rest of the 1,664 s
-     - 68
-   * - signoff spec: the seven benches side by side with an empty mesh cache, each rebuilding the decks of the held-out geometries of its families and solving their CI samples and the three decks of its hardest tuning geometry
-     - 1,302
-   * - signoff faults: three copies, each building the kernel and running one bench with the mesh cache of the run
-     - 294
+   * - scripts/setup, kernel build and tcltest suite (377 passed, 0 failed, two listed misses)
+     - 197
+   * - signoff spec: the seven benches two at a time, each rebuilding the decks of the held-out geometries of its families, solving their CI samples and the three decks of its hardest tuning geometry, and extracting every held-out geometry
+     - 2,239
+   * - signoff faults: the three fault copies, each building the kernel and running one bench, and the clean copy that runs every spec row again
+     - 2,460
 
-The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample; this release uses about 28 minutes of it. Most of the time of a bench is Tcl building the decks of the held-out geometries for their hash check. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
+The slowest bench is epi20_7um_t10, 23 minutes in the spec step, of which 642 s is the extraction of its held-out geometries. Its pairs 40 to 120 um apart carry the frames of the insulating bottom, up to 8,580 elements, whose bottom block is eliminated by an LU factor (signoff/pending, ubiety:proof:extraction_time). The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample, and this run took 82 minutes on a shared machine. The CI of the previous landing, commit 39afb9b, passed in 2,795 s on the landing machine. No run on an unshared machine has been made of this commit, so the bound of 60 minutes on two cores is not shown here. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
