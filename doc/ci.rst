@@ -31,4 +31,4 @@ A clean clone of commit dc094fe, run on 2026-12-23 as ``HOME=<empty folder> task
    * - signoff faults: the three fault copies, each building the kernel and running one bench, and the clean copy that runs every spec row again
      - 2,460
 
-The slowest bench is epi20_7um_t10, 23 minutes in the spec step, of which 642 s is the extraction of its held-out geometries. Its pairs 40 to 120 um apart carry the frames of the insulating bottom, up to 8,580 elements, whose bottom block is eliminated by an LU factor (signoff/pending, ubiety:proof:extraction_time). The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample, and this run took 82 minutes on a shared machine. The CI of the previous landing, commit 39afb9b, passed in 2,795 s on the landing machine. No run on an unshared machine has been made of this commit, so the bound of 60 minutes on two cores is not shown here. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
+The slowest bench is epi20_7um_t10, 23 minutes in the spec step, of which 642 s is the extraction of its held-out geometries. Its pairs 40 to 120 um apart carry the frames of the insulating bottom, up to 8,580 elements, whose bottom block is eliminated by an LU factor (signoff/pending, ubiety:proof:extraction_time). The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample, and this run took 82 minutes on a shared machine. A second clean clone, of commit 62dc393, run the same way on two other cores and sharing the machine with the first run for its first 27 minutes, took 4,796 s: 202 s for setup, build and tests (377 passed), 2,374 s for spec and 2,220 s for faults, and ended with SIGNOFF PASS. The CI of the previous landing, commit 39afb9b, passed in 2,795 s on the landing machine. No run on an unshared machine has been made of this commit, so the bound of 60 minutes on two cores is not shown here. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
