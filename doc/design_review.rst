@@ -338,7 +338,7 @@ The revision that added the die walls, epi22_bulk3p5 and the 12,000-element cap 
    * - 43
      - high
      - One ring of images fails in dies narrow against the contact separation (epi22_bulk3p5, against the mesh): a 20 um wide die with 10 x 20 um contacts 210 um apart is -16.1 %, a 60 um wide one -3.5 %, the Figure 5 strips across a 100 um wide die 390 um apart -3.6 % and 990 um apart -14.5 %. Square dies pass (+0.6 to +0.8 % in 200 and 600 um dies). More rings along the narrow axis converge slowly: -8.8, -5.4, -3.6 and -1.6 % at 2, 3, 4 and 6 rings on the 20 um die.
-     - Rings of wall images are added until the last ring changes no pair's two-terminal resistance by more than 1e-3, at most 100 rings, past which the extraction fails with the count. The tolerance was chosen on the tuning geometries and the 20 um die (scripts/tune_rings.tcl). The 20 um die takes 14 rings and reads +0.45 % against the mesh. Rings that grow faster along the narrow axis were tried first and stopped too early, because the images along the long axis add to the sum in steps (+1.6 % at 24 rings against +0.4 % at 27 on the 20 um die). The held-out narrow20_d120 of proof_epi22_bulk3p5 was written and meshed after the change.
+     - Rings of wall images are added until the estimated remainder of the ring sum is under 1e-3 for every pair's two-terminal resistance, at least five and at most 100 rings, past which the extraction fails with the count (the stop rule of finding 57, which replaced a first rule on the last ring's change). The tolerance was chosen on the tuning geometries and the 20 um die (scripts/tune_rings.tcl). The 20 um die takes 20 rings and reads +0.65 % against the mesh. Rings that grow faster along the narrow axis were tried first and stopped too early, because the images along the long axis add to the sum in steps (+1.6 % at 24 rings against +0.4 % at 27 on the 20 um die). The held-out narrow20_d120 of proof_epi22_bulk3p5 was written and meshed after the rings were added and compared once under the first rule; narrow20_d150 was written and meshed after finding 57 (doc/proof.rst).
      - tests/extract.test, extract-3.8; tests/walls.test, walls-1.1 to walls-1.6; proof_epi22_bulk3p5.
    * - 44
      - medium

@@ -625,6 +625,15 @@ double tail_at(const Tail& tail, double rho, bool slope, double& derivative)
     return value;
 }
 
+double images_at(const ImageSet& images, double rho, bool slope, bool below_only, double& derivative)
+{
+    double value = tail_at(images.tail, rho, slope, derivative);
+    for (std::size_t n = 0; n < images.weights.size(); ++n)
+        if (!below_only || images.depths[n] > 0.0)
+            add_term(images.weights[n], images.depths[n], rho, slope, value, derivative);
+    return value;
+}
+
 double image_sum(const ImageSet& images, double rho, bool with_tail)
 {
     double total = 0.0;

@@ -62,6 +62,10 @@ ImageSet build_upward_images(const std::vector<double>& thicknesses,
 // falls under 1e-13 of the first image's term, at most 1,000,000 terms.
 double tail_at(const Tail& tail, double rho, bool slope, double& derivative);
 
+// the explicit images of the set and its tail summed term by term at rho, the
+// images at depth 0 left out where below_only is set
+double images_at(const ImageSet& images, double rho, bool slope, bool below_only, double& derivative);
+
 // sum of w_n / sqrt(rho^2 + d_n^2) plus the tail, without the rho_1 / (2 pi) factor
 double image_sum(const ImageSet& images, double rho, bool with_tail);
 

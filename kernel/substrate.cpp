@@ -923,28 +923,10 @@ public:
             });
         if (far > near_) {
             far_potential_ = LogTable(near_, far, [&set](double rho, double& derivative) {
-                double total = tail_at(set.tail, rho, false, derivative);
-                for (std::size_t n = 0; n < set.weights.size(); ++n) {
-                    if (set.depths[n] <= 0.0)
-                        continue;
-                    double squared = rho * rho + set.depths[n] * set.depths[n];
-                    double term = set.weights[n] / std::sqrt(squared);
-                    total += term;
-                    derivative -= term * rho / squared;
-                }
-                return total;
+                return images_at(set, rho, false, true, derivative);
             });
             far_slope_ = LogTable(near_, far, [&set](double rho, double& derivative) {
-                double total = tail_at(set.tail, rho, true, derivative);
-                for (std::size_t n = 0; n < set.weights.size(); ++n) {
-                    double depth = set.depths[n];
-                    if (depth <= 0.0)
-                        continue;
-                    double squared = rho * rho + depth * depth;
-                    double term = set.weights[n] * depth / (squared * std::sqrt(squared));
-                    total += term;
-                    derivative -= 3.0 * term * rho / squared;
-                }
+                double total = images_at(set, rho, true, true, derivative);
                 derivative = -derivative;
                 return -total;
             });
@@ -1120,14 +1102,7 @@ void Substrate::extract()
             return tail_at(set.tail, rho, false, slope);
         });
         context.surface_far = detail::LogTable(set.lateral, far, [&set](double rho, double& slope) {
-            double total = tail_at(set.tail, rho, false, slope);
-            for (std::size_t n = 0; n < set.weights.size(); ++n) {
-                double squared = rho * rho + set.depths[n] * set.depths[n];
-                double term = set.weights[n] / std::sqrt(squared);
-                total += term;
-                slope -= term * rho / squared;
-            }
-            return total;
+            return images_at(set, rho, false, false, slope);
         });
     }
     bool far_tables = !context.surface_far.empty();

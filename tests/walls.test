@@ -105,7 +105,7 @@ test walls-1.4 {the rings of three contacts, whatever their order} -body {
 } -result {1 1 1}
 
 # The remainder of a ring sum from its pairs after rings 1 to 5, against the
-# rule worked by hand: D = R5 - R3, E = R3 - R1, r = D / E, q = ln(1 / r) /
+# rule computed again in Tcl: D = R5 - R3, E = R3 - R1, r = D / E, q = ln(1 / r) /
 # ln(5 / 3), remainder max(D 5 / (2 (q - 1)), D r / (1 - r)) / R5.
 proc hand_remainder {r1 r3 r5} {
     set last [expr {$r5 - $r3}]
@@ -117,7 +117,7 @@ proc hand_remainder {r1 r3 r5} {
     expr {max($algebraic, $geometric) / abs($r5)}
 }
 
-test walls-1.5 {the remainder of a geometric and an algebraic ring sum by hand} -body {
+test walls-1.5 {the remainder of a geometric and an algebraic ring sum against the rule in Tcl} -body {
     set geometric {1.5 1.25 1.125 1.0625 1.03125}
     set algebraic [lmap k {1 2 3 4 5} {expr {1.0 + 1.0 / ($k * $k)}}]
     list [relative_error [::ubiety_kernel::ring_sum_remainder $geometric 1] [hand_remainder 1.5 1.125 1.03125]] \
