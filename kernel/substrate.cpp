@@ -12,6 +12,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <lapacke.h>
+
 namespace ubiety {
 
 namespace {
@@ -21,9 +23,14 @@ const double pi = 3.14159265358979323846;
 // ohm cm to ohm um
 const double resistivity_scale = 1e4;
 
-// P and its factor take about 2.3 GB at the cap, an insulating chip's
-// elimination about twice that
-const std::size_t most_elements = 12000;
+// P and its factor take about 4 GB at the exact path's cap, an insulating
+// chip's elimination about twice that; the banded path holds a window at a
+// time, so only the element list is capped there
+const std::size_t exact_elements = 16000;
+const std::size_t most_elements = 2000000;
+
+// the band_residual check inverts the approximate inverse whole
+const std::size_t checked_elements = 4000;
 
 const double infinity = std::numeric_limits<double>::infinity();
 
@@ -96,6 +103,34 @@ bool overlap(const Rectangle& a, const Rectangle& b)
 
 }
 
+namespace {
+
+// A X = B in place: A is overwritten by its Cholesky factor, B by X
+void lapack_cholesky(Eigen::MatrixXd& matrix, Eigen::MatrixXd& rhs, const std::string& what)
+{
+    lapack_int size = lapack_int(matrix.rows());
+    lapack_int info = LAPACKE_dpotrf(LAPACK_COL_MAJOR, 'L', size, matrix.data(), size);
+    if (info != 0)
+        throw std::runtime_error(what + " is not positive definite, its Cholesky factorisation failed" +
+                                 (info > 0 ? " at row " + std::to_string(info) : " (LAPACK argument " +
+                                                                                      std::to_string(-info) + ")"));
+    if (rhs.cols() == 0)
+        return;
+    info = LAPACKE_dpotrs(LAPACK_COL_MAJOR, 'L', size, lapack_int(rhs.cols()), matrix.data(), size, rhs.data(),
+                          lapack_int(rhs.rows()));
+    if (info != 0)
+        throw std::runtime_error(what + ": the Cholesky solve failed (LAPACK argument " + std::to_string(-info) + ")");
+}
+
+Eigen::MatrixXd cholesky_inverse(Eigen::MatrixXd matrix, const std::string& what)
+{
+    Eigen::MatrixXd inverse = Eigen::MatrixXd::Identity(matrix.rows(), matrix.rows());
+    lapack_cholesky(matrix, inverse, what);
+    return inverse;
+}
+
+}
+
 Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep)
 {
     std::size_t size = matrix.rows();
@@ -107,8 +142,15 @@ Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep)
     if (keep == size)
         return matrix;
     std::size_t gone = size - keep;
-    Eigen::PartialPivLU<Eigen::MatrixXd> factor(matrix.bottomRightCorner(gone, gone));
-    Eigen::MatrixXd carried = factor.solve(matrix.bottomLeftCorner(gone, keep));
+    Eigen::MatrixXd factor = matrix.bottomRightCorner(gone, gone);
+    Eigen::MatrixXd carried = matrix.bottomLeftCorner(gone, keep);
+    std::vector<lapack_int> pivots(gone);
+    lapack_int info = LAPACKE_dgesv(LAPACK_COL_MAJOR, lapack_int(gone), lapack_int(keep), factor.data(),
+                                    lapack_int(gone), pivots.data(), carried.data(), lapack_int(gone));
+    if (info > 0)
+        throw std::runtime_error("eliminate: the eliminated block is singular");
+    if (info < 0)
+        throw std::runtime_error("eliminate: LAPACK argument " + std::to_string(-info) + " is wrong");
     Eigen::MatrixXd result = matrix.topLeftCorner(keep, keep) - matrix.topRightCorner(keep, gone) * carried;
     if (!result.allFinite())
         throw std::runtime_error("eliminate: the eliminated block is singular");
@@ -273,6 +315,12 @@ struct Substrate::FillContext {
     std::unique_ptr<detail::PlaneKernel> within;
 };
 
+// centre, near zone, spread and wall images of every element
+struct Substrate::Centres {
+    std::vector<double> x, y, near_squared, spread;
+    std::vector<std::vector<Source>> sources;
+};
+
 double far_tail(const std::vector<double>& thicknesses, const std::vector<double>& resistivities, double lateral,
                 double rho, bool slope)
 {
@@ -318,6 +366,232 @@ int parallel_errors(int count, int failing)
     }
     errors.rethrow();
     return done;
+}
+
+namespace detail {
+
+// The windows of a band along the scanline: window k holds the rows of
+// groups k to k + band - 1 and every shared row. Each window's matrix is
+// handed to term with sign +1, and its overlap with the next window (the
+// window less its first group) with sign -1. A window reuses the entries of
+// the one before it, so only the rows of its newest group are filled; fill
+// gives the symmetric entries of rows against columns.
+template <typename Fill, typename Term>
+void approximate_terms(const std::vector<std::vector<std::size_t>>& groups, const std::vector<std::size_t>& shared,
+                       int band, Fill fill, Term term)
+{
+    std::size_t windows = groups.size() - std::size_t(band) + 1;
+    std::size_t common = shared.size();
+    Eigen::MatrixXd common_block;
+    if (common > 0)
+        fill(shared, shared, common_block);
+
+    Eigen::MatrixXd previous;
+    std::size_t previous_top = 0;
+    for (std::size_t k = 0; k < windows; ++k) {
+        std::vector<std::size_t> rows;
+        for (std::size_t g = k; g < k + std::size_t(band); ++g)
+            rows.insert(rows.end(), groups[g].begin(), groups[g].end());
+        std::size_t top = rows.size();
+        rows.insert(rows.end(), shared.begin(), shared.end());
+        std::size_t size = rows.size();
+
+        Eigen::MatrixXd window(size, size);
+        std::size_t kept = 0;
+        if (k > 0) {
+            std::size_t dropped = groups[k - 1].size();
+            kept = previous_top - dropped;
+            window.topLeftCorner(kept, kept) = previous.block(dropped, dropped, kept, kept);
+            if (common > 0)
+                window.block(0, top, kept, common) = previous.block(dropped, previous_top, kept, common);
+        }
+        std::vector<std::size_t> fresh(rows.begin() + kept, rows.begin() + top);
+        std::vector<std::size_t> window_top(rows.begin(), rows.begin() + top);
+        Eigen::MatrixXd block;
+        fill(fresh, window_top, block);
+        window.block(kept, 0, fresh.size(), top) = block;
+        window.block(0, kept, top, fresh.size()) = block.transpose();
+        if (common > 0) {
+            fill(fresh, shared, block);
+            window.block(kept, top, fresh.size(), common) = block;
+            window.bottomRightCorner(common, common) = common_block;
+            window.block(top, 0, common, top) = window.block(0, top, top, common).transpose();
+        }
+
+        term(1.0, rows, window);
+        std::size_t first = groups[k].size();
+        if (k + 1 < windows && size > first) {
+            std::vector<std::size_t> overlap(rows.begin() + first, rows.end());
+            term(-1.0, overlap, window.bottomRightCorner(size - first, size - first));
+        }
+        previous = std::move(window);
+        previous_top = top;
+    }
+}
+
+// groups of rows from a group index a row, -1 for a shared row
+void group_rows(const std::vector<int>& labels, int band, std::vector<std::vector<std::size_t>>& groups,
+                std::vector<std::size_t>& shared)
+{
+    groups.clear();
+    shared.clear();
+    for (std::size_t i = 0; i < labels.size(); ++i) {
+        int label = labels[i];
+        if (label == -1) {
+            shared.push_back(i);
+            continue;
+        }
+        if (label < 0 || std::size_t(label) > groups.size() || (std::size_t(label) + 1 < groups.size()))
+            throw std::runtime_error("row " + std::to_string(i) + " has group " + std::to_string(label) +
+                                     ": groups must run from 0 up without a gap, or be -1 for a shared row");
+        if (std::size_t(label) == groups.size())
+            groups.emplace_back();
+        groups[label].push_back(i);
+    }
+    if (groups.empty())
+        throw std::runtime_error("no group: every row is shared");
+    if (band < 1 || std::size_t(band) > groups.size())
+        throw std::runtime_error("band " + std::to_string(band) + " is out of range: 1 to " +
+                                 std::to_string(groups.size()) + " groups");
+}
+
+// rows i and j share a window
+Eigen::Matrix<bool, Eigen::Dynamic, Eigen::Dynamic> band_mask(const std::vector<std::vector<std::size_t>>& groups,
+                                                               std::size_t size, int band)
+{
+    std::vector<long> position(size, -1);
+    for (std::size_t g = 0; g < groups.size(); ++g)
+        for (std::size_t i : groups[g])
+            position[i] = long(g);
+    Eigen::Matrix<bool, Eigen::Dynamic, Eigen::Dynamic> mask(size, size);
+    for (std::size_t j = 0; j < size; ++j)
+        for (std::size_t i = 0; i < size; ++i)
+            mask(i, j) = position[i] < 0 || position[j] < 0 || std::labs(position[i] - position[j]) < band;
+    return mask;
+}
+
+// the largest |R_ij - A_ij| / sqrt(A_ii A_jj) on the band, R the inverse of the approximate inverse
+double residual_on_band(const Eigen::MatrixXd& banded, const Eigen::MatrixXd& approximate,
+                        const Eigen::Matrix<bool, Eigen::Dynamic, Eigen::Dynamic>& mask)
+{
+    Eigen::MatrixXd restored = cholesky_inverse(approximate, "the approximate inverse");
+    double largest = 0.0;
+    for (Eigen::Index j = 0; j < banded.cols(); ++j)
+        for (Eigen::Index i = 0; i < banded.rows(); ++i)
+            if (mask(i, j)) {
+                double scale = std::sqrt(banded(i, i) * banded(j, j));
+                double difference = std::fabs(restored(i, j) - banded(i, j)) / scale;
+                if (!std::isfinite(difference))
+                    throw std::runtime_error("band_residual: not finite at row " + std::to_string(i) + " and column " +
+                                             std::to_string(j));
+                largest = std::max(largest, difference);
+            }
+    return largest;
+}
+
+}
+
+namespace {
+
+Eigen::MatrixXd square_of(const std::vector<double>& values, const char* what)
+{
+    std::size_t size = std::size_t(std::llround(std::sqrt(double(values.size()))));
+    if (size == 0 || size * size != values.size())
+        throw std::runtime_error(std::string(what) + ": " + std::to_string(values.size()) +
+                                 " values do not make a square matrix");
+    Eigen::MatrixXd matrix(size, size);
+    for (std::size_t i = 0; i < size; ++i)
+        for (std::size_t j = 0; j < size; ++j)
+            matrix(i, j) = values[i * size + j];
+    if (!matrix.allFinite())
+        throw std::runtime_error(std::string(what) + ": a value is not finite");
+    return matrix;
+}
+
+std::vector<double> row_major(const Eigen::MatrixXd& matrix)
+{
+    std::vector<double> values;
+    values.reserve(matrix.size());
+    for (Eigen::Index i = 0; i < matrix.rows(); ++i)
+        for (Eigen::Index j = 0; j < matrix.cols(); ++j)
+            values.push_back(matrix(i, j));
+    return values;
+}
+
+Eigen::MatrixXd approximate_of(const Eigen::MatrixXd& matrix, const std::vector<std::vector<std::size_t>>& groups,
+                               const std::vector<std::size_t>& shared, int band)
+{
+    Eigen::MatrixXd approximate = Eigen::MatrixXd::Zero(matrix.rows(), matrix.cols());
+    auto fill = [&matrix](const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
+                          Eigen::MatrixXd& block) {
+        block.resize(rows.size(), columns.size());
+        for (std::size_t c = 0; c < columns.size(); ++c)
+            for (std::size_t r = 0; r < rows.size(); ++r)
+                block(r, c) = 0.5 * (matrix(rows[r], columns[c]) + matrix(columns[c], rows[r]));
+    };
+    auto term = [&approximate](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window) {
+        Eigen::MatrixXd inverse = cholesky_inverse(window, "a window of the matrix");
+        for (std::size_t c = 0; c < rows.size(); ++c)
+            for (std::size_t r = 0; r < rows.size(); ++r)
+                approximate(rows[r], rows[c]) += sign * inverse(r, c);
+    };
+    detail::approximate_terms(groups, shared, band, fill, term);
+    return approximate;
+}
+
+}
+
+std::vector<double> approximate_inverse(const std::vector<double>& matrix, const std::vector<int>& groups, int band)
+{
+    Eigen::MatrixXd square = square_of(matrix, "approximate_inverse");
+    if (groups.size() != std::size_t(square.rows()))
+        throw std::runtime_error("approximate_inverse: " + std::to_string(groups.size()) + " groups for " +
+                                 std::to_string(square.rows()) + " rows");
+    std::vector<std::vector<std::size_t>> members;
+    std::vector<std::size_t> shared;
+    detail::group_rows(groups, band, members, shared);
+    return row_major(approximate_of(square, members, shared, band));
+}
+
+double band_residual_of(const std::vector<double>& matrix, const std::vector<double>& inverse,
+                        const std::vector<int>& groups, int band)
+{
+    Eigen::MatrixXd square = square_of(matrix, "band_residual_of");
+    Eigen::MatrixXd approximate = square_of(inverse, "band_residual_of");
+    if (approximate.rows() != square.rows() || groups.size() != std::size_t(square.rows()))
+        throw std::runtime_error("band_residual_of: a matrix of " + std::to_string(square.rows()) + " rows, an inverse of " +
+                                 std::to_string(approximate.rows()) + " and " + std::to_string(groups.size()) +
+                                 " groups");
+    std::vector<std::vector<std::size_t>> members;
+    std::vector<std::size_t> shared;
+    detail::group_rows(groups, band, members, shared);
+    return detail::residual_on_band(square, approximate,
+                                    detail::band_mask(members, std::size_t(square.rows()), band));
+}
+
+std::vector<double> cholesky_solve(const std::vector<double>& matrix, const std::vector<double>& rhs, int columns,
+                                   const std::string& method)
+{
+    Eigen::MatrixXd square = square_of(matrix, "cholesky_solve");
+    std::size_t size = std::size_t(square.rows());
+    if (columns < 1 || rhs.size() != size * std::size_t(columns))
+        throw std::runtime_error("cholesky_solve: " + std::to_string(rhs.size()) + " right-hand values for " +
+                                 std::to_string(size) + " rows and " + std::to_string(columns) + " columns");
+    Eigen::MatrixXd right(size, columns);
+    for (std::size_t i = 0; i < size; ++i)
+        for (int j = 0; j < columns; ++j)
+            right(i, j) = rhs[i * std::size_t(columns) + std::size_t(j)];
+    if (method == "lapack") {
+        lapack_cholesky(square, right, "cholesky_solve: the matrix");
+        return row_major(right);
+    }
+    if (method == "eigen") {
+        Eigen::LLT<Eigen::MatrixXd> factor(square);
+        if (factor.info() != Eigen::Success)
+            throw std::runtime_error("cholesky_solve: the matrix is not positive definite");
+        return row_major(factor.solve(right));
+    }
+    throw std::runtime_error("cholesky_solve: unknown method " + method + ", expected lapack or eigen");
 }
 
 Substrate::Substrate() = default;
@@ -666,30 +940,36 @@ void Substrate::build_elements()
     }
 }
 
+Substrate::Centres Substrate::centres(int first_ring, int last_ring) const
+{
+    std::size_t count = elements_.size();
+    Centres at;
+    at.x.resize(count);
+    at.y.resize(count);
+    at.near_squared.resize(count);
+    at.spread.resize(count);
+    at.sources.resize(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        const Element& element = elements_[i];
+        double width = element.x2 - element.x1;
+        double height = element.y2 - element.y1;
+        double near = 10.0 * std::max(width, height);
+        at.x[i] = 0.5 * (element.x1 + element.x2);
+        at.y[i] = 0.5 * (element.y1 + element.y2);
+        at.near_squared[i] = near * near;
+        at.spread[i] = (width * width + height * height) / 12.0;
+        at.sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2, first_ring, last_ring);
+    }
+    return at;
+}
+
 void Substrate::fill_panel_matrix(const FillContext& context, int first_ring, int last_ring,
                                   Eigen::MatrixXd& panel) const
 {
     std::size_t count = top_count_;
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
     const detail::SurfaceKernel& kernel = *context.kernel;
-
-    std::vector<double> centre_x(count), centre_y(count);
-    std::vector<std::vector<Source>> sources(count);
-    for (std::size_t i = 0; i < count; ++i) {
-        const Element& element = elements_[i];
-        centre_x[i] = 0.5 * (element.x1 + element.x2);
-        centre_y[i] = 0.5 * (element.y1 + element.y2);
-        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2, first_ring, last_ring);
-    }
-
-    std::vector<double> near_squared(count), spread(count);
-    for (std::size_t i = 0; i < count; ++i) {
-        double width = elements_[i].x2 - elements_[i].x1;
-        double height = elements_[i].y2 - elements_[i].y1;
-        double near = 10.0 * std::max(width, height);
-        near_squared[i] = near * near;
-        spread[i] = (width * width + height * height) / 12.0;
-    }
+    Centres at = centres(first_ring, last_ring);
 
     // With no die a pair far from both panels takes the point form both ways,
     // so its image sum is found once and written to both halves; column j
@@ -701,23 +981,52 @@ void Substrate::fill_panel_matrix(const FillContext& context, int first_ring, in
     for (std::size_t j = 0; j < count; ++j) {
         errors.run([&] {
             for (std::size_t i = 0; i < count; ++i) {
-                double dx = centre_x[i] - centre_x[j];
-                double dy = centre_y[i] - centre_y[j];
+                double dx = at.x[i] - at.x[j];
+                double dy = at.y[i] - at.y[j];
                 double rho_squared = dx * dx + dy * dy;
-                bool far_both = shared && rho_squared > near_squared[i] && rho_squared > near_squared[j];
+                bool far_both = shared && rho_squared > at.near_squared[i] && rho_squared > at.near_squared[j];
                 if (far_both && i > j)
                     continue;
 
                 double value = 0.0;
-                for (const Source& source : sources[j]) {
+                for (const Source& source : at.sources[j]) {
                     double distance_squared = 0.0;
                     bool whole = false;
-                    double total = kernel(source, centre_x[i], centre_y[i], near_squared[j], distance_squared, whole);
-                    value += whole ? total : total + kernel.tail(distance_squared, spread[j]);
+                    double total = kernel(source, at.x[i], at.y[i], at.near_squared[j], distance_squared, whole);
+                    value += whole ? total : total + kernel.tail(distance_squared, at.spread[j]);
                     if (far_both)
-                        panel(j, i) = scale * (whole ? total : total + kernel.tail(distance_squared, spread[i]));
+                        panel(j, i) = scale * (whole ? total : total + kernel.tail(distance_squared, at.spread[i]));
                 }
                 panel(i, j) = scale * value;
+            }
+        });
+    }
+    errors.rethrow();
+}
+
+// P at the centre of each row element due to each column element, both on the surface
+void Substrate::fill_surface_block(const FillContext& context, const Centres& at,
+                                   const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
+                                   Eigen::MatrixXd& block) const
+{
+    double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
+    const detail::SurfaceKernel& kernel = *context.kernel;
+    block.resize(rows.size(), columns.size());
+    detail::LoopErrors errors;
+#pragma omp parallel for schedule(dynamic, 8)
+    for (std::size_t c = 0; c < columns.size(); ++c) {
+        errors.run([&] {
+            std::size_t j = columns[c];
+            for (std::size_t r = 0; r < rows.size(); ++r) {
+                std::size_t i = rows[r];
+                double value = 0.0;
+                for (const Source& source : at.sources[j]) {
+                    double distance_squared = 0.0;
+                    bool whole = false;
+                    double total = kernel(source, at.x[i], at.y[i], at.near_squared[j], distance_squared, whole);
+                    value += whole ? total : total + kernel.tail(distance_squared, at.spread[j]);
+                }
+                block(r, c) = scale * value;
             }
         });
     }
@@ -1004,7 +1313,8 @@ private:
 // the slopes D of H, of the images in the given rings of walls; the surface
 // block is filled apart
 void Substrate::fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring,
-                                   Eigen::MatrixXd& panel, Eigen::MatrixXd& flux) const
+                                   Eigen::Ref<Eigen::MatrixXd> top_bottom, Eigen::Ref<Eigen::MatrixXd> bottom_top,
+                                   Eigen::Ref<Eigen::MatrixXd> bottom_bottom, Eigen::MatrixXd& flux) const
 {
     std::size_t count = elements_.size();
     std::size_t top = top_count_;
@@ -1015,20 +1325,7 @@ void Substrate::fill_bottom_blocks(const FillContext& context, int first_ring, i
     double bottom_scale = resistivities_.back() * resistivity_scale / (4.0 * pi);
     double across_slope = resistivities_.front() / resistivities_.back() / (2.0 * pi);
     double within_slope = 1.0 / (4.0 * pi);
-
-    std::vector<double> centre_x(count), centre_y(count), near_squared(count), spread(count);
-    std::vector<std::vector<Source>> sources(count);
-    for (std::size_t i = 0; i < count; ++i) {
-        const Element& element = elements_[i];
-        centre_x[i] = 0.5 * (element.x1 + element.x2);
-        centre_y[i] = 0.5 * (element.y1 + element.y2);
-        double width = element.x2 - element.x1;
-        double height = element.y2 - element.y1;
-        double near = 10.0 * std::max(width, height);
-        near_squared[i] = near * near;
-        spread[i] = (width * width + height * height) / 12.0;
-        sources[i] = sources_of(element.x1, element.y1, element.x2, element.y2, first_ring, last_ring);
-    }
+    Centres at = centres(first_ring, last_ring);
 
     detail::LoopErrors errors;
 #pragma omp parallel for schedule(dynamic, 8)
@@ -1036,28 +1333,37 @@ void Substrate::fill_bottom_blocks(const FillContext& context, int first_ring, i
         errors.run([&] {
             for (std::size_t i = 0; i < top; ++i) {
                 double down = 0.0, up = 0.0, slope = 0.0;
-                for (const Source& source : sources[k]) {
-                    down += across.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                    slope += across.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                for (const Source& source : at.sources[k]) {
+                    down += across.potential(source, at.x[i], at.y[i], at.near_squared[k], at.spread[k]);
+                    slope += across.slope(source, at.x[i], at.y[i], at.near_squared[k], at.spread[k]);
                 }
-                for (const Source& source : sources[i])
-                    up += across.potential(source, centre_x[k], centre_y[k], near_squared[i], spread[i]);
-                panel(i, k) = top_scale * down;
-                panel(k, i) = top_scale * up;
+                for (const Source& source : at.sources[i])
+                    up += across.potential(source, at.x[k], at.y[k], at.near_squared[i], at.spread[i]);
+                top_bottom(i, k - top) = top_scale * down;
+                bottom_top(k - top, i) = top_scale * up;
                 flux(i, k - top) = across_slope * slope;
             }
             for (std::size_t i = top; i < count; ++i) {
                 double value = 0.0, slope = 0.0;
-                for (const Source& source : sources[k]) {
-                    value += within.potential(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
-                    slope += within.slope(source, centre_x[i], centre_y[i], near_squared[k], spread[k]);
+                for (const Source& source : at.sources[k]) {
+                    value += within.potential(source, at.x[i], at.y[i], at.near_squared[k], at.spread[k]);
+                    slope += within.slope(source, at.x[i], at.y[i], at.near_squared[k], at.spread[k]);
                 }
-                panel(i, k) = bottom_scale * value;
+                bottom_bottom(i - top, k - top) = bottom_scale * value;
                 flux(i, k - top) = within_slope * slope;
             }
         });
     }
     errors.rethrow();
+}
+
+void Substrate::check_exact() const
+{
+    if (elements_.size() > exact_elements)
+        throw std::runtime_error(std::to_string(elements_.size()) + " elements (" + std::to_string(top_count_) +
+                                 " on the contacts and " + std::to_string(elements_.size() - top_count_) +
+                                 " on the chip bottom), over the exact network's cap of " +
+                                 std::to_string(exact_elements) + ": reduce with a band");
 }
 
 int Substrate::planned_elements()
@@ -1071,6 +1377,7 @@ int Substrate::planned_elements()
     top_count_ = elements_.size();
     if (bottom_ != "open")
         build_bottom();
+    check_exact();
     return int(elements_.size());
 }
 
@@ -1086,6 +1393,12 @@ void Substrate::extract()
     top_count_ = elements_.size();
     if (bottom_ != "open")
         build_bottom();
+    check_exact();
+    band_ = 0;
+    band_checked_ = false;
+    band_residual_ = 0.0;
+    window_elements_ = int(elements_.size());
+    scanline_ = scanline_order();
 
     // The image series are sized by the elements' own lateral distance; wall
     // images farther from an observer take the tail summed term by term from
@@ -1126,8 +1439,12 @@ void Substrate::extract()
         flux_ = Eigen::MatrixXd::Zero(count, bottoms);
     leak_.clear();
     fill_panel_matrix(context, 0, first_rings, panel_matrix_);
-    if (bottoms > 0)
-        fill_bottom_blocks(context, 0, first_rings, panel_matrix_, flux_);
+    if (bottoms > 0) {
+        auto top_bottom = panel_matrix_.topRightCorner(top_count_, bottoms);
+        auto bottom_top = panel_matrix_.bottomLeftCorner(bottoms, top_count_);
+        auto bottom_bottom = panel_matrix_.bottomRightCorner(bottoms, bottoms);
+        fill_bottom_blocks(context, 0, first_rings, top_bottom, bottom_top, bottom_bottom, flux_);
+    }
 
     // collocation leaves P slightly unsymmetric, so its mean with P^T is used
     Eigen::MatrixXd& panel = panel_matrix_;
@@ -1174,8 +1491,12 @@ void Substrate::extract()
             Eigen::MatrixXd added(count, count);
             Eigen::MatrixXd added_flux = Eigen::MatrixXd::Zero(count, bottoms);
             fill_panel_matrix(context, ring, ring, added);
-            if (bottoms > 0)
-                fill_bottom_blocks(context, ring, ring, added, added_flux);
+            if (bottoms > 0) {
+                auto top_bottom = added.topRightCorner(top_count_, bottoms);
+                auto bottom_top = added.bottomLeftCorner(bottoms, top_count_);
+                auto bottom_bottom = added.bottomRightCorner(bottoms, bottoms);
+                fill_bottom_blocks(context, ring, ring, top_bottom, bottom_top, bottom_bottom, added_flux);
+            }
             panel_matrix_ += 0.5 * (added + added.transpose());
             flux_ += added_flux;
             solve();
@@ -1246,17 +1567,15 @@ void Substrate::set_admittance(const Eigen::MatrixXd& grouped)
 void Substrate::solve_open()
 {
     std::size_t count = elements_.size();
-    Eigen::LLT<Eigen::MatrixXd> factor(panel_matrix_);
-    if (factor.info() != Eigen::Success)
-        throw std::runtime_error("the panel matrix is not positive definite, its Cholesky "
-                                 "factorisation failed");
 
     // group elements into contacts
     std::size_t contacts = names_.size();
     Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, contacts);
     for (std::size_t i = 0; i < count; ++i)
         incidence(i, elements_[i].contact) = 1.0;
-    Eigen::MatrixXd spread = factor.solve(incidence);
+    Eigen::MatrixXd factor = panel_matrix_;
+    Eigen::MatrixXd spread = incidence;
+    lapack_cholesky(factor, spread, "the panel matrix");
     Eigen::MatrixXd grouped = incidence.transpose() * spread;
     grouped = 0.5 * (grouped + grouped.transpose()).eval();
     set_admittance(grouped);
@@ -1292,15 +1611,13 @@ Eigen::MatrixXd Substrate::insulating_admittance(const std::vector<std::size_t>&
         asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
     effective = 0.5 * (effective + effective.transpose()).eval();
 
-    Eigen::LLT<Eigen::MatrixXd> factor(effective);
-    if (factor.info() != Eigen::Success)
-        throw std::runtime_error("the panel matrix of the insulating chip is not positive definite, "
-                                 "its Cholesky factorisation failed");
     std::size_t contacts = names_.size();
     Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(top, contacts);
     for (std::size_t i = 0; i < top; ++i)
         incidence(i, elements_[i].contact) = 1.0;
-    Eigen::MatrixXd grouped = incidence.transpose() * factor.solve(incidence);
+    Eigen::MatrixXd spread = incidence;
+    lapack_cholesky(effective, spread, "the panel matrix of the insulating chip");
+    Eigen::MatrixXd grouped = incidence.transpose() * spread;
     return 0.5 * (grouped + grouped.transpose()).eval();
 }
 
@@ -1366,10 +1683,6 @@ void Substrate::solve_backside()
     std::size_t count = elements_.size();
     std::size_t top = top_count_;
     std::size_t bottoms = count - top;
-    Eigen::LLT<Eigen::MatrixXd> factor(panel_matrix_);
-    if (factor.info() != Eigen::Success)
-        throw std::runtime_error("the panel matrix is not positive definite, its Cholesky "
-                                 "factorisation failed");
 
     std::size_t contacts = names_.size();
     Eigen::MatrixXd incidence = Eigen::MatrixXd::Zero(count, contacts + 1);
@@ -1380,13 +1693,21 @@ void Substrate::solve_backside()
     driven.col(contacts) = flux_.rowwise().sum();
     driven.col(contacts).tail(bottoms).array() += 0.5;
 
-    Eigen::MatrixXd grouped = incidence.transpose() * factor.solve(driven);
+    Eigen::MatrixXd factor = panel_matrix_;
+    lapack_cholesky(factor, driven, "the panel matrix");
+    finish_backside(incidence.transpose() * driven);
+}
+
+// the backside as the last contact, then the virtual reference joined to it
+void Substrate::finish_backside(Eigen::MatrixXd grouped)
+{
     double largest = grouped.cwiseAbs().maxCoeff();
     double skew = (grouped - grouped.transpose()).cwiseAbs().maxCoeff();
     asymmetry_ = std::max(asymmetry_, 0.5 * skew / largest);
     grouped = 0.5 * (grouped + grouped.transpose()).eval();
     set_admittance(grouped);
 
+    std::size_t contacts = names_.size();
     leak_.clear();
     std::size_t reference = contacts + 1;
     for (std::size_t i = 0; i < contacts; ++i)
@@ -1398,6 +1719,356 @@ void Substrate::solve_backside()
     joined.row(contacts) += admittance_.row(reference).head(contacts + 1);
     joined(contacts, contacts) += admittance_(reference, reference);
     admittance_ = joined;
+}
+
+// contacts by the x, then y, of their centres of area
+std::vector<int> Substrate::scanline_order() const
+{
+    std::size_t contacts = names_.size();
+    std::vector<double> area(contacts, 0.0), x(contacts, 0.0), y(contacts, 0.0);
+    for (const Rectangle& rectangle : rectangles_) {
+        double size = (rectangle.x2 - rectangle.x1) * (rectangle.y2 - rectangle.y1);
+        area[rectangle.contact] += size;
+        x[rectangle.contact] += size * 0.5 * (rectangle.x1 + rectangle.x2);
+        y[rectangle.contact] += size * 0.5 * (rectangle.y1 + rectangle.y2);
+    }
+    std::vector<int> order(contacts);
+    for (std::size_t c = 0; c < contacts; ++c) {
+        order[c] = int(c);
+        x[c] /= area[c];
+        y[c] /= area[c];
+    }
+    std::stable_sort(order.begin(), order.end(), [&x, &y](int a, int b) {
+        return x[a] < x[b] || (x[a] == x[b] && y[a] < y[b]);
+    });
+    return order;
+}
+
+// Approximate Schur inversion. The bottom is never banded: an insulating
+// bottom is eliminated exactly first, and a backside's elements are in every
+// window. The band applies to the top elements, and the grouped admittance
+// F^T Q H F is summed window by window, so the approximate inverse Q is never
+// formed except for the band_residual check.
+void Substrate::reduce(int band)
+{
+    extracted_ = false;
+    require_stack();
+    if (rectangles_.empty())
+        throw std::runtime_error("no contact to reduce");
+    std::size_t contacts = names_.size();
+    if (band < 1 || std::size_t(band) > contacts)
+        throw std::runtime_error("band " + std::to_string(band) + " is out of range: 1 to " +
+                                 std::to_string(contacts) + " contacts");
+    if (die_set_)
+        throw std::runtime_error("the banded network takes no die walls yet; extract gives the exact network "
+                                 "with them");
+
+    build_elements();
+    top_count_ = elements_.size();
+    if (bottom_ != "open")
+        build_bottom();
+    std::size_t count = elements_.size();
+    std::size_t top = top_count_;
+    std::size_t bottoms = count - top;
+    bool backside = bottom_ == "backside";
+    bool insulating = bottom_ == "insulating";
+    if (bottoms > exact_elements)
+        throw std::runtime_error(std::to_string(bottoms) + " elements on the chip bottom, over the cap of " +
+                                 std::to_string(exact_elements) + " for its exact elimination");
+
+    // windows along the scanline
+    scanline_ = scanline_order();
+    std::vector<std::vector<std::size_t>> groups(contacts);
+    for (std::size_t i = 0; i < top; ++i)
+        groups[elements_[i].contact].push_back(i);
+    std::vector<std::vector<std::size_t>> ordered;
+    for (int c : scanline_)
+        ordered.push_back(groups[c]);
+    std::vector<std::size_t> shared;
+    if (backside)
+        for (std::size_t k = top; k < count; ++k)
+            shared.push_back(k);
+    std::size_t widest = 0;
+    double lateral = 0.0;
+    for (std::size_t k = 0; k + std::size_t(band) <= contacts; ++k) {
+        std::size_t size = shared.size();
+        double x1 = infinity, y1 = infinity, x2 = -infinity, y2 = -infinity;
+        for (std::size_t g = k; g < k + std::size_t(band); ++g) {
+            size += ordered[g].size();
+            for (std::size_t i : ordered[g]) {
+                x1 = std::min(x1, elements_[i].x1);
+                y1 = std::min(y1, elements_[i].y1);
+                x2 = std::max(x2, elements_[i].x2);
+                y2 = std::max(y2, elements_[i].y2);
+            }
+        }
+        widest = std::max(widest, size);
+        lateral = std::max(lateral, std::hypot(x2 - x1, y2 - y1));
+    }
+    if (widest > exact_elements)
+        throw std::runtime_error("a window of " + std::to_string(widest) + " elements, over the cap of " +
+                                 std::to_string(exact_elements) + ": take a narrower band");
+    window_elements_ = int(widest);
+    band_ = band;
+
+    // image sets sized by the widest window, and the bottom's by every element
+    FillContext context;
+    context.surface = build_images(thicknesses_, resistivities_, lateral);
+    context.kernel = std::make_unique<detail::SurfaceKernel>(context.surface);
+    image_count_ = int(context.surface.weights.size());
+    Centres at = centres(0, 0);
+    Eigen::MatrixXd top_bottom, bottom_top, bottom_bottom;
+    flux_.resize(0, 0);
+    panel_matrix_.resize(0, 0);
+    if (bottoms > 0) {
+        double reach = elements_lateral(0, count);
+        context.transfer = build_images(thicknesses_, resistivities_, reach, Path::transfer, chip_thickness_);
+        context.below = build_images(thicknesses_, resistivities_, reach, Path::bottom, chip_thickness_);
+        context.across = std::make_unique<detail::PlaneKernel>(context.transfer, 0.0);
+        context.within = std::make_unique<detail::PlaneKernel>(context.below, 0.0);
+        image_count_ = std::max(image_count_, int(std::max(context.transfer.weights.size(),
+                                                           context.below.weights.size())));
+        top_bottom.resize(top, bottoms);
+        bottom_top.resize(bottoms, top);
+        bottom_bottom.resize(bottoms, bottoms);
+        flux_ = Eigen::MatrixXd::Zero(count, bottoms);
+        fill_bottom_blocks(context, 0, 0, top_bottom, bottom_top, bottom_bottom, flux_);
+    }
+
+    // P made symmetric as it is filled, its largest entry and skew kept
+    double largest = 0.0, skew = 0.0;
+    if (bottoms > 0) {
+        skew = std::max((top_bottom - bottom_top.transpose()).cwiseAbs().maxCoeff(),
+                        (bottom_bottom - bottom_bottom.transpose()).cwiseAbs().maxCoeff());
+        largest = std::max(top_bottom.cwiseAbs().maxCoeff(), bottom_bottom.cwiseAbs().maxCoeff());
+        top_bottom = 0.5 * (top_bottom + bottom_top.transpose()).eval();
+        bottom_top = top_bottom.transpose();
+        bottom_bottom = 0.5 * (bottom_bottom + bottom_bottom.transpose()).eval();
+    }
+    auto surface = [&](const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
+                       Eigen::MatrixXd& block) {
+        Eigen::MatrixXd across;
+        fill_surface_block(context, at, rows, columns, block);
+        fill_surface_block(context, at, columns, rows, across);
+        skew = std::max(skew, (block - across.transpose()).cwiseAbs().maxCoeff());
+        largest = std::max(largest, block.cwiseAbs().maxCoeff());
+        block = 0.5 * (block + across.transpose()).eval();
+    };
+
+    // nodes of the grouped matrix: the contacts, and the backside last
+    std::size_t nodes = backside ? contacts + 1 : contacts;
+    std::vector<double> drive(count, 0.0);
+    if (backside)
+        for (std::size_t i = 0; i < count; ++i)
+            drive[i] = flux_.row(i).sum() + (i >= top ? 0.5 : 0.0);
+    auto node_of = [&](std::size_t i) { return i >= top ? contacts : std::size_t(elements_[i].contact); };
+    bool check = count <= checked_elements;
+    std::size_t banded_size = top + shared.size();
+
+    // the sweep for one bottom of an insulating chip (its rows kept), or for the whole network
+    auto sweep = [&](const std::vector<std::size_t>& kept_bottoms, bool measured, Eigen::MatrixXd& grouped) {
+        Eigen::MatrixXd carry_top, carry;
+        if (insulating) {
+            // Z = (I / 2 + D_bb)^-1 P_bt, and the top block S = P_tt - D_tb Z
+            std::size_t kept = kept_bottoms.size();
+            Eigen::MatrixXd slopes(kept, kept);
+            Eigen::MatrixXd across(kept, top);
+            carry_top.resize(top, kept);
+            for (std::size_t b = 0; b < kept; ++b) {
+                std::size_t k = kept_bottoms[b];
+                for (std::size_t a = 0; a < kept; ++a)
+                    slopes(a, b) = flux_(kept_bottoms[a], k - top);
+                slopes(b, b) += 0.5;
+                across.row(b) = bottom_top.row(k - top);
+                carry_top.col(b) = flux_.col(k - top).head(top);
+            }
+            std::vector<lapack_int> pivots(kept);
+            lapack_int info = LAPACKE_dgesv(LAPACK_COL_MAJOR, lapack_int(kept), lapack_int(top), slopes.data(),
+                                            lapack_int(kept), pivots.data(), across.data(), lapack_int(kept));
+            if (info != 0)
+                throw std::runtime_error("the bottom block of the insulating chip is singular");
+            carry = std::move(across);
+        }
+        double insulating_skew = 0.0, insulating_largest = 0.0;
+        auto fill = [&](const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
+                        Eigen::MatrixXd& block) {
+            bool rows_top = rows.front() < top;
+            bool columns_top = columns.front() < top;
+            block.resize(rows.size(), columns.size());
+            if (rows_top && columns_top) {
+                surface(rows, columns, block);
+                if (insulating) {
+                    Eigen::MatrixXd row_slopes = carry_top(rows, Eigen::all);
+                    Eigen::MatrixXd column_slopes = carry_top(columns, Eigen::all);
+                    Eigen::MatrixXd row_carried = carry(Eigen::all, rows);
+                    Eigen::MatrixXd column_carried = carry(Eigen::all, columns);
+                    Eigen::MatrixXd down = row_slopes * column_carried;
+                    Eigen::MatrixXd up = column_slopes * row_carried;
+                    insulating_skew = std::max(insulating_skew, 0.5 * (down - up.transpose()).cwiseAbs().maxCoeff());
+                    block -= 0.5 * (down + up.transpose());
+                    insulating_largest = std::max(insulating_largest, block.cwiseAbs().maxCoeff());
+                }
+                return;
+            }
+            for (std::size_t c = 0; c < columns.size(); ++c)
+                for (std::size_t r = 0; r < rows.size(); ++r) {
+                    std::size_t i = rows[r], j = columns[c];
+                    if (i < top)
+                        block(r, c) = top_bottom(i, j - top);
+                    else if (j < top)
+                        block(r, c) = bottom_top(i - top, j);
+                    else
+                        block(r, c) = bottom_bottom(i - top, j - top);
+                }
+        };
+
+        Eigen::MatrixXd banded, approximate;
+        if (measured) {
+            banded = Eigen::MatrixXd::Zero(banded_size, banded_size);
+            approximate = Eigen::MatrixXd::Zero(banded_size, banded_size);
+        }
+        grouped = Eigen::MatrixXd::Zero(nodes, nodes);
+        auto term = [&](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window) {
+            // the nodes of the window and the right-hand side H F on its rows
+            std::vector<std::size_t> present;
+            std::vector<long> column(nodes, -1);
+            for (std::size_t i : rows) {
+                std::size_t node = node_of(i);
+                if (column[node] < 0) {
+                    column[node] = long(present.size());
+                    present.push_back(node);
+                }
+            }
+            if (backside && column[contacts] < 0) {
+                column[contacts] = long(present.size());
+                present.push_back(contacts);
+            }
+            Eigen::MatrixXd right = Eigen::MatrixXd::Zero(rows.size(), present.size());
+            for (std::size_t r = 0; r < rows.size(); ++r) {
+                if (rows[r] < top)
+                    right(r, column[node_of(rows[r])]) = 1.0;
+                if (backside)
+                    right(r, column[contacts]) = drive[rows[r]];
+            }
+            Eigen::MatrixXd factor = window;
+            if (measured) {
+                Eigen::MatrixXd inverse = cholesky_inverse(factor, "a window of the panel matrix");
+                for (std::size_t c = 0; c < rows.size(); ++c)
+                    for (std::size_t r = 0; r < rows.size(); ++r) {
+                        approximate(rows[r], rows[c]) += sign * inverse(r, c);
+                        banded(rows[r], rows[c]) = window(r, c);
+                    }
+                right = (inverse * right).eval();
+            } else {
+                lapack_cholesky(factor, right, "a window of the panel matrix");
+            }
+            for (std::size_t r = 0; r < rows.size(); ++r)
+                for (std::size_t c = 0; c < present.size(); ++c)
+                    grouped(node_of(rows[r]), present[c]) += sign * right(r, c);
+        };
+        detail::approximate_terms(ordered, shared, band, fill, term);
+        if (insulating && measured)
+            asymmetry_ = std::max(asymmetry_, insulating_skew / insulating_largest);
+        if (measured && check) {
+            std::vector<std::vector<std::size_t>> positions = ordered;
+            band_residual_ = detail::residual_on_band(banded, approximate,
+                                                      detail::band_mask(positions, banded_size, band));
+        }
+    };
+
+    std::vector<std::size_t> every;
+    for (std::size_t k = top; k < count; ++k)
+        every.push_back(k);
+    asymmetry_ = 0.0;
+    band_checked_ = check;
+    band_residual_ = 0.0;
+    Eigen::MatrixXd grouped;
+    sweep(every, true, grouped);
+    asymmetry_ = std::max(asymmetry_, largest > 0.0 ? skew / largest : 0.0);
+
+    if (backside) {
+        finish_backside(grouped);
+    } else {
+        grouped = 0.5 * (grouped + grouped.transpose()).eval();
+        set_admittance(grouped);
+        leak_.clear();
+        if (insulating)
+            for (std::size_t i = 0; i < contacts; ++i)
+                leak_.push_back(-100.0 * admittance_(i, contacts) / admittance_(i, i));
+    }
+
+    // the leak past an insulating bottom, from the bottom ended at half its reach
+    pair_leak_.assign(contacts * contacts, 0.0);
+    if (insulating) {
+        std::vector<std::size_t> near;
+        std::vector<double> box = contacts_box();
+        double half = 0.5 * bottom_reach();
+        for (std::size_t k = top; k < count; ++k) {
+            const Element& panel = elements_[k];
+            if (panel.x2 > box[0] - half && panel.x1 < box[2] + half && panel.y2 > box[1] - half &&
+                panel.y1 < box[3] + half)
+                near.push_back(k);
+        }
+        if (near.size() < every.size()) {
+            Eigen::MatrixXd shorter;
+            sweep(near, false, shorter);
+            shorter = 0.5 * (shorter + shorter.transpose()).eval();
+            Eigen::MatrixXd full = admittance_;
+            set_admittance(shorter);
+            shorter = admittance_;
+            admittance_ = full;
+            for (std::size_t i = 0; i < contacts; ++i)
+                for (std::size_t j = 0; j < contacts; ++j)
+                    if (i != j)
+                        pair_leak_[i * contacts + j] =
+                            100.0 * std::fabs(resistance_between(shorter, int(i), int(j)) /
+                                              resistance_between(admittance_, int(i), int(j)) - 1.0);
+        }
+    }
+    rings_ = 0;
+    ring_change_ = 0.0;
+    ring_remainder_ = 0.0;
+    extracted_ = true;
+}
+
+int Substrate::band() const
+{
+    require_extracted();
+    return band_;
+}
+
+bool Substrate::band_checked() const
+{
+    require_extracted();
+    return band_checked_;
+}
+
+double Substrate::band_residual() const
+{
+    require_extracted();
+    return band_residual_;
+}
+
+int Substrate::window_elements() const
+{
+    require_extracted();
+    return window_elements_;
+}
+
+std::vector<int> Substrate::scanline() const
+{
+    require_extracted();
+    return scanline_;
+}
+
+int Substrate::resistor_count() const
+{
+    require_extracted();
+    int count = 0;
+    for (Eigen::Index i = 0; i < admittance_.rows(); ++i)
+        for (Eigen::Index j = i + 1; j < admittance_.cols(); ++j)
+            count += admittance_(i, j) != 0.0;
+    return count;
 }
 
 int Substrate::contact_count() const

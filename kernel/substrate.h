@@ -42,8 +42,25 @@ int parallel_errors(int count, int failing);
 double ring_sum_remainder(const std::vector<double>& values, int pairs);
 
 // Gaussian elimination of every row and column past keep: the Schur complement
-// A_kk - A_ke A_ee^-1 A_ek, by an LU factor of A_ee with partial pivoting
+// A_kk - A_ke A_ee^-1 A_ek, by LAPACK's LU factor of A_ee with partial pivoting
 Eigen::MatrixXd eliminate(const Eigen::MatrixXd& matrix, std::size_t keep);
+
+// the approximate inverse of a symmetric positive definite matrix on a band
+// of groups: groups gives the group of each row, non-decreasing from 0 along
+// the scanline, or -1 for a row in every window; a window holds band
+// consecutive groups, and the result is the sum of the windows' inverses less
+// the sum of their overlaps' inverses, row-major
+std::vector<double> approximate_inverse(const std::vector<double>& matrix, const std::vector<int>& groups, int band);
+
+// the largest of |R_ij - A_ij| / sqrt(A_ii A_jj) over the entries (i, j) that
+// share a window, with R the inverse of the approximate inverse
+double band_residual_of(const std::vector<double>& matrix, const std::vector<double>& inverse,
+                        const std::vector<int>& groups, int band);
+
+// A X = B for a symmetric positive definite A by LAPACK (dpotrf, dpotrs) or by
+// Eigen's own LLT (method eigen), B row-major with columns columns
+std::vector<double> cholesky_solve(const std::vector<double>& matrix, const std::vector<double>& rhs, int columns,
+                                   const std::string& method);
 
 class Substrate {
 public:
@@ -72,10 +89,24 @@ public:
     bool has_die() const { return die_set_; }
     std::vector<double> die() const;
 
+    // the exact network, at most exact_elements elements
     void extract();
+
+    // the banded network: contacts in scanline order, a window holding every
+    // element of band consecutive contacts, and on a backside stack every
+    // bottom element; only the band of P is filled
+    void reduce(int band);
 
     // the element count that extract would build, with the same refusals
     int planned_elements();
+
+    // 0 for the exact network
+    int band() const;
+    bool band_checked() const;
+    double band_residual() const;
+    int window_elements() const;
+    std::vector<int> scanline() const;
+    int resistor_count() const;
 
     int contact_count() const;
     std::string contact_name(int index) const;
@@ -144,9 +175,17 @@ private:
     void build_elements();
     void build_bottom();
     struct FillContext;
+    struct Centres;
+    Centres centres(int first_ring, int last_ring) const;
     void fill_panel_matrix(const FillContext& context, int first_ring, int last_ring, Eigen::MatrixXd& panel) const;
-    void fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring, Eigen::MatrixXd& panel,
-                            Eigen::MatrixXd& flux) const;
+    void fill_surface_block(const FillContext& context, const Centres& at, const std::vector<std::size_t>& rows,
+                            const std::vector<std::size_t>& columns, Eigen::MatrixXd& block) const;
+    void fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring,
+                            Eigen::Ref<Eigen::MatrixXd> top_bottom, Eigen::Ref<Eigen::MatrixXd> bottom_top,
+                            Eigen::Ref<Eigen::MatrixXd> bottom_bottom, Eigen::MatrixXd& flux) const;
+    void check_exact() const;
+    std::vector<int> scanline_order() const;
+    void finish_backside(Eigen::MatrixXd grouped);
     void solve();
     std::vector<double> pair_resistances() const;
     void solve_open();
@@ -183,6 +222,12 @@ private:
     int rings_ = 0;
     double ring_change_ = 0.0;
     double ring_remainder_ = 0.0;
+
+    int band_ = 0;
+    bool band_checked_ = false;
+    double band_residual_ = 0.0;
+    int window_elements_ = 0;
+    std::vector<int> scanline_;
 
     std::vector<std::string> names_;
     std::vector<Rectangle> rectangles_;

@@ -49,6 +49,27 @@ ubiety::ImageSet path_set(const std::vector<double>& thicknesses, const std::vec
     $1 = &values;
 }
 
+%typemap(in) const std::vector<int>& (std::vector<int> values) {
+    int length;
+    Tcl_Obj** items;
+    if (Tcl_ListObjGetElements(interp, $input, &length, &items) != TCL_OK)
+        SWIG_fail;
+    for (int i = 0; i < length; ++i) {
+        int value;
+        if (Tcl_GetIntFromObj(interp, items[i], &value) != TCL_OK)
+            SWIG_fail;
+        values.push_back(value);
+    }
+    $1 = &values;
+}
+
+%typemap(out) std::vector<int> {
+    Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
+    for (int value : $1)
+        Tcl_ListObjAppendElement(nullptr, list, Tcl_NewIntObj(value));
+    Tcl_SetObjResult(interp, list);
+}
+
 %typemap(out) std::vector<double> {
     Tcl_Obj* list = Tcl_NewListObj(0, nullptr);
     for (double value : $1)
@@ -79,7 +100,14 @@ public:
     bool has_die() const;
     std::vector<double> die() const;
     void extract();
+    void reduce(int band);
     int planned_elements();
+    int band() const;
+    bool band_checked() const;
+    double band_residual() const;
+    int window_elements() const;
+    std::vector<int> scanline() const;
+    int resistor_count() const;
     int contact_count() const;
     std::string contact_name(int index) const;
     int element_count() const;
@@ -113,6 +141,11 @@ double far_table(const std::vector<double>& thicknesses, const std::vector<doubl
                  double from_rho, double to_rho, double rho);
 int parallel_errors(int count, int failing);
 double ring_sum_remainder(const std::vector<double>& values, int pairs);
+std::vector<double> approximate_inverse(const std::vector<double>& matrix, const std::vector<int>& groups, int band);
+double band_residual_of(const std::vector<double>& matrix, const std::vector<double>& inverse,
+                        const std::vector<int>& groups, int band);
+std::vector<double> cholesky_solve(const std::vector<double>& matrix, const std::vector<double>& rhs, int columns,
+                                   const std::string& method);
 std::vector<double> divide_side(double length, double shortest, int panels_across, double grading,
                                 double largest);
 double rect_slope(double x1, double y1, double x2, double y2, double x, double y, double depth);

@@ -1,0 +1,259 @@
+# The kernel's approximate inverse on a band of groups, its band_residual,
+# the banded network against the exact one, and the Cholesky solve through
+# LAPACK against Eigen's own.
+source [file join [file dirname [info script]] setup.tcl]
+
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return accepted
+    }
+    return $message
+}
+
+proc relative_error {value reference} {
+    expr {abs($value / $reference - 1.0)}
+}
+
+# a symmetric positive definite matrix of size rows, every entry different
+proc test_matrix {size} {
+    set values {}
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $size} {incr j} {
+            if {$i == $j} {
+                lappend values [expr {$size + 1.0 + 0.1 * $i}]
+            } else {
+                lappend values [expr {1.0 / (1.0 + abs($i - $j)) + 0.01 * ($i + $j)}]
+            }
+        }
+    }
+    return $values
+}
+
+proc largest_difference {a b} {
+    set largest 0.0
+    foreach x $a y $b {
+        set largest [expr {max($largest, abs($x - $y))}]
+    }
+    return $largest
+}
+
+# a small network in the kernel at a coarse discretisation
+proc network {bottom contacts} {
+    set substrate [::ubiety_kernel::Substrate]
+    switch -- $bottom {
+        open { $substrate set_stack {5} {20 3.5} open }
+        backside { $substrate set_stack {7 293} {15 0.05} backside }
+        insulating { $substrate set_stack {7 3} {20 1} insulating }
+    }
+    $substrate set_discretisation 6 2.0 0.5
+    $substrate set_bottom_discretisation 0.8 3.0 4.0 0.5
+    foreach contact $contacts {
+        $substrate add_contact {*}$contact
+    }
+    return $substrate
+}
+
+proc pair_values {substrate} {
+    set count [$substrate contact_count]
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
+            lappend values [$substrate two_terminal $i $j]
+        }
+    }
+    return $values
+}
+
+# five 1 x 10 um strips 1 um apart, given out of scanline order
+set strips {{e 8 0 9 10} {a 0 0 1 10} {b 2 0 3 10} {c 4 0 5 10} {d 6 0 7 10}}
+
+# 3 x 3, groups {0 1 2}, band 2: Q = inv(A[0:1]) + inv(A[1:2]) - 1 / A_11
+# by hand, zero between groups 0 and 2
+test band-1.1 {the approximate inverse of a 3 x 3 matrix against a hand calculation} -body {
+    set matrix {2 1 0.5 1 3 1 0.5 1 4}
+    set inverse [::ubiety_kernel::approximate_inverse $matrix {0 1 2} 2]
+    set expected [list 0.6 -0.2 0.0 -0.2 [expr {0.4 + 4.0 / 11 - 1.0 / 3}] [expr {-1.0 / 11}] \
+        0.0 [expr {-1.0 / 11}] [expr {3.0 / 11}]]
+    list [expr {[largest_difference $inverse $expected] < 1e-14}] [lindex $inverse 2] [lindex $inverse 6]
+} -result {1 0.0 0.0}
+
+test band-1.2 {a band of every group is the exact inverse} -body {
+    set matrix [test_matrix 8]
+    set groups {0 0 1 1 1 2 3 3}
+    set inverse [::ubiety_kernel::approximate_inverse $matrix $groups 4]
+    set identity {}
+    for {set i 0} {$i < 8} {incr i} {
+        for {set j 0} {$j < 8} {incr j} {
+            lappend identity [expr {$i == $j ? 1.0 : 0.0}]
+        }
+    }
+    set exact [::ubiety_kernel::cholesky_solve $matrix $identity 8 lapack]
+    expr {[largest_difference $inverse $exact] < 1e-12}
+} -result 1
+
+test band-1.3 {the inverse of the approximate inverse reproduces the band, shared rows included} -body {
+    set matrix [test_matrix 9]
+    set results {}
+    foreach {groups band} {{0 0 1 1 2 2 3 3 4} 2 {0 0 1 1 2 2 3 3 4} 3 {0 0 -1 1 1 2 2 -1 3} 2} {
+        set inverse [::ubiety_kernel::approximate_inverse $matrix $groups $band]
+        lappend results [expr {[::ubiety_kernel::band_residual_of $matrix $inverse $groups $band] < 1e-13}]
+    }
+    set results
+} -result {1 1 1}
+
+# an inverse scaled by 1 + e gives back the matrix over 1 + e, so the residual
+# is e / (1 + e) on the diagonal
+test band-1.4 {band_residual of a scaled inverse just under and just over 1e-8} -body {
+    set matrix [test_matrix 6]
+    set groups {0 1 2 3 4 5}
+    set inverse [::ubiety_kernel::approximate_inverse $matrix $groups 3]
+    set results {}
+    foreach scale {0.99e-8 1.01e-8} {
+        set scaled {}
+        foreach value $inverse {
+            lappend scaled [expr {$value * (1.0 + $scale)}]
+        }
+        set residual [::ubiety_kernel::band_residual_of $matrix $scaled $groups 3]
+        lappend results [expr {$residual > 1e-8}] [expr {[relative_error $residual [expr {$scale / (1.0 + $scale)}]] < 1e-6}]
+    }
+    set results
+} -result {0 1 1 1}
+
+# the sum of the windows' inverses alone, with no overlap subtracted
+test band-1.5 {windows without their overlaps leave a residual of order one} -body {
+    set matrix [test_matrix 6]
+    set groups {0 1 2 3 4 5}
+    set whole [::ubiety_kernel::approximate_inverse $matrix $groups 2]
+    set windows {}
+    foreach value $whole {
+        lappend windows 0.0
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set window [list [lindex $matrix [expr {$k * 6 + $k}]] [lindex $matrix [expr {$k * 6 + $k + 1}]] \
+            [lindex $matrix [expr {($k + 1) * 6 + $k}]] [lindex $matrix [expr {($k + 1) * 6 + $k + 1}]]]
+        set part [::ubiety_kernel::approximate_inverse $window {0 1} 2]
+        foreach {r c} {0 0 0 1 1 0 1 1} value $part {
+            set index [expr {($k + $r) * 6 + $k + $c}]
+            lset windows $index [expr {[lindex $windows $index] + $value}]
+        }
+    }
+    expr {[::ubiety_kernel::band_residual_of $matrix $windows $groups 2] > 0.1}
+} -result 1
+
+test band-1.6 {garbled groups, a band out of range and a matrix that is not square are refused} -body {
+    set matrix [test_matrix 4]
+    list [refusal {::ubiety_kernel::approximate_inverse $matrix {0 2 2 3} 1}] \
+        [refusal {::ubiety_kernel::approximate_inverse $matrix {0 1 0 2} 1}] \
+        [refusal {::ubiety_kernel::approximate_inverse $matrix {0 1 2} 1}] \
+        [refusal {::ubiety_kernel::approximate_inverse $matrix {0 1 2 3} 0}] \
+        [refusal {::ubiety_kernel::approximate_inverse $matrix {0 1 2 3} 5}] \
+        [refusal {::ubiety_kernel::approximate_inverse [lrange $matrix 0 14] {0 1 2 3} 2}] \
+        [refusal {::ubiety_kernel::approximate_inverse $matrix {-1 -1 -1 -1} 1}] \
+        [refusal {::ubiety_kernel::band_residual_of $matrix [lrange $matrix 0 8] {0 1 2 3} 2}]
+} -result {{row 1 has group 2: groups must run from 0 up without a gap, or be -1 for a shared row} {row 2 has group 0: groups must run from 0 up without a gap, or be -1 for a shared row} {approximate_inverse: 3 groups for 4 rows} {band 0 is out of range: 1 to 4 groups} {band 5 is out of range: 1 to 4 groups} {approximate_inverse: 15 values do not make a square matrix} {no group: every row is shared} {band_residual_of: a matrix of 4 rows, an inverse of 3 and 4 groups}}
+
+test band-2.1 {the Cholesky solve through LAPACK against Eigen's own LLT} -body {
+    set matrix [test_matrix 7]
+    set rhs {}
+    for {set i 0} {$i < 14} {incr i} {
+        lappend rhs [expr {sin($i + 1.0)}]
+    }
+    set lapack [::ubiety_kernel::cholesky_solve $matrix $rhs 2 lapack]
+    set eigen [::ubiety_kernel::cholesky_solve $matrix $rhs 2 eigen]
+    list [expr {[largest_difference $lapack $eigen] < 1e-12}] \
+        [refusal {::ubiety_kernel::cholesky_solve $matrix $rhs 2 gauss}] \
+        [refusal {::ubiety_kernel::cholesky_solve {1 2 2 1} {1 1} 1 lapack}] \
+        [refusal {::ubiety_kernel::cholesky_solve $matrix $rhs 3 lapack}]
+} -result {1 {cholesky_solve: unknown method gauss, expected lapack or eigen} {cholesky_solve: the matrix is not positive definite, its Cholesky factorisation failed at row 2} {cholesky_solve: 14 right-hand values for 7 rows and 3 columns}}
+
+# the exact network's admittance, from the LAPACK solve, against the panel
+# matrix solved by Eigen's LLT and grouped here
+test band-2.2 {the exact network through LAPACK against Eigen's LLT on a small case} -body {
+    set substrate [network open {{a 0 0 1 4} {b 3 0 4 4}}]
+    $substrate extract
+    set count [$substrate element_count]
+    set incidence {}
+    foreach {x1 y1 x2 y2 contact} [$substrate elements] {
+        lappend incidence [expr {$contact == 0 ? 1.0 : 0.0}] [expr {$contact == 1 ? 1.0 : 0.0}]
+    }
+    set spread [::ubiety_kernel::cholesky_solve [$substrate panel_matrix] $incidence 2 eigen]
+    set grouped {0.0 0.0 0.0 0.0}
+    set row 0
+    foreach {x1 y1 x2 y2 contact} [$substrate elements] {
+        foreach column {0 1} {
+            set index [expr {$contact * 2 + $column}]
+            lset grouped $index [expr {[lindex $grouped $index] + [lindex $spread [expr {$row * 2 + $column}]]}]
+        }
+        incr row
+    }
+    set admittance [$substrate admittance]
+    rename $substrate ""
+    set largest 0.0
+    foreach {i j} {0 0 0 1 1 0 1 1} {
+        set value [lindex $admittance [expr {$i * 3 + $j}]]
+        set largest [expr {max($largest, [relative_error $value [lindex $grouped [expr {$i * 2 + $j}]]])}]
+    }
+    expr {$largest < 1e-12}
+} -result 1
+
+test band-3.1 {a band of every contact is the exact network, on each kind of bottom} -body {
+    set results {}
+    foreach bottom {open insulating backside} {
+        set exact [network $bottom $::strips]
+        $exact extract
+        set reduced [network $bottom $::strips]
+        $reduced reduce 5
+        set largest 0.0
+        foreach x [pair_values $exact] y [pair_values $reduced] {
+            set largest [expr {max($largest, [relative_error $y $x])}]
+        }
+        lappend results $bottom [expr {$largest < 1e-10}] [$reduced band] [$exact band] [$reduced scanline]
+        rename $exact ""
+        rename $reduced ""
+    }
+    set results
+} -result {open 1 5 0 {1 2 3 4 0} insulating 1 5 0 {1 2 3 4 0} backside 1 5 0 {1 2 3 4 0}}
+
+# a band of 1 leaves each contact joined to the reference alone
+test band-3.2 {a band of one contact: no resistor between contacts, R_inf equal to R_s} -body {
+    set results {}
+    foreach bottom {open insulating backside} {
+        set substrate [network $bottom $::strips]
+        $substrate reduce 1
+        set count [$substrate contact_count]
+        set largest 0.0
+        for {set i 0} {$i < $count} {incr i} {
+            set largest [expr {max($largest, [relative_error [$substrate direct $i $count] [$substrate short_circuit $i]])}]
+        }
+        lappend results $bottom [$substrate resistor_count] [expr {$largest < 1e-12}] [$substrate direct 0 1]
+        rename $substrate ""
+    }
+    set results
+} -result {open 5 1 Inf insulating 5 1 Inf backside 5 1 Inf}
+
+# contacts 1 and 4 of the scanline are three apart, so a band of 3 leaves them
+# unjoined and keeps 1 and 3
+test band-3.3 {a band between 1 and N: direct resistors inside the band alone, residual within 1e-8} -body {
+    set substrate [network backside $::strips]
+    $substrate reduce 3
+    set results [list [$substrate resistor_count] [$substrate direct 1 4] [expr {[$substrate direct 1 3] < Inf}] \
+        [$substrate band_checked] [expr {[$substrate band_residual] < 1e-12}]]
+    rename $substrate ""
+    set results
+} -result {12 Inf 1 1 1}
+
+test band-3.4 {refusals of the banded path} -body {
+    set results {}
+    foreach script {
+        {$substrate reduce 0}
+        {$substrate reduce 6}
+        {$substrate set_die -5 -5 20 20; $substrate reduce 2}
+    } {
+        set substrate [network insulating $::strips]
+        lappend results [refusal $script]
+        rename $substrate ""
+    }
+    set results
+} -result {{band 0 is out of range: 1 to 5 contacts} {band 6 is out of range: 1 to 5 contacts} {the banded network takes no die walls yet; extract gives the exact network with them}}
+
+cleanupTests
