@@ -181,6 +181,21 @@ A contact must lie inside the die. It may touch a wall, and one that crosses a w
 Matrices
 --------
 
-The kernel refuses more than 12,000 elements. At the cap P and its factor take about 2.3 GB, and one uniform contact of 12,000 elements took 43 s on 8 cores with Eigen's own LLT (2026-12-23). P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
+The exact network takes at most 16,000 elements, and extract_substrate refuses a geometry past that with its element count. It never forms :math:`P^{-1}`. P is filled in parallel over columns with OpenMP, factored once by LAPACK's Cholesky (dpotrf) and solved for the columns of F (dpotrs), from Debian's threaded OpenBLAS, because Eigen 3.4's own LLT runs on one core. The insulating elimination below takes its LU factor from LAPACK as well (dgesv). One uniform contact of 12,000 elements took 17.7 s on 2 cores against 73 s with Eigen's own LLT, and one of 16,000 elements took 40.6 s on 2 cores and 18.2 s on 8, with a peak of 3.9 GB (tclsh scripts/time_exact.tcl on commit 96e365e, taskset to the cores, on a machine shared with two other jobs of two cores). P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
 
 Every resistance that the project reports between two contacts is a two-terminal resistance: one volt between them, every other contact and the reference floating. It is found from the full Laplacian with one terminal grounded, over the part of the network connected to the other, so a terminal that the network does not reach gives inf. Resistance to the reference is found the same way. The direct resistances :math:`-1/Y_{ij}` and the short-circuit resistance :math:`R_{is} = 1/Y_{ii}` of the paper's Table 1 are reported beside them.
+
+Approximate Schur inversion
+---------------------------
+
+reduce_substrate builds a banded network by the approximate inversion of positive definite matrices specified on a multiple band, which section 2.3 of the paper uses. The contacts are ordered along a scanline by the x, then the y, of their centres of area. The band b counts contacts, as the Schur window of the paper's Table 1 does. A window holds every element of b consecutive contacts of the scanline, so there are n - b + 1 windows for n contacts, and each overlaps the next in b - 1 contacts. The approximate inverse of the banded matrix A is
+
+.. math::
+
+   Q = \sum_k \left(A_{W_k}\right)^{-1} - \sum_k \left(A_{W_k \cap W_{k+1}}\right)^{-1},
+
+each inverse placed at the rows of its window. Q is the inverse of the maximum-entropy completion of A on the band. It is zero between elements of contacts more than b - 1 apart, and its inverse agrees with A on every entry of the band. The grouped admittance :math:`F^T Q H F` is summed window by window, so Q itself is never formed. A window takes over the entries of the one before it and fills only the rows of its newest contact, so P is filled once on the band and nowhere else. Time grows as N w^2 and memory as w^2 for w elements in the widest window. The surface image series is sized by the diagonal of the widest window. b = n is the exact network, and b = 1 joins each contact to the reference alone, so that its direct resistance to the reference equals its short-circuit resistance.
+
+The bottom of a finite chip is never banded (design review, second round, finding 14). On an insulating chip the bottom is eliminated exactly first, and the band applies to the top matrix that remains, :math:`S = P_{tt} - D_{tb} (I/2 + D_{bb})^{-1} P_{bt}`. Only the band of S is formed. On a backside chip every bottom element is in every window, as the backside contact that couples to all of them, and H enters through the right-hand side as in the exact network. The pair leak of an insulating chip is measured by a second banded solve with the bottom ended at half its reach, as for the exact network. The banded path takes no die yet (signoff/pending, ubiety:reduce:die).
+
+The window matrices are factored by LAPACK's Cholesky. A window of more than 16,000 elements is refused. The inverse of Q must reproduce A on the band, and every reduction of up to 4,000 elements in all checks it. The check inverts each window and overlap explicitly, sums them into Q, inverts Q and reports the largest of :math:`|(Q^{-1})_{ij} - A_{ij}| / \sqrt{A_{ii} A_{jj}}` over the band as band_residual. It is taken on A and Q, before any product with H, because :math:`H^{-1}` times the completion differs from P even at b = n. A window whose overlap inverse is not subtracted leaves a residual of 0.5 to 0.8 on every band between 1 and n (tests/faults/schur_overlap.patch). The row band_residual of signoff/substrate.toml judges the bench bin/band_residual.tcl against 1e-8.
