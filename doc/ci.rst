@@ -3,7 +3,7 @@ Continuous integration
 
 .ci/run is the whole of CI. It sets HOME to a fresh folder when HOME is empty and runs ``make test``, the README's test command, which
 
-1. runs scripts/setup: installs with apt-get whatever of g++, cmake, make, libeigen3-dev, tcl-dev, swig and tcllib is missing, and fails with a message when ngspice 45, signoff or tclsh is not on PATH;
+1. runs scripts/setup: installs with apt-get whatever of g++, cmake, make, libeigen3-dev, libopenblas-dev, liblapacke-dev, tcl-dev, swig and tcllib is missing, and fails with a message when ngspice 45, signoff or tclsh is not on PATH;
 2. builds the kernel with CMake (Release, no -march=native);
 3. runs scripts/test: the tcltest suite (tests/all.tcl, each test file in its own tclsh, ending with "N passed, N failed"), then ``signoff run signoff/substrate.toml``, then prints signoff/pending and checks that no row of it names an accuracy gate (scripts/pending_check.tcl).
 
@@ -31,4 +31,4 @@ A clean clone of commit dc094fe, run on 2026-12-23 as ``HOME=<empty folder> task
    * - signoff faults: the three fault copies, each building the kernel and running one bench, and the clean copy that runs every spec row again
      - 2,460
 
-The slowest bench is epi20_7um_t10, 23 minutes in the spec step, of which 642 s is the extraction of its held-out geometries. Its pairs 40 to 120 um apart carry the frames of the insulating bottom, up to 8,580 elements, whose bottom block is eliminated by an LU factor (signoff/pending, ubiety:proof:extraction_time). The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample, and this run took 82 minutes on a shared machine. A second clean clone, of commit 62dc393, run the same way on two other cores and sharing the machine with the first run for its first 27 minutes, took 4,796 s: 202 s for setup, build and tests (377 passed), 2,374 s for spec and 2,220 s for faults, and ended with SIGNOFF PASS. The CI of the previous landing, commit 39afb9b, passed in 2,795 s on the landing machine. No run on an unshared machine has been made of this commit, so the bound of 60 minutes on two cores is not shown here. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.
+The slowest bench is epi20_7um_t10, 23 minutes in the spec step, of which 642 s is the extraction of its held-out geometries. Its pairs 40 to 120 um apart carry the frames of the insulating bottom, up to 8,580 elements, whose bottom block is eliminated by an LU factor (signoff/pending, ubiety:proof:extraction_time). The architecture budgets 60 minutes for the whole of CI and 30 minutes for the proof sample, and this run took 82 minutes on a shared machine. A second clean clone, of commit 62dc393, run the same way on two other cores and sharing the machine with the first run for its first 27 minutes, took 4,796 s: 202 s for setup, build and tests (377 passed), 2,374 s for spec and 2,220 s for faults, and ended with SIGNOFF PASS. The CI of the previous landing, commit 39afb9b, passed in 2,795 s on the landing machine, and that of commit cf570fc, which differs from 62dc393 in the kernel's sum of far images and in documents, in 3,010 s, within the bound of 60 minutes. The full sets (``make proof``, all tuning and held-out geometries, ``tclsh proof/tune.tcl`` and ``tclsh proof/thickness.tcl``) are not part of CI.

@@ -131,12 +131,12 @@ The second round took the revision that replaced the proof's tensor grid, raised
      - high
      - On a finite chip Ye = P^-1 H, so the inverse of the banded Ye differs from P on the band even at b = N; insulating bottom elements fall in no contact window, and the backside's centre puts it mid-scanline, banded with its neighbours only.
      - Bottom elements are never banded: the bottom block is eliminated exactly (insulating) or kept whole as the backside contact; the band applies to the top elements, and band_residual is taken on the approximate inverse before H.
-     - not built yet: ubiety:release2:schur and ubiety:release2:band_residual. The exact elimination of an insulating bottom (kernel solve_insulating) and the backside contact are built and are what the band will apply beside.
+     - The banded path of the kernel (Substrate::reduce), doc/method.rst, Approximate Schur inversion. tests/band.test: band-3.1 (b = N against the exact network within 1e-10 on an open, an insulating and a backside stack), band-3.2 (b = 1), band-3.3 (a band between 1 and N on the backside stack, residual under 1e-12), band-1.3 (the residual with rows in every window). The row band_residual of signoff/substrate.toml, with the fault schur_overlap.
    * - 15
      - medium
      - Eigen 3.4's LLT is not threaded (85 s at 12,000 elements on 2 cores), so the placement cannot extract in 10 s, and the proof's check meshes were budgeted at 40 s a terminal while the refined check mesh of the hardest tuning geometry is about four times the base.
      - Factor and solve through LAPACK of threaded OpenBLAS, P filled with OpenMP; 10 s is a benchmark goal on 8 cores and CI budgets 2 minutes a stack on 2 cores; check meshes are counted at their real size.
-     - The check meshes are solved at their real size in CI (about 80,000 nodes for pair_unequal_gap3), with the measured time in doc/ci.rst. The LAPACK path is not built yet: ubiety:release2:exact_path and ubiety:release2:bench_scaling.
+     - The check meshes are solved at their real size in CI (about 80,000 nodes for pair_unequal_gap3), with the measured time in doc/ci.rst. The exact network goes through LAPACK: tests/band.test, band-2.1 and band-2.2 (against Eigen's LLT within 1e-12), and tests/kernel.test, kernel-6.10 and kernel-6.12 (16,000 planned, 16,001 refused with the count). tclsh scripts/time_exact.tcl on commit 96e365e: 12,000 elements in 17.7 s on 2 cores against 73 s with Eigen's LLT, 16,000 in 40.6 s on 2 cores and 18.2 s on 8 (doc/method.rst, Matrices). The benchmark of the placement on 2 and 8 cores is not built yet: ubiety:release2:bench_scaling.
    * - 16
      - medium
      - In a two-row geometry whose rows share VPWR, dropping the row's mirror moves the worst pair by only about 6 %, so a wrong flip can pass the 5 % row; proof_placed checks only its own few contacts, so a port order that breaks past nine instances is never seen.
