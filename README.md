@@ -29,7 +29,7 @@ The project needs these tools on PATH, which `make test` checks before it runs:
 |---|---|
 | ngspice 45 | the proof meshes |
 | signoff | the project's sign-off (`signoff run signoff/substrate.toml`) |
-| tclsh 8.6 with tcllib, g++, cmake, make, swig, Eigen 3.4, tcl-dev | the package and its kernel (installed by scripts/setup) |
+| tclsh 8.6 with tcllib, g++, cmake, make, swig, Eigen 3.4, OpenBLAS with LAPACKE, tcl-dev | the package and its kernel (installed by scripts/setup) |
 
 Only a run of signoff whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, and no release is cut while the list holds a row.
 
