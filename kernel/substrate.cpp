@@ -1865,8 +1865,10 @@ void Substrate::reduce(int band)
     bool check = count <= checked_elements;
     std::size_t banded_size = top + shared.size();
 
-    // the sweep for one bottom of an insulating chip (its rows kept), or for the whole network
+    // the sweep for one bottom of an insulating chip (its rows kept), or for
+    // the whole network, which records the asymmetry and the band_residual
     auto sweep = [&](const std::vector<std::size_t>& kept_bottoms, bool measured, Eigen::MatrixXd& grouped) {
+        bool checking = measured && check;
         Eigen::MatrixXd carry_top, carry;
         if (insulating) {
             // Z = (I / 2 + D_bb)^-1 P_bt, and the top block S = P_tt - D_tb Z
@@ -1923,7 +1925,7 @@ void Substrate::reduce(int band)
         };
 
         Eigen::MatrixXd banded, approximate;
-        if (measured) {
+        if (checking) {
             banded = Eigen::MatrixXd::Zero(banded_size, banded_size);
             approximate = Eigen::MatrixXd::Zero(banded_size, banded_size);
         }
@@ -1951,7 +1953,7 @@ void Substrate::reduce(int band)
                     right(r, column[contacts]) = drive[rows[r]];
             }
             Eigen::MatrixXd factor = window;
-            if (measured) {
+            if (checking) {
                 Eigen::MatrixXd inverse = cholesky_inverse(factor, "a window of the panel matrix");
                 for (std::size_t c = 0; c < rows.size(); ++c)
                     for (std::size_t r = 0; r < rows.size(); ++r) {
@@ -1969,11 +1971,9 @@ void Substrate::reduce(int band)
         detail::approximate_terms(ordered, shared, band, fill, term);
         if (insulating && measured)
             asymmetry_ = std::max(asymmetry_, insulating_skew / insulating_largest);
-        if (measured && check) {
-            std::vector<std::vector<std::size_t>> positions = ordered;
+        if (checking)
             band_residual_ = detail::residual_on_band(banded, approximate,
-                                                      detail::band_mask(positions, banded_size, band));
-        }
+                                                      detail::band_mask(ordered, banded_size, band));
     };
 
     std::vector<std::size_t> every;
