@@ -21,7 +21,7 @@ extract_substrate
 
 ``extract_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) ?-name NAME? ?-out DIR?`` panels the contacts with the parameters of tcl/ubiety/parameters.tcl, forms the contact admittance matrix with the virtual reference node, and returns a handle. It writes P, F and the admittance matrix to DIR (default build/GEOMETRY) as substrate_STACK.P (little-endian doubles, row-major), substrate_STACK.F and substrate_STACK.Y.
 
-On a finite chip P covers the bottom elements too, and their lines of F read ``bottom``. The last row and column of Y are the reference node, or on a backside chip the backside.
+On a finite chip P covers the bottom elements too, and their lines of F read ``bottom``. The last row and column of Y are the reference node, or on a backside chip the backside. More than 16,000 elements in all, top and bottom, are refused with the element count, which is the cap of the exact path. reduce_substrate takes larger blocks.
 
 ``read_matrices PREFIX`` reads the three files back for the later steps and returns a dict with contacts (the contact index of each element, or bottom), panel (P, row-major) and admittance (the rows of Y). A P file whose size is not that of the elements in F, a line of F that is neither a contact index nor bottom, or a row of Y that is not a full row of numbers is refused with the file and line.
 
@@ -49,27 +49,177 @@ On a finite chip P covers the bottom elements too, and their lines of F read ``b
 
 A pair that the network does not connect has a two-terminal resistance of inf.
 
+reduce_substrate
+----------------
+
+``reduce_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) -band B ?-name NAME? ?-out DIR?`` sets up the kernel exactly as extract_substrate does and forms the banded network by the approximate Schur inversion (reference manual, method) in place of the full inverse. The contacts are ordered along a scanline by the x, then the y, of their centres of area, and a window holds every element of B consecutive contacts. A contact is therefore joined to the contacts less than B places from it along the scanline and to the reference, and the network has far fewer resistors than the full one. B = 1 joins every contact to the reference alone, and B equal to the contact count gives the full network. The bottom of a finite chip is never banded.
+
+B must be a whole number from 1 to the contact count (the distinct contact names). Any other value, or a missing -band, is refused with the value and the range. The kernel refuses a window of more than 16,000 elements and, for now, a geometry with a die line.
+
+Every reduction of at most 4,000 elements, top and bottom, measures band_residual, the largest relative difference on the band between the banded matrix and the inverse of its approximate inverse (reference manual, method). The specification requires it to be under 1e-8 (::ubiety::parameters::band_residual_limit), and the report says whether it is.
+
+reduce_substrate writes substrate_STACK_bB.F and substrate_STACK_bB.Y to DIR. No P file is written, because only the band of P is filled, so read_matrices does not read these.
+
+Both commands put these keys in the result beside those of an extraction, and report_substrate prints them:
+
+.. list-table:: Keys of the band
+   :header-rows: 1
+
+   * - Key
+     - Full network (extract_substrate)
+     - Reduced network (reduce_substrate)
+   * - network
+     - full
+     - reduced
+   * - band
+     - the contact count
+     - B
+   * - band_checked
+     - 0
+     - 1 when band_residual was measured
+   * - band_residual
+     - empty
+     - the largest relative difference on the band, or empty when not measured
+   * - window_elements
+     - the element count
+     - the elements of the largest window
+   * - resistors
+     - the non-zero off-diagonal entries of the upper triangle of Y, contacts and reference, which is the resistor count of a written subcircuit
+     - the same
+   * - scanline
+     - the contact names in scanline order
+     - the same
+
 report_substrate
 ----------------
 
-``report_substrate ?-format table|list? HANDLE`` returns the pair table. The list format is read by the proof and by scripts, one item a line. This is the output of ``tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom -format list``, run on 2026-12-23 (seconds is the extraction time of that run, memory the peak resident memory of the process in kB, which bin/extract.tcl adds)::
+``report_substrate ?-format table|list? HANDLE`` returns the pair table. The list format is read by the proof and by scripts, one item a line. This is the output of ``tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom -format list``, run on 2026-12-24 with the kernel of the banded path (seconds is the extraction time of that run, memory the peak resident memory of the process in kB, which bin/extract.tcl adds)::
 
     geometry cell_three
     stack uniform15
     contacts c1 c2 c3
     elements 864
-    seconds 0.042
+    seconds 0.048
     pair c1 c2 110903.156
     pair c1 c3 113318.561
     pair c1 reference 65859.3125
     pair c2 c3 107824.437
     pair c2 reference 65108.7541
     pair c3 reference 55170.9813
-    memory 20920
+    network full
+    band 3
+    band_checked 0
+    band_residual none
+    window_elements 864
+    resistors 6
+    scanline c1 c2 c3
+    memory 27364
 
 On a backside chip the last node of the pairs is named backside. On an insulating chip a line ``leak CONTACT PERCENT`` follows the pairs for each contact. A geometry with a die line has a line ``wall_rings N`` after seconds. A die whose rings do not settle within wall_ring_limit (100) is refused with the ring count.
+
+The seven lines from network to scanline come last, in that order, for the full and the reduced network alike. They carry the keys of the band above. band_residual is printed with 17 significant digits, or as ``none`` when it was not measured.
+
+In the table format a reduced network has a line after the parameters with the band, the elements of the largest window, the resistors and band_residual. It says whether band_residual is within the limit of 1e-8 or over it, and, for a reduction of more than 4,000 elements, that it was not measured.
 
 bin/extract.tcl
 ---------------
 
 ``tclsh bin/extract.tcl -stack FILE -geometry FILE ?-format table|list? ?-out DIR?`` runs define_stack, extract_substrate and report_substrate and prints the report. It exits with 1 and a message on stderr on any error.
+
+bin/reduce.tcl
+--------------
+
+``tclsh bin/reduce.tcl -stack FILE -geometry FILE -band B ?-format table|list? ?-out DIR?`` runs define_stack, reduce_substrate and report_substrate in the same way. This is its output for ``tclsh bin/reduce.tcl -stack stacks/epi7_p0p05_backside.stack -geometry tests/cases/schur/taps5.geom -band 2``, run on 2026-12-24 with OMP_NUM_THREADS=2::
+
+    geometry taps5 on stack epi7_p0p05_backside
+    1969 elements, 1803 explicit images (NIMAGES 4000), asymmetry 2.64e-02, 2.503 s
+    parameters: panels across 16, grading 2.0, largest fraction 0.5, bottom under fraction 0.8, reach 3.0 T, span reach 4.0, growth 0.5
+    backside bottom: 625 of the elements on the chip bottom
+    reduced network: band 2 of 5 contacts, 1201 elements in the largest window, 9 resistors, band_residual 3.556e-15, within the limit of 1e-08
+
+    from         to               two-terminal           direct
+    t1           a1                  155096.45       803393.338
+    t1           v1                 186657.745              inf
+    t1           a2                 197192.517              inf
+    t1           t2                 212368.657              inf
+    t1           backside           106165.661       120830.203
+    a1           v1                 132817.499       674927.048
+    a1           a2                 155850.786              inf
+    a1           t2                 172336.483              inf
+    a1           backside           66254.6573        78685.506
+    v1           a2                 156863.399       879829.442
+    v1           t2                 187371.421              inf
+    v1           backside           82587.0394       102556.793
+    a2           t2                 182008.522        1246495.5
+    a2           backside           91242.0365        108759.02
+    t2           backside            106221.22       115334.566
+
+    contact                  R_is           leak %
+    t1                 105033.226         0.756229
+    a1                 64787.0527          0.71556
+    v1                 80847.7997         0.684113
+    a2                 89819.2341         0.717582
+    t2                 105566.782         0.796261
+    peak memory 167384 kB
+
+The scanline of taps5 is t1, a1, v1, a2, t2. With a band of two each contact has a direct resistor to its neighbours along it and to the backside, and no other, so the pairs further apart show a direct resistance of inf. Their two-terminal resistances run through the network.
+
+bin/band_residual.tcl
+---------------------
+
+``tclsh bin/band_residual.tcl ?CASES?`` is the command bench of band_residual. It runs ``tclsh bin/reduce.tcl -format list`` on every case of tests/cases/schur/band_residual_cases.tcl (or of the file CASES), one at a time and with the OMP_NUM_THREADS of its environment, or 1 where that is not set, and prints::
+
+    band_residual = ...    the largest band_residual of the cases, %.6e
+    cases = ...            the reductions run
+
+with a comment line (starting with #) for each case that gives its elements, the elements of its largest window and its band_residual, and one that names the case of the largest. A run that exits with an error, an output without a band_residual line or with a garbled one, band_checked 0, or a band that is not strictly between 1 and the contact count fails the bench with a message on stderr and exit status 1.
+
+A case is a stack file, a geometry file and a band, with paths from the project root. Every case stays within the 4,000 elements up to which band_residual is measured, and the cases cover an open stack and both finite bottoms. The figures below are from a run of 2026-12-24 with OMP_NUM_THREADS=2, which took 10 s.
+
+.. list-table:: Cases of the band_residual bench
+   :header-rows: 1
+
+   * - Stack
+     - Geometry (tests/cases/schur)
+     - Contacts
+     - Band
+     - Elements (bottom)
+     - Largest window
+     - band_residual
+   * - epi7_p0p05_open
+     - row6
+     - 6
+     - 3
+     - 1600
+     - 832
+     - 3.98e-15
+   * - uniform15
+     - cells12
+     - 12
+     - 4
+     - 3264
+     - 1136
+     - 4.41e-15
+   * - epi7_p0p05_backside
+     - taps5
+     - 5
+     - 2
+     - 1969 (625)
+     - 1201
+     - 3.56e-15
+   * - epi20_7um_b1_t10 (insulating)
+     - row6
+     - 6
+     - 2
+     - 2302 (702)
+     - 576
+     - 3.86e-15
+   * - epi20_7um_b1_t300 (insulating)
+     - taps5
+     - 5
+     - 3
+     - 1969 (625)
+     - 832
+     - 3.71e-15
+
+The inverse of the approximate inverse reproduces the banded matrix on the band up to rounding, so these figures measure the arithmetic of the windows and their overlaps.

@@ -71,6 +71,12 @@ proc ::proof::parse_extractor {text} {
                 dict set result leaks $name $pct
                 dict set leaklines $name $number
             }
+            network - band - band_checked - band_residual - window_elements - resistors - scanline {
+                # lines of the band of a reduction, which the proof does not read
+                if {[llength $words] < 2} {
+                    error "extractor output line $number: unparsed line: $line"
+                }
+            }
             default {
                 error "extractor output line $number: unparsed line: $line"
             }

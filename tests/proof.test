@@ -276,6 +276,12 @@ test proof-extract-8 {the ring count of a die is read, and a garbled one fails} 
         [message {::proof::parse_extractor [extractor_text "memory 20480" {"wall_rings"}]}]
 } -result {14 {extractor output line 7: wall_rings is not a positive whole number: wall_rings 0} {extractor output line 7: wall_rings is not a positive whole number: wall_rings 2.5} {extractor output line 7: wall_rings is not a positive whole number: wall_rings}}
 
+test proof-extract-9 {the band lines of the list format are passed over} -body {
+    set band {"network full" "band 2" "band_checked 0" "band_residual none" "window_elements 4" "resistors 3" "scanline a b"}
+    list [dict get [::proof::parse_extractor [extractor_text "memory 20480" $band]] pairs] \
+        [message {::proof::parse_extractor [extractor_text "memory 20480" {"network"}]}]
+} -result {{{a b} 100 {a reference} 60 {b reference} 70} {extractor output line 7: unparsed line: network}}
+
 test proof-extract-5 {output without a memory line fails} -body {
     message {::proof::parse_extractor [extractor_text ""]}
 } -result {extractor output: no memory line}

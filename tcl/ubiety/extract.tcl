@@ -3,7 +3,7 @@ namespace eval ::ubiety {
     variable results
     array set results {}
     variable result_count 0
-    namespace export extract_substrate
+    namespace export extract_substrate reduce_substrate
 }
 
 proc ::ubiety::load_kernel {} {
@@ -21,24 +21,41 @@ proc ::ubiety::load_kernel {} {
 # contacts are {name x1 y1 x2 y2} in um; a name may repeat for a contact
 # made of several rectangles
 proc ::ubiety::extract_substrate {args} {
-    variable root
-    variable results
-    variable result_count
+    set job [substrate_job extract_substrate $args {}]
+    return [run_substrate $job extract substrate_[dict get $job stack_name]]
+}
+
+# the approximate Schur inversion with a band of B contacts along the scanline
+proc ::ubiety::reduce_substrate {args} {
+    set job [substrate_job reduce_substrate $args {-band}]
+    if {![dict exists $job options -band]} {
+        error "reduce_substrate: -band B is missing"
+    }
+    set band [dict get $job options -band]
+    set count [llength [lsort -unique [lmap contact [dict get $job contacts] {lindex $contact 0}]]]
+    if {![regexp {^[1-9][0-9]{0,8}$} $band] || $band > $count} {
+        error "reduce_substrate: band \"$band\" is not a whole number from 1 to $count, the contact count of [dict get $job name]"
+    }
+    return [run_substrate $job [list reduce $band] substrate_[dict get $job stack_name]_b$band]
+}
+
+# options, stack and contacts of an extraction, checked
+proc ::ubiety::substrate_job {word arguments extra} {
     variable current_stack
 
-    set options [parse_options extract_substrate $args {-stack -geometry -contacts -name -out}]
+    set options [parse_options $word $arguments [list -stack -geometry -contacts -name -out {*}$extra]]
     if {[dict exists $options -geometry] == [dict exists $options -contacts]} {
-        error "extract_substrate: give exactly one of -geometry FILE and -contacts LIST"
+        error "$word: give exactly one of -geometry FILE and -contacts LIST"
     }
     if {[dict exists $options -stack]} {
         set stack_name [dict get $options -stack]
     } elseif {$current_stack ne ""} {
         set stack_name $current_stack
     } else {
-        error "extract_substrate: no stack, load one with define_stack"
+        error "$word: no stack, load one with define_stack"
     }
     set stack [stack $stack_name]
-    set leak_limit [positive "extract_substrate: ::ubiety::parameters::leak_limit" $parameters::leak_limit]
+    set leak_limit [positive "$word: ::ubiety::parameters::leak_limit" $parameters::leak_limit]
 
     if {[dict exists $options -geometry]} {
         set geometry [read_geometry [dict get $options -geometry]]
@@ -50,7 +67,7 @@ proc ::ubiety::extract_substrate {args} {
         set name block
         foreach contact $contacts {
             if {[llength $contact] != 5} {
-                error "extract_substrate: contact \"$contact\" is not {name x1 y1 x2 y2}"
+                error "$word: contact \"$contact\" is not {name x1 y1 x2 y2}"
             }
             box "contact [lindex $contact 0]" [lrange $contact 1 end]
         }
@@ -61,11 +78,23 @@ proc ::ubiety::extract_substrate {args} {
         set name [dict get $options -name]
     }
     if {[llength $contacts] == 0} {
-        error "extract_substrate: no contact"
+        error "$word: no contact"
     }
     if {$die ne "" && [dict get $stack bottom] eq "open"} {
-        error "extract_substrate: geometry $name has a die line on the open bottom of stack $stack_name: the column under a die has no potential at infinity"
+        error "$word: geometry $name has a die line on the open bottom of stack $stack_name: the column under a die has no potential at infinity"
     }
+    return [dict create word $word options $options stack_name $stack_name stack $stack name $name \
+        contacts $contacts die $die leak_limit $leak_limit]
+}
+
+# sets up the kernel for a job, runs CALL (extract, or reduce B) on it and
+# keeps the result; the matrices are written as DIR/PREFIX.*
+proc ::ubiety::run_substrate {job call prefix} {
+    variable root
+    variable results
+    variable result_count
+
+    dict with job {}
 
     # stack into the kernel
     set bottom [dict get $stack bottom]
@@ -94,63 +123,16 @@ proc ::ubiety::extract_substrate {args} {
                 $parameters::wall_evaluation_limit
         }
         set start [clock microseconds]
-        $substrate extract
+        $substrate {*}$call
         set seconds [expr {([clock microseconds] - $start) * 1e-6}]
-
-        set count [$substrate contact_count]
-        set names {}
-        for {set i 0} {$i < $count} {incr i} {
-            lappend names [$substrate contact_name $i]
-        }
-        set reference [$substrate reference_name]
-        set pairs {}
-        for {set i 0} {$i < $count} {incr i} {
-            for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
-                set to [expr {$j == $count ? $reference : [lindex $names $j]}]
-                lappend pairs [list [lindex $names $i] $to \
-                    [$substrate two_terminal $i $j] \
-                    [$substrate direct $i $j]]
-            }
-        }
-        set short_circuit {}
-        for {set i 0} {$i < $count} {incr i} {
-            lappend short_circuit [$substrate short_circuit $i]
-        }
-
-        # a pair that the semispace past the bottom still moves is refused
-        set pair_leak {}
-        if {$bottom eq "insulating"} {
-            for {set i 0} {$i < $count} {incr i} {
-                for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                    set pct [expr {max([$substrate pair_leak $i $j], [$substrate pair_leak $j $i])}]
-                    lappend pair_leak [list [lindex $names $i] [lindex $names $j] $pct]
-                    if {$pct > $leak_limit} {
-                        error [format "extract_substrate: pair %s-%s of %s leaks %.4g %%, over the limit of %s %%: its resistance moves that much when the bottom ends at half its reach" \
-                            [lindex $names $i] [lindex $names $j] $name $pct $leak_limit]
-                    }
-                }
-            }
-        }
 
         set out [file join $root build $name]
         if {[dict exists $options -out]} {
             set out [dict get $options -out]
         }
+        set result [collect_result $job $substrate $seconds $out]
         file mkdir $out
-        $substrate write_matrices [file join $out substrate_$stack_name]
-
-        set result [dict create \
-            geometry $name stack $stack_name contacts $names bottom $bottom reference $reference die $die \
-            elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
-            leak [$substrate reference_leak] pair_leak $pair_leak images [$substrate image_count] \
-            wall_rings [$substrate wall_rings] ring_change [$substrate ring_change] \
-            ring_remainder [$substrate ring_remainder] \
-            wall_tolerance $parameters::wall_tolerance \
-            nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
-            seconds $seconds pairs $pairs short_circuit $short_circuit \
-            admittance [$substrate admittance] out $out \
-            parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction \
-                $parameters::under_fraction $parameters::bottom_reach $parameters::span_reach $parameters::growth]]
+        $substrate write_matrices [file join $out $prefix]
     } finally {
         rename $substrate ""
     }
@@ -158,6 +140,76 @@ proc ::ubiety::extract_substrate {args} {
     set handle substrate[incr result_count]
     set results($handle) $result
     return $handle
+}
+
+# the result dict of a solved kernel substrate
+proc ::ubiety::collect_result {job substrate seconds out} {
+    dict with job {}
+    set bottom [dict get $stack bottom]
+
+    set count [$substrate contact_count]
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend names [$substrate contact_name $i]
+    }
+    set reference [$substrate reference_name]
+    set pairs {}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
+            set to [expr {$j == $count ? $reference : [lindex $names $j]}]
+            lappend pairs [list [lindex $names $i] $to \
+                [$substrate two_terminal $i $j] \
+                [$substrate direct $i $j]]
+        }
+    }
+    set short_circuit {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend short_circuit [$substrate short_circuit $i]
+    }
+
+    # a pair that the semispace past the bottom still moves is refused
+    set pair_leak {}
+    if {$bottom eq "insulating"} {
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set pct [expr {max([$substrate pair_leak $i $j], [$substrate pair_leak $j $i])}]
+                lappend pair_leak [list [lindex $names $i] [lindex $names $j] $pct]
+                if {$pct > $leak_limit} {
+                    error [format "%s: pair %s-%s of %s leaks %.4g %%, over the limit of %s %%: its resistance moves that much when the bottom ends at half its reach" \
+                        $word [lindex $names $i] [lindex $names $j] $name $pct $leak_limit]
+                }
+            }
+        }
+    }
+
+    # the full network has no band of its own
+    set band [$substrate band]
+    if {$band == 0} {
+        set network full
+        set band $count
+        set window_elements [$substrate element_count]
+    } else {
+        set network reduced
+        set window_elements [$substrate window_elements]
+    }
+    set band_checked [$substrate band_checked]
+    set band_residual [expr {$band_checked ? [$substrate band_residual] : ""}]
+    set scanline [lmap index [$substrate scanline] {lindex $names $index}]
+
+    return [dict create \
+        geometry $name stack $stack_name contacts $names bottom $bottom reference $reference die $die \
+        elements [$substrate element_count] bottom_elements [$substrate bottom_count] \
+        leak [$substrate reference_leak] pair_leak $pair_leak images [$substrate image_count] \
+        wall_rings [$substrate wall_rings] ring_change [$substrate ring_change] \
+        ring_remainder [$substrate ring_remainder] \
+        wall_tolerance $parameters::wall_tolerance \
+        nimages [::ubiety_kernel::nimages] asymmetry [$substrate asymmetry] \
+        seconds $seconds pairs $pairs short_circuit $short_circuit \
+        admittance [$substrate admittance] out $out \
+        parameters [list $parameters::panels_across $parameters::grading $parameters::largest_fraction \
+            $parameters::under_fraction $parameters::bottom_reach $parameters::span_reach $parameters::growth] \
+        network $network band $band band_checked $band_checked band_residual $band_residual \
+        window_elements $window_elements resistors [$substrate resistor_count] scanline $scanline]
 }
 
 proc ::ubiety::result {handle} {

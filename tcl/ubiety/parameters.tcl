@@ -27,5 +27,7 @@ namespace eval ::ubiety::parameters {
     # elements squared times the cells out to the last ring, past which a ring
     # is refused before it is filled
     variable wall_evaluation_limit 4e10
+    # largest band_residual of a reduction that the specification allows
+    variable band_residual_limit 1e-8
     variable tuning_run "tclsh scripts/tune.tcl, 2026-12-22, tests/cases/proof/tuning"
 }

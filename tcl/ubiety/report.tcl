@@ -9,6 +9,23 @@ proc ::ubiety::format_ohms {value} {
     return [format %.9g $value]
 }
 
+proc ::ubiety::band_summary {result} {
+    set line [format "reduced network: band %d of %d contacts, %d elements in the largest window, %d resistors, " \
+        [dict get $result band] [llength [dict get $result contacts]] [dict get $result window_elements] \
+        [dict get $result resistors]]
+    set limit $parameters::band_residual_limit
+    if {![dict get $result band_checked]} {
+        append line [format "band_residual not measured, since the reduction has %d elements, over the 4,000 that the check takes" \
+            [dict get $result elements]]
+    } elseif {[dict get $result band_residual] > $limit} {
+        append line [format "band_residual %.3e, over the limit of %g of the specification" \
+            [dict get $result band_residual] $limit]
+    } else {
+        append line [format "band_residual %.3e, within the limit of %g" [dict get $result band_residual] $limit]
+    }
+    return $line
+}
+
 # -format list gives one word per line for scripts, table is for people
 proc ::ubiety::report_substrate {args} {
     if {[llength $args] < 1} {
@@ -42,6 +59,17 @@ proc ::ubiety::report_substrate {args} {
                     lappend lines "leak $name [format %.6g $value]"
                 }
             }
+            lappend lines "network [dict get $result network]"
+            lappend lines "band [dict get $result band]"
+            lappend lines "band_checked [dict get $result band_checked]"
+            if {[dict get $result band_checked]} {
+                lappend lines "band_residual [format %.17g [dict get $result band_residual]]"
+            } else {
+                lappend lines "band_residual none"
+            }
+            lappend lines "window_elements [dict get $result window_elements]"
+            lappend lines "resistors [dict get $result resistors]"
+            lappend lines "scanline [join [dict get $result scanline]]"
         }
         table {
             lappend lines "geometry [dict get $result geometry] on stack [dict get $result stack]"
@@ -53,6 +81,9 @@ proc ::ubiety::report_substrate {args} {
             if {[dict get $result bottom] ne "open"} {
                 lappend lines [format "%s bottom: %d of the elements on the chip bottom" [dict get $result bottom] \
                     [dict get $result bottom_elements]]
+            }
+            if {[dict get $result network] eq "reduced"} {
+                lappend lines [band_summary $result]
             }
             if {[dict get $result die] ne ""} {
                 lappend lines [format "die %g %g %g %g: %d rings of wall images, estimated remainder %.3g of a pair's resistance (tolerance %g)" \

@@ -1,0 +1,4 @@
+#!/usr/bin/env tclsh
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require ubiety
+exit [::ubiety::command_line reduce.tcl ::ubiety::reduce_substrate $argv {-band B}]
