@@ -2260,6 +2260,8 @@ const std::vector<Element>& Substrate::element_list() const
 std::vector<double> Substrate::panel_matrix() const
 {
     require_extracted();
+    if (band_ != 0)
+        throw std::runtime_error("panel_matrix: the banded network keeps no whole panel matrix");
     std::size_t count = elements_.size();
     std::vector<double> values;
     values.reserve(count * count);
@@ -2299,10 +2301,8 @@ double Substrate::green(double rho, double lateral, bool with_tail) const
     return scale * image_sum(set, rho, with_tail);
 }
 
-void Substrate::write_matrices(const std::string& prefix) const
+void Substrate::write_panel(const std::string& prefix) const
 {
-    require_extracted();
-
     // raw panel matrix, little-endian whatever the host
     std::size_t count = elements_.size();
     std::FILE* file = std::fopen((prefix + ".P").c_str(), "wb");
@@ -2326,11 +2326,20 @@ void Substrate::write_matrices(const std::string& prefix) const
     good = std::fclose(file) == 0 && good;
     if (!good)
         throw std::runtime_error("write_matrices: failed writing " + prefix + ".P");
+}
 
-    file = std::fopen((prefix + ".F").c_str(), "w");
+void Substrate::write_matrices(const std::string& prefix) const
+{
+    require_extracted();
+
+    // the banded network keeps no whole P, so it writes F and Y alone
+    if (band_ == 0)
+        write_panel(prefix);
+
+    std::FILE* file = std::fopen((prefix + ".F").c_str(), "w");
     if (!file)
         throw std::runtime_error("write_matrices: cannot open " + prefix + ".F");
-    good = true;
+    bool good = true;
     for (const Element& element : elements_) {
         if (element.bottom)
             good = std::fprintf(file, "bottom\n") > 0 && good;

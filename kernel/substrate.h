@@ -184,6 +184,7 @@ private:
                             Eigen::Ref<Eigen::MatrixXd> top_bottom, Eigen::Ref<Eigen::MatrixXd> bottom_top,
                             Eigen::Ref<Eigen::MatrixXd> bottom_bottom, Eigen::MatrixXd& flux) const;
     void check_exact() const;
+    void write_panel(const std::string& prefix) const;
     std::vector<int> scanline_order() const;
     void finish_backside(Eigen::MatrixXd grouped);
     void solve();

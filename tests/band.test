@@ -256,4 +256,17 @@ test band-3.4 {refusals of the banded path} -body {
     set results
 } -result {{band 0 is out of range: 1 to 5 contacts} {band 6 is out of range: 1 to 5 contacts} {the banded network takes no die walls yet; extract gives the exact network with them}}
 
+test band-3.5 {the banded network writes F and Y and no P, and keeps no panel matrix} -body {
+    set substrate [network open $::strips]
+    $substrate reduce 2
+    set prefix [file join $::root build tests [pid] banded]
+    file mkdir [file dirname $prefix]
+    file delete $prefix.P $prefix.F $prefix.Y
+    $substrate write_matrices $prefix
+    set results [list [file exists $prefix.P] [file exists $prefix.F] [file exists $prefix.Y] \
+        [refusal {$substrate panel_matrix}]]
+    rename $substrate ""
+    set results
+} -result {0 1 1 {panel_matrix: the banded network keeps no whole panel matrix}}
+
 cleanupTests
