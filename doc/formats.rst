@@ -58,8 +58,16 @@ With an open bottom the last layer is semi-infinite and must have no thickness. 
    * - stacks/epi20_7um_bB_t300.stack
      - 7 um of 20 ohm cm on 293 um of B ohm cm
      - insulating
+   * - stacks/epi20_5um_b3p5_open.stack
+     - 5 um of 20 ohm cm on 3.5 ohm cm
+     - open
+   * - stacks/epi15_5um_b0p05_open.stack
+     - 5 um of 15 ohm cm on 0.05 ohm cm
+     - open
 
 The epi20_7um stacks are those of the paper's Figure 4, with B one of 0p05, 1 and 100 (0.05, 1 and 100 ohm cm).
+
+The two 5 um stacks carry the five contacts of the paper's Table 1 in the band study (results/schur). The paper gives that structure a 5 um epilayer and nothing more, so their resistivities are the project's own choice, taken from the paper's other structures: 20 on 3.5 ohm cm as in its Figures 5 and 6, and 15 on 0.05 ohm cm as in its Figure 9 and the epi7_p0p05 stacks.
 
 Geometry file
 -------------

@@ -16,3 +16,4 @@ ubiety-substrate extracts the resistive network of the substrate under a block o
    results/tuning
    results/thickness
    results/observations
+   results/schur
