@@ -1004,33 +1004,49 @@ void Substrate::fill_panel_matrix(const FillContext& context, int first_ring, in
     errors.rethrow();
 }
 
-// P at the centre of each row element due to each column element, both on the surface
+// the symmetric part of P between row and column elements, both on the
+// surface, with no die; a pair far from both panels takes the point form both
+// ways, so its image sum is found once, as in fill_panel_matrix; skew and
+// largest keep the largest asymmetry and entry
 void Substrate::fill_surface_block(const FillContext& context, const Centres& at,
                                    const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
-                                   Eigen::MatrixXd& block) const
+                                   Eigen::MatrixXd& block, double& skew, double& largest) const
 {
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
     const detail::SurfaceKernel& kernel = *context.kernel;
     block.resize(rows.size(), columns.size());
+    std::vector<double> skews(columns.size(), 0.0), largests(columns.size(), 0.0);
     detail::LoopErrors errors;
 #pragma omp parallel for schedule(dynamic, 8)
     for (std::size_t c = 0; c < columns.size(); ++c) {
         errors.run([&] {
             std::size_t j = columns[c];
+            const Source& source_j = at.sources[j].front();
             for (std::size_t r = 0; r < rows.size(); ++r) {
                 std::size_t i = rows[r];
-                double value = 0.0;
-                for (const Source& source : at.sources[j]) {
-                    double distance_squared = 0.0;
-                    bool whole = false;
-                    double total = kernel(source, at.x[i], at.y[i], at.near_squared[j], distance_squared, whole);
-                    value += whole ? total : total + kernel.tail(distance_squared, at.spread[j]);
+                double distance_squared = 0.0;
+                bool whole = false;
+                double total = kernel(source_j, at.x[i], at.y[i], at.near_squared[j], distance_squared, whole);
+                double down = whole ? total : total + kernel.tail(distance_squared, at.spread[j]);
+                double up = 0.0;
+                if (distance_squared > at.near_squared[i] && distance_squared > at.near_squared[j]) {
+                    up = whole ? total : total + kernel.tail(distance_squared, at.spread[i]);
+                } else {
+                    total = kernel(at.sources[i].front(), at.x[j], at.y[j], at.near_squared[i], distance_squared,
+                                   whole);
+                    up = whole ? total : total + kernel.tail(distance_squared, at.spread[i]);
                 }
-                block(r, c) = scale * value;
+                block(r, c) = 0.5 * scale * (down + up);
+                skews[c] = std::max(skews[c], scale * std::fabs(down - up));
+                largests[c] = std::max(largests[c], scale * std::max(std::fabs(down), std::fabs(up)));
             }
         });
     }
     errors.rethrow();
+    for (std::size_t c = 0; c < columns.size(); ++c) {
+        skew = std::max(skew, skews[c]);
+        largest = std::max(largest, largests[c]);
+    }
 }
 
 double Substrate::surface_potential(double x1, double y1, double x2, double y2, double x, double y) const
@@ -1846,14 +1862,7 @@ void Substrate::reduce(int band)
         bottom_bottom = 0.5 * (bottom_bottom + bottom_bottom.transpose()).eval();
     }
     auto surface = [&](const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
-                       Eigen::MatrixXd& block) {
-        Eigen::MatrixXd across;
-        fill_surface_block(context, at, rows, columns, block);
-        fill_surface_block(context, at, columns, rows, across);
-        skew = std::max(skew, (block - across.transpose()).cwiseAbs().maxCoeff());
-        largest = std::max(largest, block.cwiseAbs().maxCoeff());
-        block = 0.5 * (block + across.transpose()).eval();
-    };
+                       Eigen::MatrixXd& block) { fill_surface_block(context, at, rows, columns, block, skew, largest); };
 
     // nodes of the grouped matrix: the contacts, and the backside last
     std::size_t nodes = backside ? contacts + 1 : contacts;
