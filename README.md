@@ -2,7 +2,7 @@
 
 ubiety-substrate extracts a resistor network of the silicon substrate under a block of sky130_fd_sc_hd cells, so that the coupling from a switching cell to a quiet one can be simulated in ngspice. The extractor is the boundary element method of the paper Extraction of Circuit Models for Substrate Cross-talk (Smedes, van der Meijs and van Genderen). It is a Tcl package (`package require ubiety`) with its numeric kernel in a small C++ extension built with Eigen and wrapped by SWIG. An independent finite-difference mesh, solved in ngspice 45, checks the extractor on every proof geometry.
 
-This release extracts contacts on the top surface of a stack with an open bottom, an insulating bottom or a backside contact, on the stacks of stacks/: uniform15, epi7_p0p05 (open and with a 300 um backside) the epi20_7um stacks of the paper's Figure 4 (7 um of 20 ohm cm on three bulks, open and as 10 um and 300 um insulating chips) and epi22_bulk3p5, the paper's Figure 5 chip, and two open 5 um epilayers for the band study of the paper's Table 1 (epi20_5um_b3p5_open and epi15_5um_b0p05_open). A geometry may carry a die line, whose walls are taken into account by images. The parts not built yet are listed in signoff/pending.
+This release extracts contacts on the top surface, as the exact network of up to 16,000 elements or as a banded network, of a stack with an open bottom, an insulating bottom or a backside contact, on the stacks of stacks/: uniform15, epi7_p0p05 (open and with a 300 um backside) the epi20_7um stacks of the paper's Figure 4 (7 um of 20 ohm cm on three bulks, open and as 10 um and 300 um insulating chips) and epi22_bulk3p5, the paper's Figure 5 chip, and two open 5 um epilayers for the band study of the paper's Table 1 (epi20_5um_b3p5_open and epi15_5um_b0p05_open). A geometry may carry a die line, whose walls are taken into account by images. The parts not built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -15,7 +15,11 @@ Both commands install what they need on a fresh Debian machine (apt-get, as root
 
     tclsh bin/extract.tcl -stack stacks/epi7_p0p05_open.stack -geometry tests/cases/proof/heldout/epi7_p0p05_open/strips_d30.geom
 
-and compared with its mesh with
+A banded network, by the approximate Schur inversion with a band of B contacts along the scanline, comes from
+
+    tclsh bin/reduce.tcl -stack stacks/epi7_p0p05_open.stack -geometry tests/cases/schur/two_rows.geom -band 5
+
+Any geometry can be compared with its mesh with
 
     tclsh proof/prove.tcl -stack stacks/epi7_p0p05_open.stack -geometry tests/cases/proof/heldout/epi7_p0p05_open/strips_d30.geom
 
