@@ -54,7 +54,7 @@ reduce_substrate
 
 ``reduce_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) -band B ?-name NAME? ?-out DIR?`` sets up the kernel exactly as extract_substrate does and forms the banded network by the approximate Schur inversion (reference manual, method) in place of the full inverse. The contacts are ordered along a scanline by the x, then the y, of their centres of area, and a window holds every element of B consecutive contacts. A contact is therefore joined to the contacts less than B places from it along the scanline and to the reference, and the network has far fewer resistors than the full one. B = 1 joins every contact to the reference alone, and B equal to the contact count gives the full network. The bottom of a finite chip is never banded.
 
-B must be a whole number from 1 to the contact count (the distinct contact names). Any other value, or a missing -band, is refused with the value and the range. The kernel refuses a window of more than 16,000 elements and, for now, a geometry with a die line.
+B must be a whole number from 1 to the contact count (the distinct contact names). Any other value, or a missing -band, is refused with the value and the range. The kernel refuses a window of more than 16,000 elements and, for now, a geometry with a die line. On an insulating chip the leak limit judges only the pairs that share a window. Pairs farther apart along the scanline meet through the reference alone, whose conductances are the leak past the bottom's end, so their leak is reported in pair_leak and not refused, and the reference leak is that of the band.
 
 Every reduction of at most 4,000 elements, top and bottom, measures band_residual, the largest relative difference on the band between the banded matrix and the inverse of its approximate inverse (reference manual, method). The specification requires it to be under 1e-8 (::ubiety::parameters::band_residual_limit), and the report says whether it is.
 

@@ -446,3 +446,70 @@ Checked and found sound in this review, by runs: finding 36 reproduced on rebuil
 The rows from 50 were found by a fresh review of the frames of the insulating bottom and its pair leak (runs of 2026-12-23). Checked and found sound (throw-away kernel scripts of the review, no held-out geometry run): the 40 um pair with a die 0.001 to 500 um past 3T, which clips the frames into slivers and gives a continuous resistance (30776.4 down to 30115.5 ohm) and a leak of 0 while the die lies inside half the reach; a pair 70 um apart on the 300 um chip with no frames (pair leak 0.0002 %, under 0.0001 % left) and a close pair on the 10 um chip (0.0010 % against 0.0004 %); the asymmetry, 2.64e-2 on every run in both trees and recorded from the full network only; the refusal path of extract_substrate, which errors before anything is written.
 
 The rows from 57 were found by a fresh review of the rings of wall images and the far tables (runs of 2026-12-23 on commit 19205d9, with scripts kept outside the project, no held-out geometry run). Checked and found sound: the tests and the figures of the reference manual on the 20 um die; the symmetric part of rings 2 and up, whose skew is at most 5.4e-7 of P against 2.6e-2 for ring 1; a square die with contacts in opposite corners, within 0.04 % of the 30-ring value at its stop; a narrow die over the epi7_p0p05 backside, which converges geometrically in four rings. By reading: the cells of the lattice against the table of Die walls; the range of the far tables, which reach every image out to the ring limit and whose reads past it throw and reach the caller; both kinds of tail in tail_at; the near images of large bottom panels past the lateral distance, which are still integrated.
+
+Review of the approximate Schur inversion
+-----------------------------------------
+
+The revision that added the banded path (Substrate::reduce), the exact network through LAPACK of OpenBLAS and the fault schur_overlap (commits 96e365e, 6704f8a and 429591b) had a design review by a reviewer with no part in it. It worked by reading and by runs of the built kernel in its own worktree, first at 429591b and then at 91f1b08 (main with reduce_substrate, the bench and 3cc93c6 landed), two cores at a time (OMP_NUM_THREADS=2 and taskset). Its scripts are kept outside the project. It did not run signoff, the bench bin/band_residual.tcl or CI. The fixes and tests named below were made after the review, on its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 64
+     - high
+     - At 429591b every reduction formed the banded matrix and the approximate inverse of the check at their whole size, not only those of up to 4,000 elements, so memory grew as N squared. A row of 4,000 contacts of 16 elements each (64,000 elements, 64 in a window, band 4, open stack) failed with std::bad_alloc. At 91f1b08, after 3cc93c6, the same row took 1.72 s with a peak of 390 MB.
+     - Fixed by 3cc93c6, which forms them only when the check runs.
+     - tests/band.test, band-3.9 (the 64,000-element row reduced at band 4, band_checked 0, a peak under 1 GB).
+   * - 65
+     - high
+     - The pair leak of an insulating chip on the banded path measures the band, not the semispace past the bottom. Pairs outside the band meet only through the reference node, and the half bottom moves each contact's conductance to it, so reduce_substrate refuses geometries that the exact network passes by far. Five 1 x 10 um strips 1 um apart (strips5) on stacks/epi20_7um_b1_t10.stack: bin/reduce.tcl refuses band 1 ("pair e-a of strips5 leaks 1.306 %, over the limit of 1.0 %") and band 2 (1.121 %), while bands 3 and 5 and bin/extract.tcl pass. With the kernel at the test discretisation the largest pair leak is 0.0179 % exact and at band 5, 0.743 % at band 3, 1.11 % at band 2 and 1.29 % at band 1. The reference leak is 100 % for every contact at band 1 against 29.4 to 50.8 % exact.
+     - The leak limit judges only the pairs that share a window. The others are reported in pair_leak and not refused, and the reference manual says that the reference leak of a banded insulating network is that of the band.
+     - tests/reduce.test, reduce-9.1 (the five strips of tests/cases/schur/table1_five.geom on epi20_7um_b1_t10 accepted at band 1, with all ten pairs over the limit reported, and at band 5 the pair leaks of extract_substrate within 1e-9). doc/method.rst and doc/commands.rst.
+   * - 66
+     - medium
+     - The banded path opens two OpenMP regions a window (fill_surface_block for the newest contact's rows and columns), each a few hundred kernel calls, and libgomp's threads spin while they wait. On two cores that anything else shares, each region waits for a descheduled thread. A row of 1,000 contacts of 16 elements at band 4 on cores 6 and 7, with a busy loop on core 6, took 16.13 s as built, 16.02 s with OPENBLAS_NUM_THREADS=1, 0.46 s with OMP_WAIT_POLICY=passive and 0.31 s with both, against 0.25 to 0.36 s on idle cores. An earlier run of the same row on cores shared with other jobs took 12.36 s against 0.47 s with OPENBLAS_NUM_THREADS=1, and perf put 45 % of its samples in OpenBLAS's thread server and 47 % in libgomp's wait. CI and the benches run on shared machines.
+     - A window's fill runs serially under 65,536 entries (an if clause on the pragma), and OpenBLAS takes one thread through the sweep. Parallelism across windows is not built.
+     - No timing run was made after the fix; the timing of the scaling benchmark (ubiety:release2:bench_scaling) is to show it.
+   * - 67
+     - medium
+     - Two-terminal resistances cost O(C^5) for C contacts, since each pair factors the whole admittance matrix again (resistance_between). The banded path is where C is large. On an open row of one-element contacts at band 4, reduce took 0.02 to 0.05 s, and two_terminal over every pair, as collect_result of reduce_substrate calls it, took 0.78 s for 100 contacts, 13.6 s for 200 and 296 s for 400. The kernel's own pair leak of an insulating chip does the same: a grid of 49, 100 and 196 one-element contacts in a 15 um box took 0.58, 2.51 and 37.9 s at band 4, 78 % of it in resistance_between and its LDLT.
+     - The kernel's two_terminals gives every pair from one inverse with the best-joined node grounded (largest diagonal), R_ij = Z_ii + Z_jj - 2 Z_ij, and falls back to each pair on its own for a network that is not joined or not positive definite. collect_result and both pair leaks use it. The inverse is dense, O(C^3), and a banded factor is not built.
+     - tests/band.test, band-3.6 (against two_terminal within 1e-10 on every bottom, exact and banded; the two differ by 6e-13 at most, by rounding).
+   * - 68
+     - medium
+     - On a finite chip the banded path does not grow as N w^2 and w^2. The bottom grows with the contacts' box, so B grows along a row. On the backside every window and every overlap factors the whole bottom again, C (B + w)^3 in all: rows of 125, 250, 500 and 1,000 contacts of 16 elements at band 4 had 775, 925, 1,225 and 1,850 bottom elements, windows of 839 to 1,914 and took 16.7 (with the check), 16.5, 53.2 and 214.8 s. The exact network of 500 contacts took 109.3 s (1,460 MB). On an insulating chip P_bt, D_tb, Z and the flux are held whole (N x B each) and the bottom is filled against every top element: 25, 50, 100 and 200 contacts had 1,697 to 8,573 bottom elements and took 2.9, 10.1, 42.2 and 186.0 s with peaks of 108 to 2,762 MB, against 42.2 s (1,106 MB) and 215.2 s (3,773 MB) for the exact network at 100 and 200 (these runs with OPENBLAS_NUM_THREADS=1). No refusal guards the N x B memory, so a long row would end in std::bad_alloc.
+     - Not fixed. The reference manual states the cost of the bottom, and the weakness stands in signoff/pending (ubiety:reduce:finite-bottom-cost). The scaling benchmark runs on open stacks.
+     - signoff/pending, ubiety:reduce:finite-bottom-cost.
+   * - 69
+     - low
+     - Dense contact matrices make the banded path grow as C^2 in memory and time, whatever the window. Rows of 2,000, 4,000, 8,000 and 16,000 one-element contacts at band 4 (window 4) took 0.75, 4.78, 4.73 and 29.5 s, with peaks of 130, 438, 1,481 and 5,881 MB. At 8,000 contacts set_admittance's row sums took 28 % and the symmetric mean of the grouped matrix 26 % of the samples, and add_contact's and largest_panel's pairwise gaps 13 %. Each window also clears a vector of C entries.
+     - Not fixed. The reference manual says that the contact matrices are dense, and the weakness stands in signoff/pending (ubiety:reduce:contact-matrices) until the scaling benchmark measures the rows of inverters.
+     - signoff/pending, ubiety:reduce:contact-matrices and ubiety:release2:bench_scaling.
+   * - 70
+     - low
+     - Centres that differ by rounding break the x, then y, order. A column of five contacts from x 0.7 to 1.0 um, stacked in y, gets the scanline 1 0 2 3 4, because (size 0.5 (x1 + x2)) / size gives 0.8499999999999999 for the second contact and 0.85 for the others. Its band-2 network is 7.9 % off the exact one on the open test stack, against 4.6 % for the same column moved to x 0 to 0.5 um, where the order is right.
+     - The centres are rounded to 1e-6 um before sorting.
+     - tests/band.test, band-3.7 (that column gives the scanline 0 1 2 3 4).
+   * - 71
+     - low
+     - The band is filled more than once. Every band entry is evaluated in both directions for its symmetric mean, and an insulating chip's second sweep (the half bottom) fills every window and factors it again, where the exact path reuses P. strips5 on epi20_7um_b1_t10 (3,625 elements) took 10.2 s at band 5, which is the exact network, and 7.6 s at band 3, against 5.0 s for extract_substrate. Each overlap is also factored afresh, though it is a principal block of its window.
+     - A far pair's two directions now come from one call, as in fill_panel_matrix (commit 490c479). The insulating chip's second sweep still fills the band again, and each overlap is still factored afresh. The reference manual says so.
+     - signoff/pending, ubiety:reduce:finite-bottom-cost. No timing row.
+   * - 72
+     - low
+     - A window that is not positive definite is reported by its row inside the window and names no contact. approximate_inverse of {1 0 0 0 1 2 0 2 1} with groups {0 1 2} and band 2 says "a window of the matrix is not positive definite, its Cholesky factorisation failed at row 2", where row 2 of that window is row 3 of the matrix. reduce gives "a window of the panel matrix is not positive definite" in the same way. The kernel's own refusal of a fractional band is SWIG's "TypeError in method 'Substrate_reduce', argument 2 of type 'int'", which reduce_substrate hides by refusing first.
+     - A window or overlap that is not positive definite is named by its first and last group, or contact and scanline place, with the row of the matrix.
+     - tests/band.test, band-3.8.
+   * - 73
+     - low
+     - The reference manual says more than the code does. "Time grows as N w^2 and memory as w^2" holds on an open stack with few contacts alone (findings 68 and 69). "P is filled once on the band" does not hold (finding 71). "A residual of 0.5 to 0.8 on every band between 1 and n" is right only for bands strictly between them, and for band 1 on a backside chip. With the fault the residual was 0.50 to 0.67 at bands 2 to 4 on open and insulating stacks, 0.80, 0.75, 0.67 and 0.50 at bands 1 to 4 on the backside, and about 1e-15 at band 1 on open and insulating stacks and at band n, where no overlap exists. band_residual checks the inversion of the windows that were filled, not the fill, so a band filled wrong the same way in every window passes it.
+     - The three sentences are corrected, the manual says where the fault shows and that the check does not see the fill, and the fill is held by a test on a single layer, where no image series depends on the window.
+     - doc/method.rst, Approximate Schur inversion. tests/band.test, band-3.10 (the banded Y at bands 2 and 3 against F^T Q F of the exact path's P within 1e-12 on uniform 15 ohm cm).
+
+Checked and found sound, by runs: tests/band.test at 429591b (12 passed). Every band from 1 to n on five geometries on the open, insulating and backside test stacks (correctness.tcl): five strips given out of scanline order, a 20 x 20 um contact among 1 um squares, a 3 x 3 grid whose columns share x, an L-shaped contact of two rectangles, and a guard ring of four rectangles around four contacts. band_residual was 7.9e-16 to 5.4e-15 everywhere, and band n matched extract within 8.7e-15 on every pair of every bottom. The same L-shaped geometry with its rectangles given apart and the contacts reordered gave identical figures (interleaved.tcl). The banded Y matched F^T Q F of extract's own P within 3.6e-8 (fill_check.tcl). The fault schur_overlap applies cleanly at 91f1b08, deletes five lines of approximate_terms and changes no interface, and it fails only where an overlap exists (fault.tcl). scripts/time_exact.tcl gave 19.22 s and 2,235 MB at 12,000 elements and 41.21 s and 3,952 MB at 16,000 on 2 cores, as the reference manual says. The refusals of band 0, -1 and past the contact count by the kernel, and of 0, -1, 1.5, 6 and 07 by reduce_substrate, read clearly. ldd shows that dpotrf, dpotrs and dgesv resolve to OpenBLAS 0.3.29 (pthread), including liblapack.so.3, and CMakeLists.txt builds at -O2 with no -march. By reading: each window takes the entries of the one before it at the right offsets, the overlap is the window less its first group, the last window has none, and shared rows sit in every window, so the windows and overlaps form a junction tree and Q is the maximum-entropy inverse. The insulating S is the elimination of the exact path, the backside right-hand side is that of solve_backside, and the asymmetry is recorded from the first sweep alone. Not run: signoff, the bench bin/band_residual.tcl, CI and any timing on 8 cores.

@@ -183,7 +183,7 @@ Matrices
 
 The exact network takes at most 16,000 elements, and extract_substrate refuses a geometry past that with its element count. It never forms :math:`P^{-1}`. P is filled in parallel over columns with OpenMP, factored once by LAPACK's Cholesky (dpotrf) and solved for the columns of F (dpotrs), from Debian's threaded OpenBLAS, because Eigen 3.4's own LLT runs on one core. The insulating elimination below takes its LU factor from LAPACK as well (dgesv). One uniform contact of 12,000 elements took 17.7 s on 2 cores against 73 s with Eigen's own LLT, and one of 16,000 elements took 40.6 s on 2 cores and 18.2 s on 8, with a peak of 3.9 GB (tclsh scripts/time_exact.tcl on commit 96e365e, taskset to the cores, on a machine shared with two other jobs of two cores). P is made symmetric as :math:`(P + P^T)/2`, and its asymmetry before that step is reported. On an open bottom H is the identity and the element admittance matrix is :math:`Y_e = P^{-1}`. The incidence matrix F groups the elements of a contact, and :math:`Y = F^T Y_e F`. The virtual reference node is appended as one more row and column so that every row and column sums to zero (equation 7 of the paper). On an open bottom it stands for the potential at infinity.
 
-Every resistance that the project reports between two contacts is a two-terminal resistance: one volt between them, every other contact and the reference floating. It is found from the full Laplacian with one terminal grounded, over the part of the network connected to the other, so a terminal that the network does not reach gives inf. Resistance to the reference is found the same way. The direct resistances :math:`-1/Y_{ij}` and the short-circuit resistance :math:`R_{is} = 1/Y_{ii}` of the paper's Table 1 are reported beside them.
+Every resistance that the project reports between two contacts is a two-terminal resistance: one volt between them, every other contact and the reference floating. The pair table takes them all from one inverse Z of the Laplacian with its best-joined node g grounded, :math:`R_{ij} = Z_{ii} + Z_{jj} - 2 Z_{ij}` and :math:`R_{ig} = Z_{ii}`. A network that is not joined, or whose grounded Laplacian is not positive definite, takes each pair from the Laplacian with one terminal grounded, over the part of the network connected to the other, so a terminal that the network does not reach gives inf. Resistance to the reference is found the same way. The direct resistances :math:`-1/Y_{ij}` and the short-circuit resistance :math:`R_{is} = 1/Y_{ii}` of the paper's Table 1 are reported beside them.
 
 Approximate Schur inversion
 ---------------------------
@@ -194,8 +194,8 @@ reduce_substrate builds a banded network by the approximate inversion of positiv
 
    Q = \sum_k \left(A_{W_k}\right)^{-1} - \sum_k \left(A_{W_k \cap W_{k+1}}\right)^{-1},
 
-each inverse placed at the rows of its window. Q is the inverse of the maximum-entropy completion of A on the band. It is zero between elements of contacts more than b - 1 apart, and its inverse agrees with A on every entry of the band. The grouped admittance :math:`F^T Q H F` is summed window by window, so Q itself is never formed. A window takes over the entries of the one before it and fills only the rows of its newest contact, so P is filled once on the band and nowhere else. Time grows as N w^2 and memory as w^2 for w elements in the widest window. The surface image series is sized by the diagonal of the widest window. b = n is the exact network, and b = 1 joins each contact to the reference alone, so that its direct resistance to the reference equals its short-circuit resistance.
+each inverse placed at the rows of its window. Q is the inverse of the maximum-entropy completion of A on the band. It is zero between elements of contacts more than b - 1 apart, and its inverse agrees with A on every entry of the band. The grouped admittance :math:`F^T Q H F` is summed window by window, so Q itself is never formed. A window takes over the entries of the one before it and fills only the rows of its newest contact, so P is filled once on the band and nowhere else. On an open stack the windows cost N w^2 in time and w^2 in memory for w elements in the widest window. Beside them the element list grows as N, and the contact matrices (the grouped admittance and Y) are held dense, so they grow as the square of the contact count (design review, finding 69). The surface image series is sized by the diagonal of the widest window. b = n is the exact network, and b = 1 joins each contact to the reference alone, so that its direct resistance to the reference equals its short-circuit resistance.
 
-The bottom of a finite chip is never banded (design review, second round, finding 14). On an insulating chip the bottom is eliminated exactly first, and the band applies to the top matrix that remains, :math:`S = P_{tt} - D_{tb} (I/2 + D_{bb})^{-1} P_{bt}`. Only the band of S is formed. On a backside chip every bottom element is in every window, as the backside contact that couples to all of them, and H enters through the right-hand side as in the exact network. The pair leak of an insulating chip is measured by a second banded solve with the bottom ended at half its reach, as for the exact network. The banded path takes no die yet (signoff/pending, ubiety:reduce:die).
+The bottom of a finite chip is never banded (design review, second round, finding 14). On an insulating chip the bottom is eliminated exactly first, and the band applies to the top matrix that remains, :math:`S = P_{tt} - D_{tb} (I/2 + D_{bb})^{-1} P_{bt}`. Only the band of S is formed. On a backside chip every bottom element is in every window, as the backside contact that couples to all of them, and H enters through the right-hand side as in the exact network. The pair leak of an insulating chip is measured by a second banded solve with the bottom ended at half its reach, as for the exact network, which fills the band a second time. Two contacts that share no window meet through the reference alone, and on an insulating chip the reference conductances are the leak past the bottom's end, so such a pair moves with the bottom's end by about as much as the reference leak of the band (1.3 % for every pair of five strips on the 10 um chip at b = 1, against 0.018 % at most for the exact network). The leak limit therefore judges only pairs that share a window, and the others are reported. The bottom is not banded, so its cost does not follow the band. On a backside chip every window and overlap factors the whole bottom again, and on an insulating chip the blocks between the bottom and every top element are held whole, N times the bottom's elements, and nothing refuses that size before the fill (design review, finding 68, and signoff/pending, ubiety:reduce:finite-bottom-cost). The banded path takes no die yet (signoff/pending, ubiety:reduce:die).
 
-The window matrices are factored by LAPACK's Cholesky. A window of more than 16,000 elements is refused. The inverse of Q must reproduce A on the band, and every reduction of up to 4,000 elements in all checks it. The check inverts each window and overlap explicitly, sums them into Q, inverts Q and reports the largest of :math:`|(Q^{-1})_{ij} - A_{ij}| / \sqrt{A_{ii} A_{jj}}` over the band as band_residual. It is taken on A and Q, before any product with H, because :math:`H^{-1}` times the completion differs from P even at b = n. A window whose overlap inverse is not subtracted leaves a residual of 0.5 to 0.8 on every band between 1 and n (tests/faults/schur_overlap.patch). The row band_residual of signoff/substrate.toml judges the bench bin/band_residual.tcl against 1e-8.
+The window matrices are factored by LAPACK's Cholesky. A window of more than 16,000 elements is refused. The inverse of Q must reproduce A on the band, and every reduction of up to 4,000 elements in all checks it. The check inverts each window and overlap explicitly, sums them into Q, inverts Q and reports the largest of :math:`|(Q^{-1})_{ij} - A_{ij}| / \sqrt{A_{ii} A_{jj}}` over the band as band_residual. It is taken on A and Q, before any product with H, because :math:`H^{-1}` times the completion differs from P even at b = n. A window whose overlap inverse is not subtracted leaves a residual of 0.5 to 0.8 wherever a window overlaps the next, which is every band strictly between 1 and n, and band 1 on a backside chip, whose bottom is the overlap (tests/faults/schur_overlap.patch). The check sees the inversion of the windows as they were filled and not the fill itself, so a band filled wrong the same way in every window passes it. The fill is held by the full band against the exact network, and on a single layer, where no image series depends on the window, by the banded Y against :math:`F^T Q F` with Q the approximate inverse of the exact path's own P (tests/band.test, band-3.1 and band-3.10). A window that is not positive definite is refused with its first and last contact along the scanline. The row band_residual of signoff/substrate.toml judges the bench bin/band_residual.tcl against 1e-8.

@@ -14,6 +14,11 @@
 
 #include <lapacke.h>
 
+extern "C" {
+void openblas_set_num_threads(int threads);
+int openblas_get_num_threads(void);
+}
+
 namespace ubiety {
 
 namespace {
@@ -105,15 +110,27 @@ bool overlap(const Rectangle& a, const Rectangle& b)
 
 namespace {
 
+// a Cholesky factor that failed at row (from 1) of its matrix
+class NotPositiveDefinite : public std::runtime_error {
+public:
+    NotPositiveDefinite(const std::string& what, long row)
+        : std::runtime_error(what + " is not positive definite, its Cholesky factorisation failed at row " +
+                             std::to_string(row)),
+          row(row)
+    {
+    }
+    long row;
+};
+
 // A X = B in place: A is overwritten by its Cholesky factor, B by X
 void lapack_cholesky(Eigen::MatrixXd& matrix, Eigen::MatrixXd& rhs, const std::string& what)
 {
     lapack_int size = lapack_int(matrix.rows());
     lapack_int info = LAPACKE_dpotrf(LAPACK_COL_MAJOR, 'L', size, matrix.data(), size);
-    if (info != 0)
-        throw std::runtime_error(what + " is not positive definite, its Cholesky factorisation failed" +
-                                 (info > 0 ? " at row " + std::to_string(info) : " (LAPACK argument " +
-                                                                                      std::to_string(-info) + ")"));
+    if (info > 0)
+        throw NotPositiveDefinite(what, long(info));
+    if (info < 0)
+        throw std::runtime_error(what + ": LAPACK argument " + std::to_string(-info) + " is wrong");
     if (rhs.cols() == 0)
         return;
     info = LAPACKE_dpotrs(LAPACK_COL_MAJOR, 'L', size, lapack_int(rhs.cols()), matrix.data(), size, rhs.data(),
@@ -127,6 +144,64 @@ Eigen::MatrixXd cholesky_inverse(Eigen::MatrixXd matrix, const std::string& what
     Eigen::MatrixXd inverse = Eigen::MatrixXd::Identity(matrix.rows(), matrix.rows());
     lapack_cholesky(matrix, inverse, what);
     return inverse;
+}
+
+// OpenBLAS takes one thread while it is held, since the factors of small
+// windows come one after another between parallel fills, whose threads wait
+// spinning; a thread count of its own would then contend with them
+class OneBlasThread {
+public:
+    OneBlasThread() : threads_(openblas_get_num_threads()) { openblas_set_num_threads(1); }
+    ~OneBlasThread() { openblas_set_num_threads(threads_); }
+    OneBlasThread(const OneBlasThread&) = delete;
+    OneBlasThread& operator=(const OneBlasThread&) = delete;
+
+private:
+    int threads_;
+};
+
+// every two-terminal resistance of an admittance matrix, from one inverse of
+// the matrix with its best-joined node grounded: R_ij = Z_ii + Z_jj - 2 Z_ij
+// and R_ig = Z_ii; a network that is not joined, or whose grounded matrix is
+// not positive definite, takes each pair on its own
+Eigen::MatrixXd resistances_of(const Eigen::MatrixXd& admittance)
+{
+    Eigen::Index nodes = admittance.rows();
+    Eigen::MatrixXd resistances = Eigen::MatrixXd::Zero(nodes, nodes);
+    Eigen::Index ground = 0;
+    admittance.diagonal().maxCoeff(&ground);
+    std::vector<char> reached(nodes, 0);
+    std::vector<Eigen::Index> queue{ground};
+    reached[ground] = 1;
+    for (std::size_t head = 0; head < queue.size(); ++head)
+        for (Eigen::Index other = 0; other < nodes; ++other)
+            if (!reached[other] && admittance(queue[head], other) != 0.0) {
+                reached[other] = 1;
+                queue.push_back(other);
+            }
+    bool joined = Eigen::Index(queue.size()) == nodes;
+    if (joined && nodes > 1) {
+        std::vector<Eigen::Index> kept;
+        for (Eigen::Index node = 0; node < nodes; ++node)
+            if (node != ground)
+                kept.push_back(node);
+        Eigen::MatrixXd grounded = admittance(kept, kept);
+        Eigen::LLT<Eigen::MatrixXd> factor(grounded);
+        if (factor.info() == Eigen::Success) {
+            Eigen::MatrixXd z = factor.solve(Eigen::MatrixXd::Identity(nodes - 1, nodes - 1));
+            for (Eigen::Index a = 0; a < nodes - 1; ++a) {
+                resistances(kept[a], ground) = resistances(ground, kept[a]) = z(a, a);
+                for (Eigen::Index b = a + 1; b < nodes - 1; ++b)
+                    resistances(kept[a], kept[b]) = resistances(kept[b], kept[a]) = z(a, a) + z(b, b) - 2.0 * z(a, b);
+            }
+            if (resistances.allFinite())
+                return resistances;
+        }
+    }
+    for (Eigen::Index i = 0; i < nodes; ++i)
+        for (Eigen::Index j = i + 1; j < nodes; ++j)
+            resistances(i, j) = resistances(j, i) = resistance_between(admittance, int(i), int(j));
+    return resistances;
 }
 
 }
@@ -376,10 +451,22 @@ namespace detail {
 // window less its first group) with sign -1. A window reuses the entries of
 // the one before it, so only the rows of its newest group are filled; fill
 // gives the symmetric entries of rows against columns.
-template <typename Fill, typename Term>
+template <typename Fill, typename Term, typename Name>
 void approximate_terms(const std::vector<std::vector<std::size_t>>& groups, const std::vector<std::size_t>& shared,
-                       int band, Fill fill, Term term)
+                       int band, Fill fill, Term term, Name name)
 {
+    // a window that is not positive definite, named by its groups and the matrix row
+    auto solve = [&](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window,
+                     std::size_t first, std::size_t last) {
+        try {
+            term(sign, rows, window);
+        } catch (const NotPositiveDefinite& error) {
+            throw std::runtime_error((sign > 0.0 ? "the window of " : "the overlap of ") + name(first, last) +
+                                     " is not positive definite, its Cholesky factorisation failed at row " +
+                                     std::to_string(rows[std::size_t(error.row) - 1] + 1) + " of the matrix");
+        }
+    };
+
     std::size_t windows = groups.size() - std::size_t(band) + 1;
     std::size_t common = shared.size();
     Eigen::MatrixXd common_block;
@@ -418,11 +505,12 @@ void approximate_terms(const std::vector<std::vector<std::size_t>>& groups, cons
             window.block(top, 0, common, top) = window.block(0, top, top, common).transpose();
         }
 
-        term(1.0, rows, window);
+        solve(1.0, rows, window, k, k + std::size_t(band) - 1);
         std::size_t first = groups[k].size();
         if (k + 1 < windows && size > first) {
             std::vector<std::size_t> overlap(rows.begin() + first, rows.end());
-            term(-1.0, overlap, window.bottomRightCorner(size - first, size - first));
+            solve(-1.0, overlap, window.bottomRightCorner(size - first, size - first), k + 1,
+                  k + std::size_t(band) - 1);
         }
         previous = std::move(window);
         previous_top = top;
@@ -535,7 +623,10 @@ Eigen::MatrixXd approximate_of(const Eigen::MatrixXd& matrix, const std::vector<
             for (std::size_t r = 0; r < rows.size(); ++r)
                 approximate(rows[r], rows[c]) += sign * inverse(r, c);
     };
-    detail::approximate_terms(groups, shared, band, fill, term);
+    auto name = [](std::size_t first, std::size_t last) {
+        return "groups " + std::to_string(first) + " to " + std::to_string(last);
+    };
+    detail::approximate_terms(groups, shared, band, fill, term, name);
     return approximate;
 }
 
@@ -1017,7 +1108,8 @@ void Substrate::fill_surface_block(const FillContext& context, const Centres& at
     block.resize(rows.size(), columns.size());
     std::vector<double> skews(columns.size(), 0.0), largests(columns.size(), 0.0);
     detail::LoopErrors errors;
-#pragma omp parallel for schedule(dynamic, 8)
+    bool parallel = rows.size() * columns.size() >= 65536;
+#pragma omp parallel for schedule(dynamic, 8) if (parallel)
     for (std::size_t c = 0; c < columns.size(); ++c) {
         errors.run([&] {
             std::size_t j = columns[c];
@@ -1680,15 +1772,12 @@ void Substrate::measure_pair_leak()
     set_admittance(insulating_admittance(near, false));
     Eigen::MatrixXd shorter = admittance_;
     admittance_ = full;
-    for (std::size_t i = 0; i < contacts; ++i) {
-        for (std::size_t j = 0; j < contacts; ++j) {
-            if (i == j)
-                continue;
-            double whole = resistance_between(admittance_, int(i), int(j));
-            double cut = resistance_between(shorter, int(i), int(j));
-            pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut / whole - 1.0);
-        }
-    }
+    Eigen::MatrixXd whole = resistances_of(admittance_);
+    Eigen::MatrixXd cut = resistances_of(shorter);
+    for (std::size_t i = 0; i < contacts; ++i)
+        for (std::size_t j = 0; j < contacts; ++j)
+            if (i != j)
+                pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut(i, j) / whole(i, j) - 1.0);
 }
 
 // The backside is one more contact of every bottom element: Y = F^T P^-1 H F
@@ -1749,10 +1838,11 @@ std::vector<int> Substrate::scanline_order() const
         y[rectangle.contact] += size * 0.5 * (rectangle.y1 + rectangle.y2);
     }
     std::vector<int> order(contacts);
+    // centres on a 1e-6 um grid, so that rounding in the mean does not split a column
     for (std::size_t c = 0; c < contacts; ++c) {
         order[c] = int(c);
-        x[c] /= area[c];
-        y[c] /= area[c];
+        x[c] = std::nearbyint(x[c] / area[c] * 1e6);
+        y[c] = std::nearbyint(y[c] / area[c] * 1e6);
     }
     std::stable_sort(order.begin(), order.end(), [&x, &y](int a, int b) {
         return x[a] < x[b] || (x[a] == x[b] && y[a] < y[b]);
@@ -1977,7 +2067,11 @@ void Substrate::reduce(int band)
                 for (std::size_t c = 0; c < present.size(); ++c)
                     grouped(node_of(rows[r]), present[c]) += sign * right(r, c);
         };
-        detail::approximate_terms(ordered, shared, band, fill, term);
+        auto name = [&](std::size_t first, std::size_t last) {
+            std::string text = "contacts " + names_[scanline_[first]] + " to " + names_[scanline_[last]];
+            return text + " (scanline " + std::to_string(first) + " to " + std::to_string(last) + ")";
+        };
+        detail::approximate_terms(ordered, shared, band, fill, term, name);
         if (insulating && measured)
             asymmetry_ = std::max(asymmetry_, insulating_skew / insulating_largest);
         if (checking)
@@ -1985,6 +2079,7 @@ void Substrate::reduce(int band)
                                                       detail::band_mask(ordered, banded_size, band));
     };
 
+    OneBlasThread one_thread;
     std::vector<std::size_t> every;
     for (std::size_t k = top; k < count; ++k)
         every.push_back(k);
@@ -2024,14 +2119,13 @@ void Substrate::reduce(int band)
             shorter = 0.5 * (shorter + shorter.transpose()).eval();
             Eigen::MatrixXd full = admittance_;
             set_admittance(shorter);
-            shorter = admittance_;
+            Eigen::MatrixXd cut = resistances_of(admittance_);
             admittance_ = full;
+            Eigen::MatrixXd whole = resistances_of(admittance_);
             for (std::size_t i = 0; i < contacts; ++i)
                 for (std::size_t j = 0; j < contacts; ++j)
                     if (i != j)
-                        pair_leak_[i * contacts + j] =
-                            100.0 * std::fabs(resistance_between(shorter, int(i), int(j)) /
-                                              resistance_between(admittance_, int(i), int(j)) - 1.0);
+                        pair_leak_[i * contacts + j] = 100.0 * std::fabs(cut(i, j) / whole(i, j) - 1.0);
         }
     }
     rings_ = 0;
@@ -2211,6 +2305,18 @@ double Substrate::two_terminal(int from, int to) const
     if (from == to)
         throw std::runtime_error("two_terminal: the two nodes must differ");
     return resistance_between(admittance_, from, to);
+}
+
+std::vector<double> Substrate::two_terminals() const
+{
+    require_extracted();
+    Eigen::MatrixXd resistances = resistances_of(admittance_);
+    std::vector<double> values;
+    values.reserve(resistances.size());
+    for (Eigen::Index i = 0; i < resistances.rows(); ++i)
+        for (Eigen::Index j = 0; j < resistances.cols(); ++j)
+            values.push_back(resistances(i, j));
+    return values;
 }
 
 double Substrate::pair_leak(int from, int to) const

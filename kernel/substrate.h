@@ -130,6 +130,8 @@ public:
     // (n + 1)^2 entries, row-major, reference node last
     std::vector<double> admittance() const;
     double two_terminal(int from, int to) const;
+    // every two-terminal resistance, (n + 1)^2 entries, row-major, zero on the diagonal
+    std::vector<double> two_terminals() const;
     double direct(int from, int to) const;
 
     // percent change of the pair's resistance on an insulating chip when the

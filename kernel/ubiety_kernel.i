@@ -120,6 +120,7 @@ public:
     double asymmetry() const;
     std::vector<double> admittance() const;
     double two_terminal(int from, int to) const;
+    std::vector<double> two_terminals() const;
     double direct(int from, int to) const;
     double pair_leak(int from, int to) const;
     double far_reach() const;

@@ -269,4 +269,116 @@ test band-3.5 {the banded network writes F and Y and no P, and keeps no panel ma
     set results
 } -result {0 1 1 {panel_matrix: the banded network keeps no whole panel matrix}}
 
+# the two ways round differ by rounding alone, up to 6e-13 on the backside,
+# whose conductances to the backside are far larger than between contacts
+test band-3.6 {every two-terminal resistance from one inverse against each pair on its own} -body {
+    set results {}
+    foreach bottom {open insulating backside} {
+        foreach call {extract {reduce 2}} {
+            set substrate [network $bottom $::strips]
+            $substrate {*}$call
+            set nodes [expr {[$substrate contact_count] + 1}]
+            set all [$substrate two_terminals]
+            set largest 0.0
+            for {set i 0} {$i < $nodes} {incr i} {
+                for {set j 0} {$j < $nodes} {incr j} {
+                    set value [lindex $all [expr {$i * $nodes + $j}]]
+                    if {$i == $j} {
+                        set largest [expr {max($largest, abs($value))}]
+                    } else {
+                        set largest [expr {max($largest, [relative_error $value [$substrate two_terminal $i $j]])}]
+                    }
+                }
+            }
+            lappend results [expr {$largest < 1e-10}]
+            rename $substrate ""
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+# the centre of the second contact's area comes out as 0.8499999999999999 um
+test band-3.7 {a column of contacts whose centres differ by rounding keeps its order along y} -body {
+    set substrate [network open {{a 0.7 0 1.0 1} {b 0.7 2 1.0 3} {c 0.7 4 1.0 5} {d 0.7 6 1.0 7} {e 0.7 8 1.0 9}}]
+    $substrate reduce 2
+    set order [$substrate scanline]
+    rename $substrate ""
+    set order
+} -result {0 1 2 3 4}
+
+test band-3.8 {a window that is not positive definite is named by its groups and the matrix row} -body {
+    refusal {::ubiety_kernel::approximate_inverse {1 0 0 0 1 2 0 2 1} {0 1 2} 2}
+} -result {the window of groups 1 to 2 is not positive definite, its Cholesky factorisation failed at row 3 of the matrix}
+
+# 4,000 one-micron squares of 16 elements each: past the check's 4,000
+# elements nothing of the whole size is formed
+test band-3.9 {a row of 64,000 elements reduces without the check and within 1 GB} -body {
+    set substrate [::ubiety_kernel::Substrate]
+    $substrate set_stack {5} {20 3.5} open
+    $substrate set_discretisation 4 1.0 1.0
+    for {set i 0} {$i < 4000} {incr i} {
+        $substrate add_contact c$i [expr {2.0 * $i}] 0 [expr {2.0 * $i + 1.0}] 1
+    }
+    $substrate reduce 4
+    set results [list [$substrate element_count] [$substrate window_elements] [$substrate band_checked]]
+    rename $substrate ""
+    set channel [open /proc/self/status r]
+    regexp -line {^VmHWM:\s+(\d+) kB$} [read $channel] -> peak
+    close $channel
+    lappend results [expr {$peak < 1048576}]
+} -result {64000 64 0 1}
+
+# on a single layer the window's fill has no image series to size, so the
+# banded Y must be F^T Q F of the exact path's own P with Q from
+# approximate_inverse; this holds the entries that a window takes over from
+# the one before it
+test band-3.10 {the banded Y against F^T Q F of the exact panel matrix} -body {
+    set ordered {{a 0 0 1 10} {b 2 0 3 10} {c 4 0 5 10} {d 6 0 7 10} {e 8 0 9 10}}
+    set results {}
+    foreach band {2 3} {
+        set exact [::ubiety_kernel::Substrate]
+        $exact set_stack {} {15} open
+        $exact set_discretisation 6 2.0 0.5
+        foreach contact $ordered {
+            $exact add_contact {*}$contact
+        }
+        $exact extract
+        set groups {}
+        foreach {x1 y1 x2 y2 contact} [$exact elements] {
+            lappend groups $contact
+        }
+        set q [::ubiety_kernel::approximate_inverse [$exact panel_matrix] $groups $band]
+        rename $exact ""
+        set size [llength $groups]
+        set grouped [lrepeat 25 0.0]
+        set index 0
+        foreach value $q {
+            set cell [expr {[lindex $groups [expr {$index / $size}]] * 5 + [lindex $groups [expr {$index % $size}]]}]
+            lset grouped $cell [expr {[lindex $grouped $cell] + $value}]
+            incr index
+        }
+
+        set banded [::ubiety_kernel::Substrate]
+        $banded set_stack {} {15} open
+        $banded set_discretisation 6 2.0 0.5
+        foreach contact $ordered {
+            $banded add_contact {*}$contact
+        }
+        $banded reduce $band
+        set admittance [$banded admittance]
+        rename $banded ""
+        set largest 0.0
+        set difference 0.0
+        for {set i 0} {$i < 5} {incr i} {
+            for {set j 0} {$j < 5} {incr j} {
+                set value [lindex $admittance [expr {$i * 6 + $j}]]
+                set largest [expr {max($largest, abs($value))}]
+                set difference [expr {max($difference, abs($value - [lindex $grouped [expr {$i * 5 + $j}]]))}]
+            }
+        }
+        lappend results [expr {$difference / $largest < 1e-12}]
+    }
+    set results
+} -result {1 1}
+
 cleanupTests

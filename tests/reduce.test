@@ -289,4 +289,23 @@ test reduce-6.1 {LAPACK and Eigen solve the panel matrix alike, and the admittan
     list [llength $elements] [expr {$difference / $largest <= 1e-12}] [expr {$worst <= 1e-12}]
 } -result {144 1 1}
 
+# pairs that share no window meet through the reference alone, whose
+# conductances follow where the bottom ends (1.3 % for every pair at band 1
+# here), so only pairs inside the band are judged by the leak limit
+test reduce-9.1 {the pair leak of an insulating chip is judged inside the band, and at the full band as extract_substrate judges it} -body {
+    set geometry [case_file schur table1_five.geom]
+    set full [::ubiety::result [::ubiety::extract_substrate -stack epi20_7um_b1_t10 -geometry $geometry -out [out leak]]]
+    set one [::ubiety::result [::ubiety::reduce_substrate -stack epi20_7um_b1_t10 -geometry $geometry -band 1 -out [out leak]]]
+    set five [::ubiety::result [::ubiety::reduce_substrate -stack epi20_7um_b1_t10 -geometry $geometry -band 5 -out [out leak]]]
+    set largest 0.0
+    foreach exact [dict get $full pair_leak] banded [dict get $five pair_leak] {
+        set largest [expr {max($largest, abs([lindex $banded 2] - [lindex $exact 2]))}]
+    }
+    set outside 0
+    foreach pair [dict get $one pair_leak] {
+        incr outside [expr {[lindex $pair 2] > $::ubiety::parameters::leak_limit}]
+    }
+    list [expr {$largest < 1e-9}] $outside
+} -result {1 10}
+
 cleanupTests

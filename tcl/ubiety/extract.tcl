@@ -153,12 +153,14 @@ proc ::ubiety::collect_result {job substrate seconds out} {
         lappend names [$substrate contact_name $i]
     }
     set reference [$substrate reference_name]
+    set resistances [$substrate two_terminals]
+    set nodes [expr {$count + 1}]
     set pairs {}
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j <= $count} {incr j} {
             set to [expr {$j == $count ? $reference : [lindex $names $j]}]
             lappend pairs [list [lindex $names $i] $to \
-                [$substrate two_terminal $i $j] \
+                [lindex $resistances [expr {$i * $nodes + $j}]] \
                 [$substrate direct $i $j]]
         }
     }
@@ -167,14 +169,25 @@ proc ::ubiety::collect_result {job substrate seconds out} {
         lappend short_circuit [$substrate short_circuit $i]
     }
 
-    # a pair that the semispace past the bottom still moves is refused
+    # a pair that the semispace past the bottom still moves is refused; in a
+    # banded network pairs that share no window meet through the reference
+    # alone, whose conductances follow the bottom's end, so their leak is
+    # reported and not judged
+    set band [$substrate band]
+    set position [lrepeat $count 0]
+    set place 0
+    foreach index [$substrate scanline] {
+        lset position $index $place
+        incr place
+    }
     set pair_leak {}
     if {$bottom eq "insulating"} {
         for {set i 0} {$i < $count} {incr i} {
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
                 set pct [expr {max([$substrate pair_leak $i $j], [$substrate pair_leak $j $i])}]
                 lappend pair_leak [list [lindex $names $i] [lindex $names $j] $pct]
-                if {$pct > $leak_limit} {
+                set shared [expr {$band == 0 || abs([lindex $position $i] - [lindex $position $j]) < $band}]
+                if {$shared && $pct > $leak_limit} {
                     error [format "%s: pair %s-%s of %s leaks %.4g %%, over the limit of %s %%: its resistance moves that much when the bottom ends at half its reach" \
                         $word [lindex $names $i] [lindex $names $j] $name $pct $leak_limit]
                 }
@@ -183,7 +196,6 @@ proc ::ubiety::collect_result {job substrate seconds out} {
     }
 
     # the full network has no band of its own
-    set band [$substrate band]
     if {$band == 0} {
         set network full
         set band $count
