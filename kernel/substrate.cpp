@@ -146,19 +146,29 @@ Eigen::MatrixXd cholesky_inverse(Eigen::MatrixXd matrix, const std::string& what
     return inverse;
 }
 
-// OpenBLAS takes one thread while it is held, since the factors of small
-// windows come one after another between parallel fills, whose threads wait
-// spinning; a thread count of its own would then contend with them
-class OneBlasThread {
-public:
-    OneBlasThread() : threads_(openblas_get_num_threads()) { openblas_set_num_threads(1); }
-    ~OneBlasThread() { openblas_set_num_threads(threads_); }
-    OneBlasThread(const OneBlasThread&) = delete;
-    OneBlasThread& operator=(const OneBlasThread&) = delete;
+// While it is held, OpenBLAS takes one thread for a window under 2,000
+// elements, since the factors of small windows come one after another
+// between parallel fills, whose threads wait spinning and would contend with
+// OpenBLAS's own; larger windows take its usual count
+int blas_threads = 0;
 
-private:
-    int threads_;
+class WindowBlasThreads {
+public:
+    WindowBlasThreads() { blas_threads = openblas_get_num_threads(); }
+    ~WindowBlasThreads()
+    {
+        openblas_set_num_threads(blas_threads);
+        blas_threads = 0;
+    }
+    WindowBlasThreads(const WindowBlasThreads&) = delete;
+    WindowBlasThreads& operator=(const WindowBlasThreads&) = delete;
 };
+
+void blas_threads_for(std::size_t size)
+{
+    if (blas_threads > 0)
+        openblas_set_num_threads(size < 2000 ? 1 : blas_threads);
+}
 
 // every two-terminal resistance of an admittance matrix, from one inverse of
 // the matrix with its best-joined node grounded: R_ij = Z_ii + Z_jj - 2 Z_ij
@@ -455,66 +465,77 @@ template <typename Fill, typename Term, typename Name>
 void approximate_terms(const std::vector<std::vector<std::size_t>>& groups, const std::vector<std::size_t>& shared,
                        int band, Fill fill, Term term, Name name)
 {
-    // a window that is not positive definite, named by its groups and the matrix row
-    auto solve = [&](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window,
-                     std::size_t first, std::size_t last) {
-        try {
-            term(sign, rows, window);
-        } catch (const NotPositiveDefinite& error) {
-            throw std::runtime_error((sign > 0.0 ? "the window of " : "the overlap of ") + name(first, last) +
-                                     " is not positive definite, its Cholesky factorisation failed at row " +
-                                     std::to_string(rows[std::size_t(error.row) - 1] + 1) + " of the matrix");
-        }
-    };
-
     std::size_t windows = groups.size() - std::size_t(band) + 1;
     std::size_t common = shared.size();
     Eigen::MatrixXd common_block;
     if (common > 0)
         fill(shared, shared, common_block);
 
+    // a window's rows are the shared ones, then its groups from the newest to
+    // the oldest, so that its overlap with the next window is its leading
+    // block and one Cholesky factor serves both
     Eigen::MatrixXd previous;
-    std::size_t previous_top = 0;
     for (std::size_t k = 0; k < windows; ++k) {
-        std::vector<std::size_t> rows;
-        for (std::size_t g = k; g < k + std::size_t(band); ++g)
+        std::size_t last = k + std::size_t(band) - 1;
+        std::vector<std::size_t> rows(shared);
+        for (std::size_t g = last + 1; g-- > k;)
             rows.insert(rows.end(), groups[g].begin(), groups[g].end());
-        std::size_t top = rows.size();
-        rows.insert(rows.end(), shared.begin(), shared.end());
         std::size_t size = rows.size();
+        std::size_t top = size - common;
+        std::size_t fresh_count = k == 0 ? top : groups[last].size();
+        std::size_t kept = top - fresh_count;
 
         Eigen::MatrixXd window(size, size);
-        std::size_t kept = 0;
-        if (k > 0) {
-            std::size_t dropped = groups[k - 1].size();
-            kept = previous_top - dropped;
-            window.topLeftCorner(kept, kept) = previous.block(dropped, dropped, kept, kept);
-            if (common > 0)
-                window.block(0, top, kept, common) = previous.block(dropped, previous_top, kept, common);
+        if (common > 0)
+            window.topLeftCorner(common, common) = common_block;
+        if (kept > 0) {
+            window.block(common + fresh_count, common + fresh_count, kept, kept) =
+                previous.block(common, common, kept, kept);
+            if (common > 0) {
+                window.block(common + fresh_count, 0, kept, common) = previous.block(common, 0, kept, common);
+                window.block(0, common + fresh_count, common, kept) = previous.block(0, common, common, kept);
+            }
         }
-        std::vector<std::size_t> fresh(rows.begin() + kept, rows.begin() + top);
-        std::vector<std::size_t> window_top(rows.begin(), rows.begin() + top);
+        std::vector<std::size_t> fresh(rows.begin() + common, rows.begin() + common + fresh_count);
+        std::vector<std::size_t> window_top(rows.begin() + common, rows.end());
         Eigen::MatrixXd block;
         fill(fresh, window_top, block);
-        window.block(kept, 0, fresh.size(), top) = block;
-        window.block(0, kept, top, fresh.size()) = block.transpose();
+        window.block(common, common, fresh_count, top) = block;
+        window.block(common, common, top, fresh_count) = block.transpose();
         if (common > 0) {
             fill(fresh, shared, block);
-            window.block(kept, top, fresh.size(), common) = block;
-            window.bottomRightCorner(common, common) = common_block;
-            window.block(top, 0, common, top) = window.block(0, top, top, common).transpose();
+            window.block(common, 0, fresh_count, common) = block;
+            window.block(0, common, common, fresh_count) = block.transpose();
         }
 
-        solve(1.0, rows, window, k, k + std::size_t(band) - 1);
-        std::size_t first = groups[k].size();
-        if (k + 1 < windows && size > first) {
-            std::vector<std::size_t> overlap(rows.begin() + first, rows.end());
-            solve(-1.0, overlap, window.bottomRightCorner(size - first, size - first), k + 1,
-                  k + std::size_t(band) - 1);
+        Eigen::MatrixXd factor = window;
+        Eigen::MatrixXd none(0, 0);
+        blas_threads_for(size);
+        try {
+            lapack_cholesky(factor, none, "a window");
+        } catch (const NotPositiveDefinite& error) {
+            throw std::runtime_error("the window of " + name(k, last) +
+                                     " is not positive definite, its Cholesky factorisation failed at row " +
+                                     std::to_string(rows[std::size_t(error.row) - 1] + 1) + " of the matrix");
         }
+        term(1.0, rows, window, factor, size);
+        std::size_t overlap = size - groups[k].size();
+        if (k + 1 < windows && overlap > 0)
+            term(-1.0, std::vector<std::size_t>(rows.begin(), rows.begin() + overlap), window, factor, overlap);
         previous = std::move(window);
-        previous_top = top;
     }
+}
+
+// X = A^-1 B for A the leading size rows and columns of a matrix whose
+// Cholesky factor is given
+void solve_leading(const Eigen::MatrixXd& factor, std::size_t size, Eigen::MatrixXd& rhs)
+{
+    if (size == 0 || rhs.cols() == 0)
+        return;
+    lapack_int info = LAPACKE_dpotrs(LAPACK_COL_MAJOR, 'L', lapack_int(size), lapack_int(rhs.cols()), factor.data(),
+                                     lapack_int(factor.rows()), rhs.data(), lapack_int(rhs.rows()));
+    if (info != 0)
+        throw std::runtime_error("the Cholesky solve of a window failed (LAPACK argument " + std::to_string(-info) + ")");
 }
 
 // groups of rows from a group index a row, -1 for a shared row
@@ -617,8 +638,10 @@ Eigen::MatrixXd approximate_of(const Eigen::MatrixXd& matrix, const std::vector<
             for (std::size_t r = 0; r < rows.size(); ++r)
                 block(r, c) = 0.5 * (matrix(rows[r], columns[c]) + matrix(columns[c], rows[r]));
     };
-    auto term = [&approximate](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window) {
-        Eigen::MatrixXd inverse = cholesky_inverse(window, "a window of the matrix");
+    auto term = [&approximate](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd&,
+                               const Eigen::MatrixXd& factor, std::size_t size) {
+        Eigen::MatrixXd inverse = Eigen::MatrixXd::Identity(size, size);
+        detail::solve_leading(factor, size, inverse);
         for (std::size_t c = 0; c < rows.size(); ++c)
             for (std::size_t r = 0; r < rows.size(); ++r)
                 approximate(rows[r], rows[c]) += sign * inverse(r, c);
@@ -1099,34 +1122,47 @@ void Substrate::fill_panel_matrix(const FillContext& context, int first_ring, in
 // surface, with no die; a pair far from both panels takes the point form both
 // ways, so its image sum is found once, as in fill_panel_matrix; skew and
 // largest keep the largest asymmetry and entry
-void Substrate::fill_surface_block(const FillContext& context, const Centres& at,
-                                   const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
-                                   Eigen::MatrixXd& block, double& skew, double& largest) const
+void Substrate::fill_surface_block(const FillContext& context, const std::vector<std::size_t>& rows,
+                                   const std::vector<std::size_t>& columns, Eigen::MatrixXd& block, double& skew,
+                                   double& largest) const
 {
     double scale = resistivities_[0] * resistivity_scale / (2.0 * pi);
     const detail::SurfaceKernel& kernel = *context.kernel;
     block.resize(rows.size(), columns.size());
     std::vector<double> skews(columns.size(), 0.0), largests(columns.size(), 0.0);
+
+    // centre, near zone and spread of an element, found as they are needed
+    struct Spot {
+        Source source;
+        double x, y, near_squared, spread;
+    };
+    auto spot = [this](std::size_t index) {
+        const Element& element = elements_[index];
+        double width = element.x2 - element.x1;
+        double height = element.y2 - element.y1;
+        double near = 10.0 * std::max(width, height);
+        return Spot{{element.x1, element.y1, element.x2, element.y2}, 0.5 * (element.x1 + element.x2),
+                    0.5 * (element.y1 + element.y2), near * near, (width * width + height * height) / 12.0};
+    };
+
     detail::LoopErrors errors;
     bool parallel = rows.size() * columns.size() >= 65536;
 #pragma omp parallel for schedule(dynamic, 8) if (parallel)
     for (std::size_t c = 0; c < columns.size(); ++c) {
         errors.run([&] {
-            std::size_t j = columns[c];
-            const Source& source_j = at.sources[j].front();
+            Spot from = spot(columns[c]);
             for (std::size_t r = 0; r < rows.size(); ++r) {
-                std::size_t i = rows[r];
+                Spot to = spot(rows[r]);
                 double distance_squared = 0.0;
                 bool whole = false;
-                double total = kernel(source_j, at.x[i], at.y[i], at.near_squared[j], distance_squared, whole);
-                double down = whole ? total : total + kernel.tail(distance_squared, at.spread[j]);
+                double total = kernel(from.source, to.x, to.y, from.near_squared, distance_squared, whole);
+                double down = whole ? total : total + kernel.tail(distance_squared, from.spread);
                 double up = 0.0;
-                if (distance_squared > at.near_squared[i] && distance_squared > at.near_squared[j]) {
-                    up = whole ? total : total + kernel.tail(distance_squared, at.spread[i]);
+                if (distance_squared > to.near_squared && distance_squared > from.near_squared) {
+                    up = whole ? total : total + kernel.tail(distance_squared, to.spread);
                 } else {
-                    total = kernel(at.sources[i].front(), at.x[j], at.y[j], at.near_squared[i], distance_squared,
-                                   whole);
-                    up = whole ? total : total + kernel.tail(distance_squared, at.spread[i]);
+                    total = kernel(to.source, from.x, from.y, to.near_squared, distance_squared, whole);
+                    up = whole ? total : total + kernel.tail(distance_squared, to.spread);
                 }
                 block(r, c) = 0.5 * scale * (down + up);
                 skews[c] = std::max(skews[c], scale * std::fabs(down - up));
@@ -1884,12 +1920,12 @@ void Substrate::reduce(int band)
 
     // windows along the scanline
     scanline_ = scanline_order();
-    std::vector<std::vector<std::size_t>> groups(contacts);
+    std::vector<std::size_t> place(contacts);
+    for (std::size_t k = 0; k < contacts; ++k)
+        place[scanline_[k]] = k;
+    std::vector<std::vector<std::size_t>> ordered(contacts);
     for (std::size_t i = 0; i < top; ++i)
-        groups[elements_[i].contact].push_back(i);
-    std::vector<std::vector<std::size_t>> ordered;
-    for (int c : scanline_)
-        ordered.push_back(groups[c]);
+        ordered[place[elements_[i].contact]].push_back(i);
     std::vector<std::size_t> shared;
     if (backside)
         for (std::size_t k = top; k < count; ++k)
@@ -1922,7 +1958,6 @@ void Substrate::reduce(int band)
     context.surface = build_images(thicknesses_, resistivities_, lateral);
     context.kernel = std::make_unique<detail::SurfaceKernel>(context.surface);
     image_count_ = int(context.surface.weights.size());
-    Centres at = centres(0, 0);
     Eigen::MatrixXd top_bottom, bottom_top, bottom_bottom;
     flux_.resize(0, 0);
     panel_matrix_.resize(0, 0);
@@ -1952,14 +1987,16 @@ void Substrate::reduce(int band)
         bottom_bottom = 0.5 * (bottom_bottom + bottom_bottom.transpose()).eval();
     }
     auto surface = [&](const std::vector<std::size_t>& rows, const std::vector<std::size_t>& columns,
-                       Eigen::MatrixXd& block) { fill_surface_block(context, at, rows, columns, block, skew, largest); };
+                       Eigen::MatrixXd& block) { fill_surface_block(context, rows, columns, block, skew, largest); };
 
     // nodes of the grouped matrix: the contacts, and the backside last
     std::size_t nodes = backside ? contacts + 1 : contacts;
-    std::vector<double> drive(count, 0.0);
-    if (backside)
+    std::vector<double> drive;
+    if (backside) {
+        drive.resize(count);
         for (std::size_t i = 0; i < count; ++i)
             drive[i] = flux_.row(i).sum() + (i >= top ? 0.5 : 0.0);
+    }
     auto node_of = [&](std::size_t i) { return i >= top ? contacts : std::size_t(elements_[i].contact); };
     bool check = count <= checked_elements;
     std::size_t banded_size = top + shared.size();
@@ -2029,7 +2066,8 @@ void Substrate::reduce(int band)
             approximate = Eigen::MatrixXd::Zero(banded_size, banded_size);
         }
         grouped = Eigen::MatrixXd::Zero(nodes, nodes);
-        auto term = [&](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window) {
+        auto term = [&](double sign, const std::vector<std::size_t>& rows, const Eigen::MatrixXd& window,
+                        const Eigen::MatrixXd& factor, std::size_t size) {
             // the nodes of the window and the right-hand side H F on its rows
             std::vector<std::size_t> present;
             std::vector<long> column(nodes, -1);
@@ -2051,9 +2089,9 @@ void Substrate::reduce(int band)
                 if (backside)
                     right(r, column[contacts]) = drive[rows[r]];
             }
-            Eigen::MatrixXd factor = window;
             if (checking) {
-                Eigen::MatrixXd inverse = cholesky_inverse(factor, "a window of the panel matrix");
+                Eigen::MatrixXd inverse = Eigen::MatrixXd::Identity(size, size);
+                detail::solve_leading(factor, size, inverse);
                 for (std::size_t c = 0; c < rows.size(); ++c)
                     for (std::size_t r = 0; r < rows.size(); ++r) {
                         approximate(rows[r], rows[c]) += sign * inverse(r, c);
@@ -2061,7 +2099,7 @@ void Substrate::reduce(int band)
                     }
                 right = (inverse * right).eval();
             } else {
-                lapack_cholesky(factor, right, "a window of the panel matrix");
+                detail::solve_leading(factor, size, right);
             }
             for (std::size_t r = 0; r < rows.size(); ++r)
                 for (std::size_t c = 0; c < present.size(); ++c)
@@ -2079,7 +2117,7 @@ void Substrate::reduce(int band)
                                                       detail::band_mask(ordered, banded_size, band));
     };
 
-    OneBlasThread one_thread;
+    WindowBlasThreads window_threads;
     std::vector<std::size_t> every;
     for (std::size_t k = top; k < count; ++k)
         every.push_back(k);
@@ -2093,8 +2131,11 @@ void Substrate::reduce(int band)
     if (backside) {
         finish_backside(grouped);
     } else {
-        grouped = 0.5 * (grouped + grouped.transpose()).eval();
+        for (Eigen::Index j = 0; j < grouped.cols(); ++j)
+            for (Eigen::Index i = j + 1; i < grouped.rows(); ++i)
+                grouped(i, j) = grouped(j, i) = 0.5 * (grouped(i, j) + grouped(j, i));
         set_admittance(grouped);
+        grouped.resize(0, 0);
         leak_.clear();
         if (insulating)
             for (std::size_t i = 0; i < contacts; ++i)

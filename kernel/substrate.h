@@ -180,7 +180,7 @@ private:
     struct Centres;
     Centres centres(int first_ring, int last_ring) const;
     void fill_panel_matrix(const FillContext& context, int first_ring, int last_ring, Eigen::MatrixXd& panel) const;
-    void fill_surface_block(const FillContext& context, const Centres& at, const std::vector<std::size_t>& rows,
+    void fill_surface_block(const FillContext& context, const std::vector<std::size_t>& rows,
                             const std::vector<std::size_t>& columns, Eigen::MatrixXd& block, double& skew,
                             double& largest) const;
     void fill_bottom_blocks(const FillContext& context, int first_ring, int last_ring,

@@ -306,9 +306,11 @@ test band-3.7 {a column of contacts whose centres differ by rounding keeps its o
     set order
 } -result {0 1 2 3 4}
 
+# a window takes its newest group first, so rows 3 and then 2 of the matrix,
+# and the factor fails at the second
 test band-3.8 {a window that is not positive definite is named by its groups and the matrix row} -body {
     refusal {::ubiety_kernel::approximate_inverse {1 0 0 0 1 2 0 2 1} {0 1 2} 2}
-} -result {the window of groups 1 to 2 is not positive definite, its Cholesky factorisation failed at row 3 of the matrix}
+} -result {the window of groups 1 to 2 is not positive definite, its Cholesky factorisation failed at row 2 of the matrix}
 
 # 4,000 one-micron squares of 16 elements each: past the check's 4,000
 # elements nothing of the whole size is formed
