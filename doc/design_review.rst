@@ -474,7 +474,7 @@ The revision that added the banded path (Substrate::reduce), the exact network t
    * - 66
      - medium
      - The banded path opens two OpenMP regions a window (fill_surface_block for the newest contact's rows and columns), each a few hundred kernel calls, and libgomp's threads spin while they wait. On two cores that anything else shares, each region waits for a descheduled thread. A row of 1,000 contacts of 16 elements at band 4 on cores 6 and 7, with a busy loop on core 6, took 16.13 s as built, 16.02 s with OPENBLAS_NUM_THREADS=1, 0.46 s with OMP_WAIT_POLICY=passive and 0.31 s with both, against 0.25 to 0.36 s on idle cores. An earlier run of the same row on cores shared with other jobs took 12.36 s against 0.47 s with OPENBLAS_NUM_THREADS=1, and perf put 45 % of its samples in OpenBLAS's thread server and 47 % in libgomp's wait. CI and the benches run on shared machines.
-     - A window's fill runs serially under 65,536 entries (an if clause on the pragma), and OpenBLAS takes one thread through the sweep. Parallelism across windows is not built.
+     - A window's fill runs serially under 65,536 entries (an if clause on the pragma), and OpenBLAS takes one thread for a window under 2,000 elements. Parallelism across windows is not built.
      - No timing run was made after the fix; the timing of the scaling benchmark (ubiety:release2:bench_scaling) is to show it.
    * - 67
      - medium
@@ -499,7 +499,7 @@ The revision that added the banded path (Substrate::reduce), the exact network t
    * - 71
      - low
      - The band is filled more than once. Every band entry is evaluated in both directions for its symmetric mean, and an insulating chip's second sweep (the half bottom) fills every window and factors it again, where the exact path reuses P. strips5 on epi20_7um_b1_t10 (3,625 elements) took 10.2 s at band 5, which is the exact network, and 7.6 s at band 3, against 5.0 s for extract_substrate. Each overlap is also factored afresh, though it is a principal block of its window.
-     - A far pair's two directions now come from one call, as in fill_panel_matrix (commit 490c479). The insulating chip's second sweep still fills the band again, and each overlap is still factored afresh. The reference manual says so.
+     - A far pair's two directions now come from one call, as in fill_panel_matrix (commit 490c479), and a window's rows run from its newest contact to its oldest, so that one Cholesky factor serves the window and its overlap (commit c3dd096). The insulating chip's second sweep still fills the band again, and the reference manual says so.
      - signoff/pending, ubiety:reduce:finite-bottom-cost. No timing row.
    * - 72
      - low

@@ -198,4 +198,4 @@ each inverse placed at the rows of its window. Q is the inverse of the maximum-e
 
 The bottom of a finite chip is never banded (design review, second round, finding 14). On an insulating chip the bottom is eliminated exactly first, and the band applies to the top matrix that remains, :math:`S = P_{tt} - D_{tb} (I/2 + D_{bb})^{-1} P_{bt}`. Only the band of S is formed. On a backside chip every bottom element is in every window, as the backside contact that couples to all of them, and H enters through the right-hand side as in the exact network. The pair leak of an insulating chip is measured by a second banded solve with the bottom ended at half its reach, as for the exact network, which fills the band a second time. Two contacts that share no window meet through the reference alone, and on an insulating chip the reference conductances are the leak past the bottom's end, so such a pair moves with the bottom's end by about as much as the reference leak of the band (1.3 % for every pair of five strips on the 10 um chip at b = 1, against 0.018 % at most for the exact network). The leak limit therefore judges only pairs that share a window, and the others are reported. The bottom is not banded, so its cost does not follow the band. On a backside chip every window and overlap factors the whole bottom again, and on an insulating chip the blocks between the bottom and every top element are held whole, N times the bottom's elements, and nothing refuses that size before the fill (design review, finding 68, and signoff/pending, ubiety:reduce:finite-bottom-cost). The banded path takes no die yet (signoff/pending, ubiety:reduce:die).
 
-The window matrices are factored by LAPACK's Cholesky. A window of more than 16,000 elements is refused. The inverse of Q must reproduce A on the band, and every reduction of up to 4,000 elements in all checks it. The check inverts each window and overlap explicitly, sums them into Q, inverts Q and reports the largest of :math:`|(Q^{-1})_{ij} - A_{ij}| / \sqrt{A_{ii} A_{jj}}` over the band as band_residual. It is taken on A and Q, before any product with H, because :math:`H^{-1}` times the completion differs from P even at b = n. A window whose overlap inverse is not subtracted leaves a residual of 0.5 to 0.8 wherever a window overlaps the next, which is every band strictly between 1 and n, and band 1 on a backside chip, whose bottom is the overlap (tests/faults/schur_overlap.patch). The check sees the inversion of the windows as they were filled and not the fill itself, so a band filled wrong the same way in every window passes it. The fill is held by the full band against the exact network, and on a single layer, where no image series depends on the window, by the banded Y against :math:`F^T Q F` with Q the approximate inverse of the exact path's own P (tests/band.test, band-3.1 and band-3.10). A window that is not positive definite is refused with its first and last contact along the scanline. The row band_residual of signoff/substrate.toml judges the bench bin/band_residual.tcl against 1e-8.
+The window matrices are factored by LAPACK's Cholesky. A window's rows run from its newest contact to its oldest, so its overlap with the next window is its leading block, and one factor serves both. OpenBLAS takes one thread for a window under 2,000 elements, because small factors come one after another between parallel fills. A window of more than 16,000 elements is refused. The inverse of Q must reproduce A on the band, and every reduction of up to 4,000 elements in all checks it. The check inverts each window and overlap explicitly, sums them into Q, inverts Q and reports the largest of :math:`|(Q^{-1})_{ij} - A_{ij}| / \sqrt{A_{ii} A_{jj}}` over the band as band_residual. It is taken on A and Q, before any product with H, because :math:`H^{-1}` times the completion differs from P even at b = n. A window whose overlap inverse is not subtracted leaves a residual of 0.5 to 0.8 wherever a window overlaps the next, which is every band strictly between 1 and n, and band 1 on a backside chip, whose bottom is the overlap (tests/faults/schur_overlap.patch). The check sees the inversion of the windows as they were filled and not the fill itself, so a band filled wrong the same way in every window passes it. The fill is held by the full band against the exact network, and on a single layer, where no image series depends on the window, by the banded Y against :math:`F^T Q F` with Q the approximate inverse of the exact path's own P (tests/band.test, band-3.1 and band-3.10). A window that is not positive definite is refused with its first and last contact along the scanline. The row band_residual of signoff/substrate.toml judges the bench bin/band_residual.tcl against 1e-8.
