@@ -21,7 +21,7 @@ test: setup kernel
 	scripts/test
 
 run: setup kernel
-	tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom
+	tclsh bin/extract.tcl -stack stacks/uniform15.stack -geometry tests/cases/proof/heldout/uniform15/cell_three.geom -spice build/cell_three/substrate_uniform15.spice
 
 proof: kernel
 	tclsh proof/run_set.tcl -set heldout

@@ -74,7 +74,7 @@ test reduce-1.4 {bin/reduce.tcl needs a band} -body {
     set status [catch {exec [info nameofexecutable] [file join $::root bin reduce.tcl] \
         -stack [file join $::root stacks epi7_p0p05_open.stack] -geometry $quad} text]
     list $status $text
-} -result {1 {usage: reduce.tcl -stack FILE -geometry FILE -band B ?-format table|list? ?-out DIR?}}
+} -result {1 {usage: reduce.tcl -stack FILE -geometry FILE -band B ?-format table|list? ?-out DIR? ?-spice FILE?}}
 
 # 64 squares of 256 elements each pass the exact path's cap; planned_elements
 # refuses past the cap as well, so one square is planned
