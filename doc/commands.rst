@@ -121,15 +121,93 @@ The seven lines from network to scanline come last, in that order, for the full 
 
 In the table format a reduced network has a line after the parameters with the band, the elements of the largest window, the resistors and band_residual. It says whether band_residual is within the limit of 1e-8 or over it, and, for a reduction of more than 4,000 elements, that it was not measured.
 
+write_substrate_spice
+---------------------
+
+``write_substrate_spice ?-file FILE? HANDLE`` writes the network of an extract_substrate or reduce_substrate result as a subcircuit file (reference manual, file formats) and returns a summary. It writes one resistor of :math:`R = -1/Y_{ij}` for every non-zero entry above the diagonal of the admittance matrix, so the count equals the result's resistors. The contacts are the ports in dictionary order whatever their order in the geometry, with the backside last on a backside stack, and the virtual reference of an open or insulating stack is an internal node. The default file is substrate_STACK.spice for a full network and substrate_STACK_bB.spice for a reduced one, in the folder of the result's matrices (build/GEOMETRY, or the -out DIR of the extraction).
+
+A conductance that comes out negative (a positive :math:`Y_{ij}`) is written as a negative resistance and counted. It is never clipped, because the matrix stays positive definite and a clipped value would change the network.
+
+.. list-table:: Summary of write_substrate_spice
+   :header-rows: 1
+
+   * - Key
+     - Value
+   * - file
+     - the file written
+   * - subcircuit
+     - substrate_BLOCK
+   * - ports
+     - the ports in order
+   * - contacts
+     - the contact of each port (backside for the backside)
+   * - resistors
+     - the resistors written
+   * - negative
+     - the resistors of negative value among them
+   * - bytes
+     - the size of the file
+
+These are refused with a message that names the handle or the contacts:
+
+* a handle that names no result,
+* a result that is not a dict, lacks one of geometry, stack, contacts, bottom, network, band and admittance, or whose admittance is not (n + 1)^2 numbers or not symmetric,
+* two contacts whose ports ngspice would take for one node (Tap and tap, or a.b and a_b),
+* a contact whose port would be backside on a backside stack.
+
+This is the file that the session below wrote. It was run on commit 2fc3294 with OMP_NUM_THREADS=2::
+
+    lappend auto_path tcl
+    package require ubiety
+    ::ubiety::define_stack stacks/epi7_p0p05_backside.stack
+    set handle [::ubiety::reduce_substrate -geometry tests/cases/schur/taps5.geom -band 2]
+    ::ubiety::write_substrate_spice $handle
+
+The command returned ``file .../build/taps5/substrate_epi7_p0p05_backside_b2.spice subcircuit substrate_taps5 ports {a1 a2 t1 t2 v1 backside} contacts {a1 a2 t1 t2 v1 backside} resistors 9 negative 0 bytes 429``, and the file reads::
+
+    * substrate resistor network of taps5 on stack epi7_p0p05_backside, banded network of 5 contacts, band 2, written by write_substrate_spice (package ubiety)
+    .subckt substrate_taps5 a1 a2 t1 t2 v1 backside
+    r1 a1 t1 8.03393e+05
+    r2 a1 v1 6.74927e+05
+    r3 a1 backside 7.86855e+04
+    r4 a2 t2 1.24650e+06
+    r5 a2 v1 8.79829e+05
+    r6 a2 backside 1.08759e+05
+    r7 t1 backside 1.20830e+05
+    r8 t2 backside 1.15335e+05
+    r9 v1 backside 1.02557e+05
+    .ends
+
+The band of two joins each contact to its neighbours along the scanline (t1, a1, v1, a2, t2) and to the backside, and the resistors are the direct resistances of the pair table of bin/reduce.tcl below.
+
+measure_substrate_spice
+-----------------------
+
+``measure_substrate_spice ?-folder DIR? FILE`` reads a subcircuit that write_substrate_spice wrote and measures the two-terminal resistance of every pair of its ports in ngspice 45. It returns ``{FROM TO OHMS}`` for each pair, in port order. The virtual reference is not a port, so its pairs are not measured, while on a backside stack the pairs of a contact and the backside are.
+
+The deck holds one instance of the subcircuit a pair, with a current source of 1 A into the first port, the second port grounded and every other port floating. One operating point solves every instance, and the voltage of the driven port is the pair's resistance. ngspice runs once, in batch mode and on one thread (OMP_NUM_THREADS=1), in the run folder DIR (default FILE without .spice, followed by ``_readback``). The folder holds deck.cir, a copy of the subcircuit as substrate.spice and the output as ngspice.log. The deck repeats the network for every pair, so it is meant for blocks of tens of contacts.
+
+The readback is strict and never defaults a value. These fail it with a message that names the line, the file or the log:
+
+* a subcircuit line other than a comment, .subckt, a resistor or .ends, or a resistor whose value is not a non-zero number,
+* a subcircuit with one port,
+* ngspice missing from PATH, or a non-zero exit of ngspice,
+* an output line that holds error, warning, singular or a like word, or that the reader does not know,
+* a voltage that is missing, given twice or not a number.
+
+The readback of the taps5 file above differs from the two-terminal resistances of the extraction by 3.7e-6 relative at most (the same run), which is the rounding of the resistors to six digits. tests/spice.test holds it to 1e-4 for a full and a reduced network on an open and on the backside stack.
+
 bin/extract.tcl
 ---------------
 
-``tclsh bin/extract.tcl -stack FILE -geometry FILE ?-format table|list? ?-out DIR?`` runs define_stack, extract_substrate and report_substrate and prints the report. It exits with 1 and a message on stderr on any error.
+``tclsh bin/extract.tcl -stack FILE -geometry FILE ?-format table|list? ?-out DIR? ?-spice FILE?`` runs define_stack, extract_substrate and report_substrate and prints the report. It exits with 1 and a message on stderr on any error.
+
+With -spice FILE it also runs write_substrate_spice to FILE and prints where the subcircuit went, after the report and before the peak memory. The table format gives a line such as ``subcircuit substrate_cell_three written to build/cell_three/substrate_uniform15.spice: 3 ports, 6 resistors, 0 of them negative, 397 bytes``, and the list format a line ``spice FILE``. Without -spice the output is as above. ``make run`` gives ``-spice build/cell_three/substrate_uniform15.spice``.
 
 bin/reduce.tcl
 --------------
 
-``tclsh bin/reduce.tcl -stack FILE -geometry FILE -band B ?-format table|list? ?-out DIR?`` runs define_stack, reduce_substrate and report_substrate in the same way. This is its output for ``tclsh bin/reduce.tcl -stack stacks/epi7_p0p05_backside.stack -geometry tests/cases/schur/taps5.geom -band 2``, run on 2026-12-24 with OMP_NUM_THREADS=2::
+``tclsh bin/reduce.tcl -stack FILE -geometry FILE -band B ?-format table|list? ?-out DIR? ?-spice FILE?`` runs define_stack, reduce_substrate and report_substrate in the same way, and takes -spice as bin/extract.tcl does. This is its output for ``tclsh bin/reduce.tcl -stack stacks/epi7_p0p05_backside.stack -geometry tests/cases/schur/taps5.geom -band 2``, run on 2026-12-24 with OMP_NUM_THREADS=2::
 
     geometry taps5 on stack epi7_p0p05_backside
     1969 elements, 1803 explicit images (NIMAGES 4000), asymmetry 2.64e-02, 2.503 s

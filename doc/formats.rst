@@ -82,3 +82,36 @@ Geometry file
 A contact is a rectangle {x1 y1 x2 y2} with x1 < x2 and y1 < y2, and its name is used once. Contacts may touch but must not overlap with positive area. The die line is optional and must enclose every contact. The origin may be anywhere.
 
 The contact list that extract_substrate takes with ``-contacts`` has one element ``{name x1 y1 x2 y2}`` a rectangle. A name may repeat there, and its rectangles then form one contact, as the diffusion shapes of one device will when extract_contacts is built.
+
+Subcircuit file
+---------------
+
+write_substrate_spice writes a network as one SPICE subcircuit of resistors, which a deck takes with ``.include``::
+
+    * substrate resistor network of taps5 on stack epi7_p0p05_backside, banded network of 5 contacts, band 2, written by write_substrate_spice (package ubiety)
+    .subckt substrate_taps5 a1 a2 t1 t2 v1 backside
+    r1 a1 t1 8.03393e+05
+    r2 a1 v1 6.74927e+05
+    r3 a1 backside 7.86855e+04
+    ...
+    .ends
+
+The first line is a comment that names the geometry, the stack and the network and says that write_substrate_spice wrote it. On an open or insulating stack a second comment line names the internal node of the virtual reference. The subcircuit is named substrate_BLOCK after the geometry. Every resistor line is ``rK NODE NODE OHMS``, numbered from r1, with the value to six significant digits (``%.5e``). The file holds no multiplier (m=), no continuation line and no element other than resistors.
+
+.. list-table:: Nodes of the subcircuit
+   :header-rows: 1
+
+   * - Node
+     - Kind
+     - Name
+   * - a contact
+     - port, in dictionary order of the port names
+     - the contact's name with every character other than a letter, digit or underscore made ``_``, and ``c_`` put in front of a name that does not start with a letter or that is gnd
+   * - the backside (backside stack)
+     - port, last
+     - backside
+   * - the virtual reference (open and insulating stacks)
+     - internal
+     - ``_reference``
+
+The contact names are changed because ngspice takes 0 and gnd for the global ground even inside a subcircuit. No port starts with an underscore, so the internal node cannot meet a port. ngspice does not tell upper from lower case in a node name, so two contacts whose ports differ only in case are one node to it.
