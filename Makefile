@@ -1,6 +1,6 @@
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup kernel check test run proof clean
+.PHONY: all setup kernel check test run proof bench clean
 
 all: kernel
 
@@ -26,6 +26,13 @@ run: setup kernel
 proof: kernel
 	tclsh proof/run_set.tcl -set heldout
 	tclsh proof/run_set.tcl -set tuning
+
+# cores of each two-core slot, and the cores of the wide exact series (none to skip it)
+BENCH_SLOTS ?= 0,1
+BENCH_WIDE ?= 0-$(shell expr $(shell nproc) - 1)
+
+bench: setup kernel
+	tclsh scripts/bench.tcl -slots "$(BENCH_SLOTS)" -wide "$(BENCH_WIDE)"
 
 clean:
 	rm -rf build

@@ -151,7 +151,7 @@ proc ::proof::plot::label {value} {
 }
 
 # svg text of a line plot; spec keys: title xlabel ylabel series and optional
-# xlog (0 or 1); a series is a dict of label, points {x y x y ...}, colour,
+# xlog and ylog (0 or 1); a series is a dict of label, points {x y x y ...}, colour,
 # line (solid, dashed, dotted or none) and marker
 proc ::proof::plot::svg {spec} {
     variable width
@@ -166,6 +166,7 @@ proc ::proof::plot::svg {spec} {
         }
     }
     set xlog [expr {[dict exists $spec xlog] && [dict get $spec xlog]}]
+    set ylog [expr {[dict exists $spec ylog] && [dict get $spec ylog]}]
     set series [dict get $spec series]
     if {![llength $series]} {
         error "plot: no series"
@@ -208,6 +209,9 @@ proc ::proof::plot::svg {spec} {
             if {$xlog && $x <= 0} {
                 error "plot: series $name has x = $x on a log axis"
             }
+            if {$ylog && $y <= 0} {
+                error "plot: series $name has y = $y on a log axis"
+            }
             lappend checked $x $y
             lappend xs $x
             lappend ys $y
@@ -215,7 +219,7 @@ proc ::proof::plot::svg {spec} {
         lappend all $checked
     }
     lassign [axis [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xlog] xlow xhigh xticks
-    lassign [axis [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0] ylow yhigh yticks
+    lassign [axis [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $ylog] ylow yhigh yticks
     lassign $box left top right bottom
     if {$xlog} {
         set xmap [list apply {{left right low high x} {
@@ -226,9 +230,15 @@ proc ::proof::plot::svg {spec} {
             expr {$left + ($x - $low) / ($high - $low) * ($right - $left)}
         }} $left $right $xlow $xhigh]
     }
-    set ymap [list apply {{top bottom low high y} {
-        expr {$bottom - ($y - $low) / ($high - $low) * ($bottom - $top)}
-    }} $top $bottom $ylow $yhigh]
+    if {$ylog} {
+        set ymap [list apply {{top bottom low high y} {
+            expr {$bottom - (log10($y) - log10($low)) / (log10($high) - log10($low)) * ($bottom - $top)}
+        }} $top $bottom $ylow $yhigh]
+    } else {
+        set ymap [list apply {{top bottom low high y} {
+            expr {$bottom - ($y - $low) / ($high - $low) * ($bottom - $top)}
+        }} $top $bottom $ylow $yhigh]
+    }
 
     set out [list [format {<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" viewBox="0 0 %d %d">} \
         $width $height $width $height]]

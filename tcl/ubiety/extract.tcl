@@ -87,13 +87,9 @@ proc ::ubiety::substrate_job {word arguments extra} {
         contacts $contacts die $die leak_limit $leak_limit]
 }
 
-# sets up the kernel for a job, runs CALL (extract, or reduce B) on it and
-# keeps the result; the matrices are written as DIR/PREFIX.*
-proc ::ubiety::run_substrate {job call prefix} {
-    variable root
-    variable results
-    variable result_count
-
+# a kernel substrate set up for a job with the package's parameters; the
+# caller owns it and must rename it to ""
+proc ::ubiety::kernel_substrate {job} {
     dict with job {}
 
     # stack into the kernel
@@ -122,6 +118,24 @@ proc ::ubiety::run_substrate {job call prefix} {
             $substrate set_wall_rings $parameters::wall_tolerance $parameters::wall_ring_limit \
                 $parameters::wall_evaluation_limit
         }
+    } on error {message options} {
+        rename $substrate ""
+        return -options $options $message
+    }
+    return $substrate
+}
+
+# sets up the kernel for a job, runs CALL (extract, or reduce B) on it and
+# keeps the result; the matrices are written as DIR/PREFIX.*
+proc ::ubiety::run_substrate {job call prefix} {
+    variable root
+    variable results
+    variable result_count
+
+    dict with job {}
+
+    set substrate [kernel_substrate $job]
+    try {
         set start [clock microseconds]
         $substrate {*}$call
         set seconds [expr {([clock microseconds] - $start) * 1e-6}]
