@@ -179,7 +179,7 @@ proc bench_tap_pitch {contacts} {
     foreach x [lrange $centres 0 end-1] next [lrange $centres 1 end] {
         set pitch [expr {max($pitch, $next - $x)}]
     }
-    return $pitch
+    return [expr {round($pitch * 1e6) / 1e6}]
 }
 
 # run outputs
@@ -220,7 +220,7 @@ proc bench_parse_exact {text} {
 
 # peak memory in MB from the report of GNU time -v
 proc bench_parse_time {text} {
-    set found [regexp -all -inline -line {^\s*Maximum resident set size \(kbytes\):\s*(.*?)\s*$} $text]
+    set found [regexp -all -inline -line {^[ \t]*Maximum resident set size \(kbytes\):[ \t]*(.*?)[ \t]*$} $text]
     if {[llength $found] != 2} {
         error "GNU time output has [expr {[llength $found] / 2}] maximum resident set size lines, expected one"
     }
@@ -228,7 +228,7 @@ proc bench_parse_time {text} {
     if {![regexp {^[0-9]+$} $kilobytes] || $kilobytes == 0} {
         error "GNU time output: maximum resident set size \"$kilobytes\" is not a positive whole number of kbytes"
     }
-    if {![regexp -line {^\s*Exit status:\s*0\s*$} $text]} {
+    if {![regexp -line {^[ \t]*Exit status:[ \t]*0[ \t]*$} $text]} {
         error "GNU time output: the run did not exit with status 0"
     }
     return [expr {$kilobytes / 1024.0}]
