@@ -242,6 +242,34 @@ bin/reduce.tcl
 
 The scanline of taps5 is t1, a1, v1, a2, t2. With a band of two each contact has a direct resistor to its neighbours along it and to the backside, and no other, so the pairs further apart show a direct resistance of inf. Their two-terminal resistances run through the network.
 
+make bench
+----------
+
+``make bench`` runs scripts/bench.tcl, the scaling benchmark of the banded path (results, bench). Its rows of inverters are built in memory by scripts/bench_measure.tcl from the kit's Magic views under $PDK_ROOT, and each run is a fresh process of scripts/bench_run.tcl or scripts/time_exact.tcl under ``taskset`` and GNU time (``/usr/bin/time -v``). scripts/bench_run.tcl sets up the kernel for the row with the package's parameters (kernel_substrate, as reduce_substrate does) and times the kernel's reduce alone. It prints one line with the inverters, taps, contacts, elements, window elements, band and seconds.
+
+``tclsh scripts/bench.tcl ?-slots "CORES CORES ..."? ?-wide CORES|none? ?-runs N? ?-part all|banded|exact|wide|report?``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - -slots
+     - 0,1
+     - taskset core lists, one run at a time on each, with as many threads as the list has cores (BENCH_SLOTS of make)
+   * - -wide
+     - every core
+     - the cores of the second exact series, or none to leave it out (BENCH_WIDE of make)
+   * - -runs
+     - 3
+     - runs of every point
+   * - -part
+     - all
+     - banded, exact or wide runs one series, report reads the saved runs and writes the tables
+
+Every run leaves its output, its GNU time report and a line with the commit, the cores and the command in build/bench/raw. The report takes the median of the runs of every point, writes the tables to build/bench/tables.rst and the plot to doc/results/bench.png, and prints the linearity verdicts. A run that failed, a missing or garbled output or GNU time report, or runs of one point that disagree on the contacts or elements stop it with exit status 1. A linearity figure past its factor of 2 is printed as a miss and also gives exit status 1, after the tables are written.
+
 bin/band_residual.tcl
 ---------------------
 

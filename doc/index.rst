@@ -17,3 +17,4 @@ ubiety-substrate extracts the resistive network of the substrate under a block o
    results/thickness
    results/observations
    results/schur
+   results/bench

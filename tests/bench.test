@@ -224,4 +224,18 @@ test bench-5.4 {a site width from a technology LEF} -body {
         [message {bench_site_width "SITE other\n  SIZE 0.46 BY 2.72 ;\nEND other\n" unithd}]
 } -result {460 {no SIZE of site unithd in the technology LEF}}
 
+# plot
+
+test bench-6.1 {decades are equally spaced on a log y axis, and a y of 0 is refused there} -setup {
+    source [file join $::root proof plot.tcl]
+} -body {
+    set spec [dict create title t xlabel x ylabel y xlog 1 ylog 1 series [list [dict create label a \
+        points {10 1 100 10 1000 100} colour #000000 line solid marker none]]]
+    set text [::proof::plot::svg $spec]
+    set segments [regexp -all -inline {y1="([0-9.]+)"[^/]*y2="([0-9.]+)"} [lindex [regexp -inline {<g id="series-1">.*?</g>} $text] 0]]
+    lassign $segments - one ten - - hundred
+    dict set spec series [list [dict create label a points {10 0 100 10} colour #000000 line solid marker none]]
+    list [expr {$one - $ten > 100 && abs(($one - $ten) - ($ten - $hundred)) < 0.02}] [message {::proof::plot::svg $spec}]
+} -result {1 {plot: series a has y = 0.0 on a log axis}}
+
 cleanupTests

@@ -6,10 +6,11 @@ This release extracts contacts on the top surface, as the exact network of up to
 
 ## Commands
 
-Both commands install what they need on a fresh Debian machine (apt-get, as root or through sudo) and build the kernel first.
+The three commands install what they need on a fresh Debian machine (apt-get, as root or through sudo) and build the kernel first.
 
     make run     # extracts the default geometry on uniform15, prints its pair table and writes its subcircuit
     make test    # unit tests, signoff run signoff/substrate.toml and the pending list
+    make bench   # the scaling benchmark of the banded path (doc/results/bench.rst)
 
 `make run` extracts tests/cases/proof/heldout/uniform15/cell_three.geom on stacks/uniform15.stack and writes its subcircuit to build/cell_three/substrate_uniform15.spice, whose path its output gives. Either command below writes the subcircuit of its network as well when given `-spice FILE`. Any stack and geometry can be extracted with
 
@@ -34,6 +35,7 @@ The project needs these tools on PATH, which `make test` checks before it runs:
 | ngspice 45 | the proof meshes and the readback of a written subcircuit |
 | signoff | the project's sign-off (`signoff run signoff/substrate.toml`) |
 | tclsh 8.6 with tcllib, g++, cmake, make, swig, Eigen 3.4, OpenBLAS with LAPACKE, tcl-dev | the package and its kernel (installed by scripts/setup) |
+| GNU time (/usr/bin/time), taskset, ImageMagick convert, and the sky130A kit under $PDK_ROOT | `make bench` (time is installed by scripts/setup) |
 
 Only a run of signoff whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending, and no release is cut while the list holds a row.
 
