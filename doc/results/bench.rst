@@ -39,7 +39,7 @@ Runs
 
 Every run is a fresh process pinned with ``taskset`` to two cores, with OMP_NUM_THREADS, OPENBLAS_NUM_THREADS and UBIETY_WORKERS set to 2, under GNU time (``/usr/bin/time -v``). scripts/bench_run.tcl sets up the kernel with the package's parameters through kernel_substrate, which run_substrate uses as well, and times the kernel's ``reduce B`` alone. reduce_substrate is not used for the timing because it also builds the pair table and the admittance list in Tcl, which grow with the square of the contact count. Peak memory is the maximum resident set size that GNU time reports for the whole process. Every point was run three times, and the tables give the medians.
 
-The numbers on this page come from a clean worktree of commit 84bb3e8 on 2026-12-24 from 03:54 to 04:20. That commit is the bench of this page on main at 6942ba3, whose kernel is that of c3dd096, and main's later commits up to d2096a7 change neither the kernel nor tcl/ubiety/extract.tcl. The commands were
+The numbers on this page come from a clean worktree of commit 84bb3e8 on 2026-12-24 from 03:54 to 04:20. That commit is the bench of this page on 6942ba3, whose kernel is that of c3dd096, and it is not on main: main holds the same bench as commit e93f31b, whose kernel, tcl/ubiety/extract.tcl and bench scripts are those of 84bb3e8 (the two differ in write_substrate_spice and the command line of bin/extract.tcl alone). The commands were
 
 ::
 
