@@ -68,7 +68,7 @@ proc pair_values {substrate} {
 set strips {{e 8 0 9 10} {a 0 0 1 10} {b 2 0 3 10} {c 4 0 5 10} {d 6 0 7 10}}
 
 # 3 x 3, groups {0 1 2}, band 2: Q = inv(A[0:1]) + inv(A[1:2]) - 1 / A_11
-# by hand, zero between groups 0 and 2
+# worked out in closed form, zero between groups 0 and 2
 test band-1.1 {the approximate inverse of a 3 x 3 matrix against a hand calculation} -body {
     set matrix {2 1 0.5 1 3 1 0.5 1 4}
     set inverse [::ubiety_kernel::approximate_inverse $matrix {0 1 2} 2]

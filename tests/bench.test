@@ -8,7 +8,7 @@ proc message {script} {
     return $result
 }
 
-# the cells of the kit's rows in nanometres, as read by hand from
+# the cells of the kit's rows in nanometres, written out here from
 # sky130_fd_sc_hd__inv_1.mag and sky130_fd_sc_hd__tapvpwrvgnd_1.mag
 set hand_cells [dict create site 460 \
     inverter [dict create width 1380 contact {340 235 1010 885}] \
@@ -152,7 +152,7 @@ test bench-3.4 {the exact path's line is read and a garbled one fails} -body {
 
 # row generator
 
-test bench-4.1 {a row of 10 inverters by hand: tap, nine inverters, tap, one inverter, tap} -body {
+test bench-4.1 {a row of 10 inverters written out: tap, nine inverters, tap, one inverter, tap} -body {
     set contacts [bench_row 10 $hand_cells]
     list [llength $contacts] [lmap contact $contacts {lindex $contact 0}] \
         [lindex $contacts 0] [lindex $contacts 1] [lindex $contacts 10] [lindex $contacts 11] [lindex $contacts 12]
