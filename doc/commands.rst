@@ -19,7 +19,7 @@ define_stack
 extract_substrate
 -----------------
 
-``extract_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) ?-name NAME? ?-out DIR?`` panels the contacts with the parameters of tcl/ubiety/parameters.tcl, forms the contact admittance matrix with the virtual reference node, and returns a handle. It writes P, F and the admittance matrix to DIR (default build/GEOMETRY) as substrate_STACK.P (little-endian doubles, row-major), substrate_STACK.F and substrate_STACK.Y.
+``extract_substrate ?-stack NAME? (-geometry FILE | -contacts LIST) ?-name NAME? ?-out DIR?`` panels the contacts with the parameters of tcl/ubiety/parameters.tcl, forms the contact admittance matrix with the virtual reference node, and returns a handle. P, H and F stay in memory. Only when -out DIR is given are P, F and the admittance matrix written to DIR as substrate_STACK.P (little-endian doubles, row-major), substrate_STACK.F and substrate_STACK.Y, and the result's matrices entry then holds that prefix. They are not written by default because a dense P of a proof geometry can take several hundred MB (589 MB for strips_d120 on the 10 um chips), and a tree over 3 GB makes signoff run every spec row a second time.
 
 On a finite chip P covers the bottom elements too, and their lines of F read ``bottom``. The last row and column of Y are the reference node, or on a backside chip the backside. More than 16,000 elements in all, top and bottom, are refused with the element count, which is the cap of the exact path. reduce_substrate takes larger blocks.
 
@@ -58,7 +58,7 @@ B must be a whole number from 1 to the contact count (the distinct contact names
 
 Every reduction of at most 4,000 elements, top and bottom, measures band_residual, the largest relative difference on the band between the banded matrix and the inverse of its approximate inverse (reference manual, method). The specification requires it to be under 1e-8 (::ubiety::parameters::band_residual_limit), and the report says whether it is.
 
-reduce_substrate writes substrate_STACK_bB.F and substrate_STACK_bB.Y to DIR. No P file is written, because only the band of P is filled, so read_matrices does not read these.
+Given -out DIR, reduce_substrate writes substrate_STACK_bB.F and substrate_STACK_bB.Y to DIR, and nothing without it. No P file is written, because only the band of P is filled, so read_matrices does not read these.
 
 Both commands put these keys in the result beside those of an extraction, and report_substrate prints them:
 
@@ -124,7 +124,7 @@ In the table format a reduced network has a line after the parameters with the b
 write_substrate_spice
 ---------------------
 
-``write_substrate_spice ?-file FILE? HANDLE`` writes the network of an extract_substrate or reduce_substrate result as a subcircuit file (reference manual, file formats) and returns a summary. It writes one resistor of :math:`R = -1/Y_{ij}` for every non-zero entry above the diagonal of the admittance matrix, so the count equals the result's resistors. The contacts are the ports in dictionary order whatever their order in the geometry, with the backside last on a backside stack, and the virtual reference of an open or insulating stack is an internal node. The default file is substrate_STACK.spice for a full network and substrate_STACK_bB.spice for a reduced one, in the folder of the result's matrices (build/GEOMETRY, or the -out DIR of the extraction).
+``write_substrate_spice ?-file FILE? HANDLE`` writes the network of an extract_substrate or reduce_substrate result as a subcircuit file (reference manual, file formats) and returns a summary. It writes one resistor of :math:`R = -1/Y_{ij}` for every non-zero entry above the diagonal of the admittance matrix, so the count equals the result's resistors. The contacts are the ports in dictionary order whatever their order in the geometry, with the backside last on a backside stack, and the virtual reference of an open or insulating stack is an internal node. The default file is substrate_STACK.spice for a full network and substrate_STACK_bB.spice for a reduced one, in build/GEOMETRY, or in the -out DIR of the extraction where one was given.
 
 A conductance that comes out negative (a positive :math:`Y_{ij}`) is written as a negative resistance and counted. It is never clipped, because the matrix stays positive definite and a clipped value would change the network.
 

@@ -230,4 +230,17 @@ test extract-5.5 {missing matrices are refused} -body {
     set message
 } -match glob -result {*none.P: no such file}
 
+test extract-5.6 {matrices are written only when -out is given} -body {
+    set name unwritten-[pid]
+    set folder [file join $::root build $name]
+    file delete -force $folder
+    set quiet [::ubiety::extract_substrate -stack uniform15 -geometry [case_file proof tuning uniform15 pair1_gap2.geom] -name $name]
+    set unwritten [list [file exists $folder] [dict get [::ubiety::result $quiet] matrices]]
+    set out [file join $::root build tests written-[pid]]
+    set asked [::ubiety::extract_substrate -stack uniform15 -geometry [case_file proof tuning uniform15 pair1_gap2.geom] -name $name -out $out]
+    set prefix [dict get [::ubiety::result $asked] matrices]
+    list {*}$unwritten [expr {$prefix eq [file join $out substrate_uniform15]}] \
+        [file exists $prefix.P] [file exists $prefix.F] [file exists $prefix.Y] [file exists $folder]
+} -result {0 {} 1 1 1 1 0}
+
 cleanupTests

@@ -6,13 +6,35 @@ namespace eval ::ubiety {
     namespace export extract_substrate reduce_substrate
 }
 
+# UBIETY_KERNEL names another build of the kernel to load, such as the
+# checked one of make kernel-checked
 proc ::ubiety::load_kernel {} {
     variable root
+    set chosen [expr {[info exists ::env(UBIETY_KERNEL)] && $::env(UBIETY_KERNEL) ne ""}]
+    if {$chosen} {
+        set library [file normalize $::env(UBIETY_KERNEL)]
+    } else {
+        set library [file join $root build kernel ubiety_kernel.so]
+    }
+
+    # a kernel loaded before, as tests/setup.tcl does, must be the one chosen
     if {[namespace exists ::ubiety_kernel]} {
+        if {$chosen} {
+            set loaded [lmap entry [info loaded] {
+                if {[lindex $entry 1] ne "Ubiety_kernel"} continue
+                file normalize [lindex $entry 0]
+            }]
+            if {$library ni $loaded} {
+                error "kernel mismatch: UBIETY_KERNEL names $library, but the kernel loaded is [join $loaded {, }]"
+            }
+        }
         return
     }
-    set library [file join $root build kernel ubiety_kernel.so]
+
     if {![file exists $library]} {
+        if {$chosen} {
+            error "kernel not found: UBIETY_KERNEL names $library, which is missing"
+        }
         error "kernel not built: $library is missing (run make kernel)"
     }
     load $library Ubiety_kernel
@@ -126,7 +148,9 @@ proc ::ubiety::kernel_substrate {job} {
 }
 
 # sets up the kernel for a job, runs CALL (extract, or reduce B) on it and
-# keeps the result; the matrices are written as DIR/PREFIX.*
+# keeps the result; the matrices stay in memory, and are written as
+# DIR/PREFIX.* only when -out DIR is given, since a dense P of the proof
+# geometries runs to hundreds of MB
 proc ::ubiety::run_substrate {job call prefix} {
     variable root
     variable results
@@ -141,12 +165,17 @@ proc ::ubiety::run_substrate {job call prefix} {
         set seconds [expr {([clock microseconds] - $start) * 1e-6}]
 
         set out [file join $root build $name]
+        set matrices ""
         if {[dict exists $options -out]} {
             set out [dict get $options -out]
+            set matrices [file join $out $prefix]
         }
         set result [collect_result $job $substrate $seconds $out]
-        file mkdir $out
-        $substrate write_matrices [file join $out $prefix]
+        dict set result matrices $matrices
+        if {$matrices ne ""} {
+            file mkdir $out
+            $substrate write_matrices $matrices
+        }
     } finally {
         rename $substrate ""
     }
