@@ -243,4 +243,11 @@ test extract-5.6 {matrices are written only when -out is given} -body {
         [file exists $prefix.P] [file exists $prefix.F] [file exists $prefix.Y] [file exists $folder]
 } -result {0 {} 1 1 1 1 0}
 
+test extract-5.7 {a kernel named by UBIETY_KERNEL that is missing is refused with its path} -body {
+    set script "lappend auto_path [list [file join $::root tcl]]; package require ubiety; ::ubiety::load_kernel"
+    set file [scratch_file load_kernel.tcl "$script\nputs loaded\n"]
+    set status [catch {exec env UBIETY_KERNEL=/nonexistent/ubiety_kernel.so [info nameofexecutable] $file 2>@1} message]
+    list $status [string match "*UBIETY_KERNEL names /nonexistent/ubiety_kernel.so, which is missing*" $message] [string match *loaded* $message]
+} -result {1 1 0}
+
 cleanupTests

@@ -6,8 +6,7 @@ namespace eval ::ubiety {
     namespace export extract_substrate reduce_substrate
 }
 
-# UBIETY_KERNEL names another build of the kernel to load, such as the
-# checked one of make kernel-checked
+# UBIETY_KERNEL names another build of the kernel to load
 proc ::ubiety::load_kernel {} {
     variable root
     set chosen [expr {[info exists ::env(UBIETY_KERNEL)] && $::env(UBIETY_KERNEL) ne ""}]
