@@ -250,4 +250,14 @@ test extract-5.7 {a kernel named by UBIETY_KERNEL that is missing is refused wit
     list $status [string match "*UBIETY_KERNEL names /nonexistent/ubiety_kernel.so, which is missing*" $message] [string match *loaded* $message]
 } -result {1 1 0}
 
+test extract-5.8 {a kernel loaded before that is not the one UBIETY_KERNEL names is refused} -body {
+    set other [file join $::root build tests other-[pid].so]
+    file mkdir [file dirname $other]
+    file copy -force [file join $::root build kernel ubiety_kernel.so] $other
+    set script "load [list [file join $::root build kernel ubiety_kernel.so]] Ubiety_kernel\nlappend auto_path [list [file join $::root tcl]]\npackage require ubiety\n::ubiety::load_kernel\nputs loaded"
+    set file [scratch_file mismatch.tcl "$script\n"]
+    set status [catch {exec env UBIETY_KERNEL=$other [info nameofexecutable] $file 2>@1} message]
+    list $status [string match "*kernel mismatch: UBIETY_KERNEL names $other, but the kernel loaded is *" $message] [string match *loaded $message]
+} -result {1 1 0}
+
 cleanupTests
